@@ -1,0 +1,48 @@
+# ==========================================================================
+# Makefile   benches, tests and sign-off of boltbias
+# ==========================================================================
+
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS    := $(wildcard cells/*.spice)
+
+.PHONY: all stress sim tcltest signoff test clean
+
+all: stress
+
+# --------------------------------------------------------------------------
+# generated bench files
+# --------------------------------------------------------------------------
+
+# Node saves and rating checks of every device under the DUT, typed out
+# from the netlists into build/ (never committed).
+build/stress/reg9_save.inc build/stress/reg9_stress.ctl: benches/reg9.sp $(CELLS) scripts/stress.tcl
+	tclsh scripts/stress.tcl benches/reg9.sp xdut 0 build/stress/reg9 $(CELLS)
+
+stress: build/stress/reg9_save.inc build/stress/reg9_stress.ctl
+
+# --------------------------------------------------------------------------
+# design runs
+# --------------------------------------------------------------------------
+
+sim: stress
+	$(SIGNOFF) sim signoff/boltbias.toml reg9 --corner tt -j 1
+
+# --------------------------------------------------------------------------
+# tests and sign-off
+# --------------------------------------------------------------------------
+
+tcltest:
+	tclsh tests/run.tcl
+
+signoff: stress
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: tcltest signoff
+
+clean:
+	rm -rf build

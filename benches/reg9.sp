@@ -1,0 +1,68 @@
+reg9: boltbias closed loop on the 9 V range, EN on then off
+* ==========================================================================
+* reg9.sp   start, regulation and EN-off discharge, 9 V range
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* include
+* --------------------------------------------------------------------------
+
+.include cells/boltbias.spice
+.include benches/closed_loop.inc
+.include build/stress/reg9_save.inc
+
+* --------------------------------------------------------------------------
+* parameters
+* --------------------------------------------------------------------------
+
+* EN falls after the regulation window and the run goes on until VOUT is
+* below 2 V, so that stress also covers the chain draining behind VOUT.
+* The control block sets t_en and t_off again, with the values that it
+* also hands to the measure.
+.param range_level = 1
+.param t_en        = 1u
+.param t_off       = 95u
+
+* --------------------------------------------------------------------------
+* probe
+* --------------------------------------------------------------------------
+
+.save v(vout) v(xdut.gclk) v(en_pin) i(vsupply) @r.xdut.xdiv.xr20.rend1[i]
+
+* --------------------------------------------------------------------------
+* control
+* --------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* timing, one place for the deck and the measure
+set t_en   = 1e-6
+set t_off  = 95e-6
+set t_stop = 300e-6
+alterparam t_en = $t_en
+alterparam t_off = $t_off
+reset
+tran 1n $t_stop 0 1n uic
+
+let vout    = v(vout)
+let gclk    = v(xdut.gclk)
+let en      = v(en_pin)
+let isupply = i(vsupply)
+let idiv    = @r.xdut.xdiv.xr20.rend1[i]
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat vout gclk en isupply idiv
+
+echo "setpoint 9.0"   > regulation.par
+echo "t_en $t_en"     >> regulation.par
+echo "window_end $t_off" >> regulation.par
+echo "window 20e-6"  >> regulation.par
+echo "period 200e-9" >> regulation.par
+echo "settle 10e-6"  >> regulation.par
+echo "stress 1"      >> regulation.par
+
+source $ROOT/build/stress/reg9_stress.ctl
+.endc
+
+.end

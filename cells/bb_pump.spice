@@ -1,0 +1,302 @@
+* ==========================================================================
+* bb_pump.spice   seven-stage switched Dickson with early-clock gate drive
+* ==========================================================================
+
+.subckt bb_pump CLK CLKB CLKE CLKEB VPUMP VDD VSS
+
+* Stage k moves charge from V(k-1) to Vk through XMCTSk. Odd stages pump on
+* CLK with the aux kick on CLKEB, even stages on CLKB and CLKE.
+* XMCTSk, XMNk and XMD(k+1) share one p-well on V(k-1) over a deep n-well
+* tied to it. The n-well of XMPk is on VAUXk.
+* Pump caps from stage 4 and aux caps from stage 3 are two MIMs in series,
+* top plates on the middle node and each bottom plate towards the clock.
+* The middle plates have no DC path. They sit at the capacitive split of a
+* stack that starts discharged, so a deck must start from uic (or add a
+* shunt option) because an operating point leaves them at 0 V.
+
+* --------------------------------------------------------------------------
+* stage 1
+* --------------------------------------------------------------------------
+
+* switch: W=3 keeps the reverse current on slow clock edges small and still
+* settles 1.8 pF well inside the half period with the 1.1 V of gate drive
+* left at ss_cold
+XMCTS1 V1    VG1   VDD   VDD   sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+
+* aux inverter: NMOS pulls VG1 to VDD within the CLK edge. The PMOS is
+* wide so that VG1 follows the early kick of VAUX1 down during t_d. Its
+* drain then sits up to 0.8 V forward on its n-well for a few ns.
+XMN1   VG1   V1    VDD   VDD   sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP1   VG1   V1    VAUX1 VAUX1 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+
+* aux diode: weak, so it refills VAUX1 over the half period but gives back
+* little of the early kick within t_d. L=8 here, because VAUX1 rides
+* highest above its switch and would otherwise hold VG1 above threshold.
+XMD1   V2    V2    VAUX1 VSS   sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* clamp, off in operation: each n-well sits on the device's lower terminal,
+* so no junction conducts while VAUX1 is below V2
+XMC1A  VC1A  VC1A  VAUX1 VC1A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC1B  VC1B  VC1B  VC1A  VC1B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC1C  V2    V2    VC1B  V2    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+* pump cap 1.82 pF, aux cap 0.33 pF (C_u/6), single MIMs below 4 V
+XCU1   V1    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCA1   VAUX1 CLKEB sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+
+* pocket on VDD (XMCTS1, XMN1, XMD2): 14 x 14 um deep n-well
+XDW1   VSS   VDD   sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* stage 2, sized as stage 1 but for the aux diode
+* --------------------------------------------------------------------------
+
+XMCTS2 V2    VG2   V1    V1    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+XMN2   VG2   V2    V1    V1    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP2   VG2   V2    VAUX2 VAUX2 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+* aux diode from here L=4, body on V(k-2): the body effect holds VAUXk
+* lower, and V(k-3) would put 5.7 V body to source at the top of the range
+XMD2   V3    V3    VAUX2 VDD   sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+XMC2A  VC2A  VC2A  VAUX2 VC2A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC2B  VC2B  VC2B  VC2A  VC2B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC2C  V3    V3    VC2B  V3    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+XCU2   V2    CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCA2   VAUX2 CLKE  sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+
+XDW2   VSS   V1    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* stage 3, sized as stage 1
+* --------------------------------------------------------------------------
+
+XMCTS3 V3    VG3   V2    V2    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+XMN3   VG3   V3    V2    V2    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP3   VG3   V3    VAUX3 VAUX3 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+
+XMD3   V4    V4    VAUX3 V1    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+XMC3A  VC3A  VC3A  VAUX3 VC3A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC3B  VC3B  VC3B  VC3A  VC3B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC3C  V4    V4    VC3B  V4    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+XCU3   V3    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* aux cap stacked: VAUX3 rises above 5 V, two 0.67 pF halves give 0.33 pF
+XCA3A  VAM3  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA3B  VAUX3 VAM3  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+XDW3   VSS   V2    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* stage 4, sized as stage 1
+* --------------------------------------------------------------------------
+
+XMCTS4 V4    VG4   V3    V3    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+XMN4   VG4   V4    V3    V3    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP4   VG4   V4    VAUX4 VAUX4 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+XMD4   V5    V5    VAUX4 V2    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+XMC4A  VC4A  VC4A  VAUX4 VC4A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC4B  VC4B  VC4B  VC4A  VC4B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC4C  V5    V5    VC4B  V5    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+* pump cap stacked from here: two halves of 2 x 1.82 pF give 1.82 pF
+XCU4A1 VM4   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU4A2 VM4   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU4B1 V4    VM4   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU4B2 V4    VM4   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCA4A  VAM4  CLKE  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA4B  VAUX4 VAM4  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+XDW4   VSS   V3    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* stage 5, sized as stage 4
+* --------------------------------------------------------------------------
+
+XMCTS5 V5    VG5   V4    V4    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+XMN5   VG5   V5    V4    V4    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP5   VG5   V5    VAUX5 VAUX5 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+XMD5   V6    V6    VAUX5 V3    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+XMC5A  VC5A  VC5A  VAUX5 VC5A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC5B  VC5B  VC5B  VC5A  VC5B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC5C  V6    V6    VC5B  V6    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+XCU5A1 VM5   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU5A2 VM5   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU5B1 V5    VM5   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU5B2 V5    VM5   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCA5A  VAM5  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA5B  VAUX5 VAM5  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+XDW5   VSS   V4    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* stage 6, sized as stage 4
+* --------------------------------------------------------------------------
+
+XMCTS6 V6    VG6   V5    V5    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+XMN6   VG6   V6    V5    V5    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP6   VG6   V6    VAUX6 VAUX6 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+XMD6   V7    V7    VAUX6 V4    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+XMC6A  VC6A  VC6A  VAUX6 VC6A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC6B  VC6B  VC6B  VC6A  VC6B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC6C  V7    V7    VC6B  V7    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+XCU6A1 VM6   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU6A2 VM6   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU6B1 V6    VM6   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU6B2 V6    VM6   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCA6A  VAM6  CLKE  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA6B  VAUX6 VAM6  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+XDW6   VSS   V5    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* stage 7, sized as stage 4, aux diode fed from VBOOST
+* --------------------------------------------------------------------------
+
+XMCTS7 V7    VG7   V6    V6    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5
++      ad=1.5 as=1.5 pd=7 ps=7
+XMN7   VG7   V7    V6    V6    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XMP7   VG7   V7    VAUX7 VAUX7 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
++      ad=8 as=8 pd=33 ps=33
+XMD7   VBOOST VBOOST VAUX7 V5  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
++      ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* clamp to VPUMP, not VBOOST: VBOOST rides 1.8 V above VOUT, 11.1 V at the
+* top of the 9 V range, and an n-well on it would pass the 11 V rating
+XMC7A  VC7A  VC7A  VAUX7 VC7A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC7B  VC7B  VC7B  VC7A  VC7B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMC7C  VPUMP VPUMP VC7B  VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+XCU7A1 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU7A2 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU7B1 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU7B2 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCA7A  VAM7  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA7B  VAUX7 VAM7  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+XDW7   VSS   V6    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
+
+* --------------------------------------------------------------------------
+* boost node and output
+* --------------------------------------------------------------------------
+
+* VBOOST is charged from V7 and kicked on CLKB, so it swings above VPUMP
+* and feeds XMD7. Its clamp to VPUMP drains it once the clock stops, and
+* clips it near VPUMP + 1.8 V (the clamp's charge goes to the output).
+* XMB and the 0.33 pF stacked boost cap only feed XMD7 and the clamp, so
+* both stay small
+XMB    V7    V7    VBOOST V7   sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
++      ad=1 as=1 pd=5 ps=5
+XCBA   VBM   CLKB  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCBB   VBOOST VBM  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XMCBA  VCBA  VCBA  VBOOST VCBA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMCBB  VCBB  VCBB  VCBA  VCBB  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+XMCBC  VPUMP VPUMP VCBB  VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
++      ad=0.5 as=0.5 pd=3 ps=3
+
+* output diode: body on V7 puts the well junction in parallel, W=10 keeps
+* the drop near 0.6 V at the peak transfer current
+XMOUT  V7    V7    VPUMP V7    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
++      ad=5 as=5 pd=21 ps=21
+
+* pocket on V7 (XMOUT, XMB): 22 x 14 um deep n-well
+XDW8   VSS   V7    sky130_fd_pr__model__parasitic__diode_ps2dn area=308 perim=72
+
+* --------------------------------------------------------------------------
+* wire load estimates
+* --------------------------------------------------------------------------
+
+* MIM bottom plates, metal 3 to substrate at 12.37 aF/um2 and 40.99 aF/um
+* fringe on a plate 2 um wider than the MIM: 17.9 fF for 30 x 30, 8.3 fF
+* for 18.1 x 18.1 and 5.1 fF for 12.75 x 12.75, plus 20 fF of route.
+CW_CLK   CLK   VSS 127f
+CW_CLKB  CLKB  VSS 118f
+CW_CLKE  CLKE  VSS 42f
+CW_CLKEB CLKEB VSS 50f
+CW_VM4   VM4   VSS 36f
+CW_VM5   VM5   VSS 36f
+CW_VM6   VM6   VSS 36f
+CW_VM7   VM7   VSS 36f
+CW_VAM3  VAM3  VSS 8f
+CW_VAM4  VAM4  VSS 8f
+CW_VAM5  VAM5  VSS 8f
+CW_VAM6  VAM6  VSS 8f
+CW_VAM7  VAM7  VSS 8f
+CW_VBM   VBM   VSS 8f
+
+* pump nodes: route between cap, switches and the next stage
+CW_V1    V1    VSS 15f
+CW_V2    V2    VSS 15f
+CW_V3    V3    VSS 15f
+CW_V4    V4    VSS 15f
+CW_V5    V5    VSS 15f
+CW_V6    V6    VSS 15f
+CW_V7    V7    VSS 15f
+CW_VPUMP VPUMP VSS 20f
+
+* aux nodes: route plus the aux PMOS n-well (about 6 x 5 um) to substrate
+CW_VAUX1 VAUX1 VSS 8f
+CW_VAUX2 VAUX2 VSS 8f
+CW_VAUX3 VAUX3 VSS 8f
+CW_VAUX4 VAUX4 VSS 8f
+CW_VAUX5 VAUX5 VSS 8f
+CW_VAUX6 VAUX6 VSS 8f
+CW_VAUX7 VAUX7 VSS 8f
+CW_VBOOST VBOOST VSS 8f
+
+.ends bb_pump

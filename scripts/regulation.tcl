@@ -1,0 +1,210 @@
+# ==========================================================================
+# regulation.tcl   regulation figures of the closed-loop benches
+# ==========================================================================
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval regulation {}
+
+# --------------------------------------------------------------------------
+# inputs
+# --------------------------------------------------------------------------
+
+# Bench settings written by the deck, one "key value" pair a line.
+proc regulation::settings {path} {
+    if {![file readable $path]} {
+        error "regulation: cannot read $path"
+    }
+    set channel [open $path r]
+    set settings [dict create]
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            close $channel
+            error "regulation: unparsed line in $path: '$line'"
+        }
+        dict set settings {*}$fields
+    }
+    close $channel
+    foreach key {setpoint t_en window_end window period settle} {
+        if {![dict exists $settings $key]} {
+            error "regulation: $path does not set $key"
+        }
+    }
+    return $settings
+}
+
+# Stress lines written by the deck: "stress DEVICE PAIR MARGIN", after a
+# line "pairs N". Every pair must carry a number.
+proc regulation::stress {path} {
+    if {![file readable $path]} {
+        error "regulation: cannot read $path"
+    }
+    set channel [open $path r]
+    set expected {}
+    set worst {}
+    set count 0
+    while {[gets $channel line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        switch -- [lindex $fields 0] {
+            pairs {
+                set expected [lindex $fields 1]
+            }
+            stress {
+                if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+                    close $channel
+                    error "regulation: unparsed stress line '$line'"
+                }
+                incr count
+                lassign $fields - device pair margin
+                if {$worst eq "" || $margin < [lindex $worst 0]} {
+                    set worst [list $margin $device $pair]
+                }
+            }
+            default {
+                close $channel
+                error "regulation: unparsed stress line '$line'"
+            }
+        }
+    }
+    close $channel
+    if {$expected eq "" || $count != $expected || $count == 0} {
+        error "regulation: $path holds $count stress pairs, expected '$expected'"
+    }
+    return $worst
+}
+
+# --------------------------------------------------------------------------
+# figures
+# --------------------------------------------------------------------------
+
+# Returns a dict of figures from the waveform columns time, vout, gclk, en,
+# isupply and idiv. Supply currents are as ngspice gives a source's branch
+# (negative when it delivers), so their sign is turned.
+proc regulation::figures {columns settings} {
+    set times  [wave::column $columns time]
+    set vout   [wave::column $columns vout]
+    set gclk   [wave::column $columns gclk]
+    set supply [wave::column $columns isupply]
+    set divider [wave::column $columns idiv]
+    dict with settings {}
+
+    set windowEnd $window_end
+    set windowStart [expr {$windowEnd - $window}]
+    if {$windowStart < [lindex $times 0] || $windowEnd > [lindex $times end]} {
+        error "regulation: window $windowStart to $windowEnd lies outside the run"
+    }
+
+    # gated clock bursts
+    set high [expr {0.5 * [lindex [wave::extremes $times $gclk [lindex $times 0] [lindex $times end]] 1]}]
+    lassign [wave::bursts $times $gclk $high [expr {1.5 * $period}]] starts stops
+    set windowStarts {}
+    foreach start $starts {
+        if {$start >= $windowStart && $start <= $windowEnd} {
+            lappend windowStarts $start
+        }
+    }
+    set windowStops {}
+    foreach stop $stops {
+        if {$stop >= $windowStart && $stop <= $windowEnd} {
+            lappend windowStops $stop
+        }
+    }
+
+    # whole ripple cycles, from the first burst start in the window to the last
+    if {[llength $windowStarts] >= 2} {
+        set from [lindex $windowStarts 0]
+        set to [lindex $windowStarts end]
+    } else {
+        set from $windowStart
+        set to $windowEnd
+    }
+    lassign [wave::extremes $times $vout $from $to] low peak
+    set figures [dict create]
+    dict set figures vout_mean [wave::mean $times $vout $from $to]
+    dict set figures ripple_mv [expr {1e3 * ($peak - $low)}]
+    dict set figures idd_ua [expr {-1e6 * [wave::mean $times $supply $from $to]}]
+    dict set figures idiv_ua [expr {1e6 * [wave::mean $times $divider $from $to]}]
+    dict set figures cycles [expr {max(0, [llength $windowStarts] - 1)}]
+
+    # start-up, to 2% below the set point
+    set target [expr {0.98 * $setpoint}]
+    set reached {}
+    foreach crossing [wave::crossings $times $vout $target rise] {
+        if {$crossing > $t_en} {
+            set reached $crossing
+            break
+        }
+    }
+    if {$reached ne ""} {
+        dict set figures t_start_us [expr {1e6 * ($reached - $t_en)}]
+    }
+
+    # regulating: inside 5% over the whole window after settling, and the
+    # clock started and stopped at least three times each
+    lassign [wave::extremes $times $vout $windowStart $windowEnd] windowLow windowHigh
+    set inside [expr {abs($windowLow - $setpoint) <= 0.05 * $setpoint
+                      && abs($windowHigh - $setpoint) <= 0.05 * $setpoint}]
+    set settled [expr {$reached ne "" && $reached <= $windowStart - $settle}]
+    set toggled [expr {[llength $windowStarts] >= 3 && [llength $windowStops] >= 3}]
+    dict set figures regulating [expr {$inside && $settled && $toggled ? 1 : 0}]
+    return $figures
+}
+
+# EN falls at the end of the window in reg9. The lowest output after that
+# must come under the level, or the stress figure has not seen the whole
+# discharge.
+proc regulation::discharged {columns settings level} {
+    set times [wave::column $columns time]
+    set vout [wave::column $columns vout]
+    set offAt [dict get $settings window_end]
+    if {[lindex $times end] <= $offAt} {
+        return 0
+    }
+    lassign [wave::extremes $times $vout $offAt [lindex $times end]] low
+    return [expr {$low < $level}]
+}
+
+# --------------------------------------------------------------------------
+# main
+# --------------------------------------------------------------------------
+
+proc regulation::main {argv} {
+    if {[llength $argv] != 1} {
+        error "usage: regulation.tcl BENCH (run in the bench's folder, or with SIGNOFF_DIR set)"
+    }
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    set settings [regulation::settings [file join $folder regulation.par]]
+    set columns [wave::read [file join $folder regulation.dat]]
+    set figures [regulation::figures $columns $settings]
+    foreach name {regulating vout_mean ripple_mv t_start_us idd_ua idiv_ua cycles} {
+        if {[dict exists $figures $name]} {
+            puts [format "%s = %.6g" $name [dict get $figures $name]]
+        } else {
+            puts "$name: not reached in this run"
+        }
+    }
+    if {[file exists [file join $folder stress.txt]]} {
+        if {![regulation::discharged $columns $settings 2.0]} {
+            error "regulation: VOUT did not fall below 2 V after EN fell, so stress has not covered the discharge"
+        }
+        lassign [regulation::stress [file join $folder stress.txt]] margin device pair
+        puts [format "stress_margin_v = %.4g" $margin]
+        puts "stress_worst: $device $pair"
+    } elseif {[dict exists $settings stress]} {
+        error "regulation: the deck asks for stress figures but wrote no stress.txt"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "regulation.tcl"} {
+    if {[catch {regulation::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,197 @@
+# ==========================================================================
+# regulation.test   regulation figures on synthetic waveforms
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts regulation.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+# --------------------------------------------------------------------------
+# synthetic closed-loop run
+# --------------------------------------------------------------------------
+
+# EN rises at 1 us and VOUT ramps from 0 to 9.0 V by 41 us (8.82 V at
+# 40.2 us), then drops to 8.95 V. From 41 us a ripple cycle of 2 us repeats: a burst of pulses of
+# 100 ns every 200 ns on GCLK while VOUT rises linearly from 8.95 V to 9.10 V,
+# then a linear fall back to 8.95 V. The mean over whole cycles is then
+# 9.025 V and the ripple 150 mV. The supply delivers 40 uA during a burst and
+# 10 uA between, and the divider draws 0.3 uA. EN falls at 95 us and VOUT
+# decays to 1.5 V by 150 us.
+proc synthetic {args} {
+    set options [dict merge {pulses 3 cycleStart 41e-6 spike 0 spikeAt 80e-6} $args]
+    dict with options {}
+    set columns [dict create time {} vout {} gclk {} en {} isupply {} idiv {}]
+    set add {{t v g i} {
+        upvar columns columns
+        dict lappend columns time $t
+        dict lappend columns vout $v
+        dict lappend columns gclk $g
+        dict lappend columns en [expr {$t >= 1e-6 && $t < 95e-6 ? 1.8 : 0.0}]
+        dict lappend columns isupply [expr {-$i}]
+        dict lappend columns idiv 0.3e-6
+    }}
+    apply $add 0.0 0.0 0.0 10e-6
+    apply $add 1e-6 0.0 0.0 10e-6
+    set ramp [expr {$cycleStart - 1e-6}]
+    foreach fraction {0.25 0.5 0.75} {
+        set t [expr {1e-6 + $fraction * $ramp}]
+        apply $add $t [expr {9.0 * $fraction}] 0.0 10e-6
+    }
+    apply $add $cycleStart 9.0 0.0 10e-6
+    set burst [expr {$pulses * 200e-9}]
+    for {set start $cycleStart} {$start < 94.9e-6} {set start [expr {$start + 2e-6}]} {
+        for {set pulse 0} {$pulse < $pulses} {incr pulse} {
+            set edge [expr {$start + $pulse * 200e-9}]
+            set v0 [expr {8.95 + 0.15 * ($edge - $start) / $burst}]
+            set v1 [expr {8.95 + 0.15 * ($edge + 100e-9 - $start) / $burst}]
+            if {$pulse == 0} {
+                apply $add [expr {$edge + 1e-12}] $v0 0.0 40e-6
+            }
+            apply $add [expr {$edge + 1e-9}] $v0 1.8 40e-6
+            apply $add [expr {$edge + 100e-9}] $v1 1.8 40e-6
+            apply $add [expr {$edge + 101e-9}] $v1 0.0 40e-6
+        }
+        apply $add [expr {$start + $burst}] 9.10 0.0 40e-6
+        apply $add [expr {$start + $burst + 1e-12}] 9.10 0.0 10e-6
+        set stop [expr {$start + 2e-6}]
+        if {$spike && $spikeAt > $start && $spikeAt < $stop} {
+            apply $add $spikeAt 9.6 0.0 10e-6
+        }
+        apply $add $stop 8.95 0.0 10e-6
+    }
+    apply $add 150e-6 1.5 0.0 10e-6
+    return $columns
+}
+
+proc settings {} {
+    global cases
+    regulation::settings $cases/regulation.par
+}
+
+proc rounded {figures} {
+    dict map {name value} $figures {format %.4f $value}
+}
+
+# --------------------------------------------------------------------------
+# known answers
+# --------------------------------------------------------------------------
+
+test regulation-known-1 {mean over whole cycles, ripple, currents, start} -body {
+    rounded [regulation::figures [synthetic] [settings]]
+} -result {vout_mean 9.0250 ripple_mv 150.0000 idd_ua 19.0000 idiv_ua 0.3000 cycles 9.0000 t_start_us 39.2000 regulating 1.0000}
+
+test regulation-known-2 {a later set point: start-up counts from EN, not from 0} -body {
+    set figures [regulation::figures [synthetic cycleStart 51e-6] [settings]]
+    format %.3f [dict get $figures t_start_us]
+} -result {49.000}
+
+test regulation-known-3 {a spike beyond 5% of the set point is not regulating} -body {
+    set figures [regulation::figures [synthetic spike 1] [settings]]
+    list [dict get $figures regulating] [format %.1f [dict get $figures ripple_mv]]
+} -result {0 650.0}
+
+test regulation-known-4 {regulated for less than 10 us before the window} -body {
+    dict get [regulation::figures [synthetic cycleStart 70e-6] [settings]] regulating
+} -result {0}
+
+test regulation-known-5 {two bursts in the window are too few} -body {
+    set columns [synthetic]
+    # keep GCLK low from 75 us to 89 us, leaving bursts at 89, 91 and 93 us
+    set gclk {}
+    foreach t [dict get $columns time] g [dict get $columns gclk] {
+        lappend gclk [expr {$t > 75e-6 && $t < 90.5e-6 ? 0.0 : $g}]
+    }
+    dict set columns gclk $gclk
+    set figures [regulation::figures $columns [settings]]
+    list [dict get $figures regulating] [dict get $figures cycles]
+} -result {0 1}
+
+test regulation-bursts-1 {burst starts and stops, edges not swapped} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    set clock {0 1 0 1 0 0 0 0 0 1 0 1 0 0 0 0}
+    lmap list [wave::bursts $times $clock 0.5 2.5] {lmap t $list {format %.2f $t}}
+} -result {{0.50 8.50} {3.50 11.50}}
+
+test regulation-discharge-1 {the run must reach 2 V after EN falls} -body {
+    list [regulation::discharged [synthetic] [settings] 2.0] [regulation::discharged [synthetic] [settings] 1.0]
+} -result {1 0}
+
+# --------------------------------------------------------------------------
+# worst of several, in both orders
+# --------------------------------------------------------------------------
+
+test regulation-stress-1 {least margin in the middle} -body {
+    regulation::stress $cases/stress_low_middle.txt
+} -result {0.25 xdut.xp.x2 ds}
+
+test regulation-stress-2 {the same, reversed} -body {
+    regulation::stress $cases/stress_low_middle_reversed.txt
+} -result {0.25 xdut.xp.x2 ds}
+
+test regulation-stress-3 {a negative margin first} -body {
+    regulation::stress $cases/stress_negative_first.txt
+} -result {-0.4 xdut.xp.x1 gs}
+
+test regulation-extremes-1 {minimum before maximum and after it} -body {
+    list [wave::extremes {0 1 2 3} {1 -2 5 1} 0 3] [wave::extremes {0 1 2 3} {1 5 -2 1} 0 3]
+} -result {{-2 5} {-2 5}}
+
+# --------------------------------------------------------------------------
+# waveform reading and measures
+# --------------------------------------------------------------------------
+
+test wave-read-1 {columns by name} -body {
+    set columns [wave::read $cases/wave_basic.dat]
+    list [wave::column $columns v(b)] [format %.3f [wave::mean [wave::column $columns time] [wave::column $columns v(a)] 0 2e-6]]
+} -result {{1 1 3 1} 1.000}
+
+test wave-crossings-1 {rising and falling crossings, interpolated} -body {
+    set times {0 1 2 3}
+    set values {0 2 0 2}
+    list [wave::crossings $times $values 0.5 rise] [wave::crossings $times $values 0.5 fall]
+} -result {{0.25 2.25} 1.75}
+
+# --------------------------------------------------------------------------
+# inputs that must fail
+# --------------------------------------------------------------------------
+
+test fail-1 {a field that is no number} -body {
+    wave::read $cases/wave_garbled.dat
+} -returnCodes error -match glob -result {*is not a number*}
+
+test fail-2 {a short row} -body {
+    wave::read $cases/wave_short.dat
+} -returnCodes error -match glob -result {*has 2 fields, expected 3*}
+
+test fail-3 {a missing waveform file} -body {
+    wave::read $cases/absent.dat
+} -returnCodes error -match glob -result {*cannot read*}
+
+test fail-4 {a missing column} -body {
+    set columns [synthetic]
+    dict unset columns gclk
+    regulation::figures $columns [settings]
+} -returnCodes error -match glob -result {*no column 'gclk'*}
+
+test fail-5 {settings without the end of the window} -body {
+    regulation::settings $cases/regulation_noend.par
+} -returnCodes error -match glob -result {*does not set window_end*}
+
+test fail-6 {a stress pair without a number} -body {
+    regulation::stress $cases/stress_blank.txt
+} -returnCodes error -match glob -result {*unparsed stress line*}
+
+test fail-7 {fewer stress pairs than announced} -body {
+    regulation::stress $cases/stress_short.txt
+} -returnCodes error -match glob -result {*holds 3 stress pairs, expected '4'*}
+
+test fail-8 {a window outside the run} -body {
+    set columns [synthetic]
+    set keep [lsearch -all [lmap t [dict get $columns time] {expr {$t < 90e-6}}] 1]
+    set cut [dict map {name values} $columns {lmap index $keep {lindex $values $index}}]
+    regulation::figures $cut [settings]
+} -returnCodes error -match glob -result {*lies outside the run*}
+
+cleanupTests

@@ -1,0 +1,116 @@
+# ==========================================================================
+# stress.test   device pairs and margins of stress.tcl
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts stress.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+proc pairNamed {pairs device pair} {
+    foreach entry $pairs {
+        if {[lindex $entry 0] eq $device && [lindex $entry 1] eq $pair} {
+            return $entry
+        }
+    }
+    return {}
+}
+
+# --------------------------------------------------------------------------
+# netlist to pairs
+# --------------------------------------------------------------------------
+
+test stress-flatten-1 {every kit device of both levels, wire load left out} -body {
+    set devices [stress::devices $cases/stress_deck.sp xdut {}]
+    lsort [lmap device $devices {lindex $device 0}]
+} -result {xdut.x1.xc1 xdut.x1.xd1 xdut.xmn1 xdut.xmp1 xdut.xr1}
+
+test stress-flatten-2 {ports map to the deck's nodes, inner nets get the path} -body {
+    set devices [stress::devices $cases/stress_deck.sp xdut {}]
+    foreach device $devices {
+        if {[lindex $device 0] eq "xdut.xmn1"} {
+            return [lindex $device 3]
+        }
+    }
+} -result {a xdut.mid b xdut.well}
+
+test stress-pairs-1 {ratings and terminal order of a thick NMOS} -body {
+    set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
+    list [pairNamed $pairs xdut.xmn1 gd] [pairNamed $pairs xdut.xmn1 bs]
+} -result {{xdut.xmn1 gd abs 10.5 xdut.mid a} {xdut.xmn1 bs reverse 5.5 xdut.well b}}
+
+test stress-pairs-2 {a PMOS well is judged against the substrate node} -body {
+    set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
+    pairNamed $pairs xdut.xmp1 well
+} -result {xdut.xmp1 well junction 11.0 0 xdut.nw}
+
+test stress-pairs-3 {deep n-well diode: anode on the substrate, two terms} -body {
+    set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
+    set lines [stress::control [list [pairNamed $pairs xdut.x1.xd1 junction]] out.txt]
+    lsearch -all -inline $lines "let *"
+} -result {{let stress_1 = 11.0 - vecmax(v(xdut.mid) - 0)} {let stress_2 = 0.3 - vecmax(0 - v(xdut.mid))}}
+
+test stress-count-1 {sixteen pairs, eighteen terms, one save per node} -body {
+    set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
+    list [llength $pairs] [lindex [stress::control $pairs out.txt] 2] [llength [stress::saves $pairs]]
+} -result {16 {echo "pairs 18" > out.txt} 5}
+
+# --------------------------------------------------------------------------
+# inputs that must fail
+# --------------------------------------------------------------------------
+
+test stress-fail-1 {an ideal element inside a cell} -body {
+    set deck [makeFile "title\n.include $cases/stress_ideal.spice\nXDUT a b holder\n.end" ideal.sp]
+    stress::devices $deck xdut {}
+} -returnCodes error -match glob -result {*no kit device*}
+
+test stress-fail-2 {a model with no rating} -body {
+    set deck [makeFile "title\n.subckt odd a b\nX1 a b nokit_fet_99 W=1\n.ends\nXDUT p q odd\n.end" odd.sp]
+    stress::devices $deck xdut {}
+} -returnCodes error -match glob -result {*has no rating*}
+
+test stress-fail-3 {an instance with the wrong node count} -body {
+    set deck [makeFile "title\n.include $cases/stress_cells.spice\nXDUT a b outer\n.end" short.sp]
+    stress::devices $deck xdut {}
+} -returnCodes error -match glob -result {*has 2 nodes, outer has 3 ports*}
+
+test stress-fail-4 {a missing include} -body {
+    set deck [makeFile "title\n.include tests/cases/absent.spice\nXDUT a b outer\n.end" absent.sp]
+    stress::devices $deck xdut {}
+} -returnCodes error -match glob -result {*cannot read*}
+
+test stress-fail-5 {an instance the deck lacks} -body {
+    stress::devices $cases/stress_deck.sp xnone {}
+} -returnCodes error -match glob -result {*has no instance xnone*}
+
+# --------------------------------------------------------------------------
+# margins from ngspice on known waveforms
+# --------------------------------------------------------------------------
+
+proc runWaves {} {
+    global cases
+    set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
+    set folder [makeDirectory stresswaves]
+    stress::write $folder/stress.ctl [stress::control $pairs $folder/stress.txt]
+    set ::env(STRESS_CONTROL) $folder/stress.ctl
+    exec ngspice -b $cases/stress_waves.sp 2>@1
+    set margins [dict create]
+    set channel [open $folder/stress.txt r]
+    while {[gets $channel line] >= 0} {
+        if {[lindex $line 0] eq "stress"} {
+            dict set margins "[lindex $line 1] [lindex $line 2]" [lindex $line 3]
+        }
+    }
+    close $channel
+    return $margins
+}
+
+test stress-ngspice-1 {known peaks give known margins} -body {
+    set margins [runWaves]
+    lmap key {{xdut.xmp1 gb} {xdut.xmn1 ds} {xdut.x1.xc1 plates} {xdut.xr1 body} {xdut.x1.xd1 junction_reverse} {xdut.x1.xd1 junction_forward}} {
+        format %.3f [dict get $margins $key]
+    }
+} -result {-5.020 3.700 4.000 -1.000 10.000 0.300}
+
+cleanupTests
