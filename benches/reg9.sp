@@ -19,6 +19,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 * below 2 V, so that stress also covers the chain draining behind VOUT.
 * The control block sets t_en and t_off again, with the values that it
 * also hands to the measure.
+.param setpoint    = 9.0
 .param range_level = 1
 .param t_en        = 1u
 .param t_off       = 95u
@@ -28,6 +29,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 * --------------------------------------------------------------------------
 
 .save v(vout) v(xdut.gclk) v(en_pin) i(vsupply) @r.xdut.xdiv.xr20.rend1[i]
+.save v(static_out) v(static_pump) v(static_vdd)
 
 * --------------------------------------------------------------------------
 * control
@@ -59,6 +61,11 @@ echo "t_en $t_en"     >> regulation.par
 echo "window_end $t_off" >> regulation.par
 echo "window 20e-6"  >> regulation.par
 echo "period 200e-9" >> regulation.par
+let level = 0.5 * v(static_vdd)[length(v(static_vdd)) - 1]
+meas tran static_up   find v(static_out) when v(static_pump)=$&level fall=1 td=100u
+meas tran static_down find v(static_out) when v(static_pump)=$&level rise=1 td=160u
+let static_setpoint = (static_up + static_down) / 2
+echo "static_setpoint $&static_setpoint" >> regulation.par
 echo "settle 10e-6"  >> regulation.par
 echo "stress 1"      >> regulation.par
 

@@ -31,6 +31,12 @@ slope: bb_pump and bb_cout open loop, clock edges of 0.5 ns and 4 ns
 .param rhalf     = 780k
 
 * --------------------------------------------------------------------------
+* options
+* --------------------------------------------------------------------------
+
+.options method=gear
+
+* --------------------------------------------------------------------------
 * supplies
 * --------------------------------------------------------------------------
 

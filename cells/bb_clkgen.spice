@@ -43,30 +43,26 @@ XMPEB2 CLKEB    early    VDD    VDD sky130_fd_pr__pfet_01v8 W=13 L=0.18
 * edges. The starving devices sit next to the output with the switch at
 * VSS. The other way round, the long device idles in triode and its
 * channel charge jumps onto the output at the edge.
-* Each starving copy adds about as much drain capacitance as current, so
-* a third copy would barely shorten t_d and would kick NBIAS harder.
+* The starving devices are short (L = 1) so that little channel charge is
+* left to spill onto the output when the switch closes. Two copies of
+* W = 2, L = 4 pushed the slow nodes 0.85 V above VDD at every edge.
 XMP1   slow_b   gclk_buf VDD      VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 $ minimum, fast edge is not timed
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS1A  slow_b   NBIAS    switch_1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 $ NBIAS mirror copy, 1 uA
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1B  slow_b   NBIAS    switch_1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 $ second copy, 2 uA in all
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1   switch_1 gclk_buf VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, a few mV at 2 uA
+XMS1   slow_b   NBIAS    switch_1 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 $ NBIAS copy, about 1.5 uA
++      ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMN1   switch_1 gclk_buf VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, a few mV at 1.5 uA
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XMP2   slow     slow_b   VDD      VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 $ minimum, sets the load on slow_b
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2A  slow     NBIAS    switch_2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 $ NBIAS mirror copy, 1 uA
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2B  slow     NBIAS    switch_2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 $ second copy, 2 uA in all
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2   switch_2 slow_b   VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, a few mV at 2 uA
+XMS2   slow     NBIAS    switch_2 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 $ NBIAS copy, about 1.5 uA
++      ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMN2   switch_2 slow_b   VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, a few mV at 1.5 uA
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NBIAS decoupling
-* The switch nodes step by about 0.1 V at each edge and kick NBIAS through
-* the starving devices' gate-source capacitance. This doubles the gate on
-* the line and holds the dip to about 7 mV.
+* The switch nodes step at each edge and kick NBIAS through the starving
+* devices' gate-source capacitance. This doubles the gate on the line.
 XMDEC  VSS      NBIAS    VSS      VSS sky130_fd_pr__nfet_01v8 W=10 L=10 $ 0.8 pF, as in bb_bias
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -31,11 +31,16 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 * holds it, which moves each trip by I/gm of the pair (near 1.7 mV at tt).
 * Feedback from the output keeps the first stage's swing small, so a
 * decision is not held up by a latched node that must leave the rail first.
-* The source is two devices in series because the PMOS model has no bin
-* beyond L = 20.
-XMH1   HYSTMID PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=17
+* The source is four L = 8 devices in series. A single device beyond L = 8
+* falls in the model's longest bin, where two L = 17 devices in series
+* drove their shared node to -3.7 V in a power-up transient.
+XMH1   HYST1   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH2   HYST    PBIAS   HYSTMID VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=17
+XMH2   HYST2   PBIAS   HYST1   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
++      ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMH3   HYST3   PBIAS   HYST2   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
++      ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMH4   HYST    PBIAS   HYST3   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSA   LOADA   PUMP    HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58

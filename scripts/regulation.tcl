@@ -37,15 +37,16 @@ proc regulation::settings {path} {
     return $settings
 }
 
-# Stress lines written by the deck: "stress DEVICE PAIR MARGIN", after a
-# line "pairs N". Every pair must carry a number.
+# Stress lines written by the deck: "stress CLASS DEVICE PAIR MARGIN",
+# after a line "pairs N". Every pair must carry a number. Returns a dict
+# from each class (lv, hv) and "all" to {margin device pair}, the least.
 proc regulation::stress {path} {
     if {![file readable $path]} {
         error "regulation: cannot read $path"
     }
     set channel [open $path r]
     set expected {}
-    set worst {}
+    set worst [dict create]
     set count 0
     while {[gets $channel line] >= 0} {
         set fields [regexp -all -inline {\S+} $line]
@@ -57,14 +58,17 @@ proc regulation::stress {path} {
                 set expected [lindex $fields 1]
             }
             stress {
-                if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+                if {[llength $fields] != 5 || [lindex $fields 1] ni {lv hv}
+                    || ![string is double -strict [lindex $fields 4]]} {
                     close $channel
                     error "regulation: unparsed stress line '$line'"
                 }
                 incr count
-                lassign $fields - device pair margin
-                if {$worst eq "" || $margin < [lindex $worst 0]} {
-                    set worst [list $margin $device $pair]
+                lassign $fields - class device pair margin
+                foreach key [list $class all] {
+                    if {![dict exists $worst $key] || $margin < [lindex [dict get $worst $key] 0]} {
+                        dict set worst $key [list $margin $device $pair]
+                    }
                 }
             }
             default {
@@ -132,6 +136,10 @@ proc regulation::figures {columns settings} {
     dict set figures idd_ua [expr {-1e6 * [wave::mean $times $supply $from $to]}]
     dict set figures idiv_ua [expr {1e6 * [wave::mean $times $divider $from $to]}]
     dict set figures cycles [expr {max(0, [llength $windowStarts] - 1)}]
+    if {[info exists static_setpoint]} {
+        # mean over the ripple against the static set point of this corner
+        dict set figures shift_pct [expr {100.0 * ([dict get $figures vout_mean] - $static_setpoint) / $setpoint}]
+    }
 
     # start-up, to 2% below the set point
     set target [expr {0.98 * $setpoint}]
@@ -183,10 +191,10 @@ proc regulation::main {argv} {
     set settings [regulation::settings [file join $folder regulation.par]]
     set columns [wave::read [file join $folder regulation.dat]]
     set figures [regulation::figures $columns $settings]
-    foreach name {regulating vout_mean ripple_mv t_start_us idd_ua idiv_ua cycles} {
+    foreach name {regulating vout_mean ripple_mv t_start_us idd_ua idiv_ua cycles shift_pct} {
         if {[dict exists $figures $name]} {
             puts [format "%s = %.6g" $name [dict get $figures $name]]
-        } else {
+        } elseif {$name ne "shift_pct"} {
             puts "$name: not reached in this run"
         }
     }
@@ -194,9 +202,14 @@ proc regulation::main {argv} {
         if {![regulation::discharged $columns $settings 2.0]} {
             error "regulation: VOUT did not fall below 2 V after EN fell, so stress has not covered the discharge"
         }
-        lassign [regulation::stress [file join $folder stress.txt]] margin device pair
-        puts [format "stress_margin_v = %.4g" $margin]
-        puts "stress_worst: $device $pair"
+        set worst [regulation::stress [file join $folder stress.txt]]
+        foreach {key figure} {all stress_margin_v hv stress_hv_margin_v lv stress_lv_margin_v} {
+            if {[dict exists $worst $key]} {
+                lassign [dict get $worst $key] margin device pair
+                puts [format "%s = %.4g" $figure $margin]
+                puts "${figure}_at: $device $pair"
+            }
+        }
     } elseif {[dict exists $settings stress]} {
         error "regulation: the deck asks for stress figures but wrote no stress.txt"
     }

@@ -220,7 +220,13 @@ proc stress::flatten {subckts name nodes model prefix} {
     return $devices
 }
 
-# Terminal pairs of every device: {device pair kind rating nodeA nodeB}.
+# Low-voltage devices are rated at the supply's top, so their margin is
+# reported apart from the high-voltage devices' and wells'.
+proc stress::class {kind} {
+    return [expr {$kind in {nfet_01v8 pfet_01v8} ? "lv" : "hv"}]
+}
+
+# Terminal pairs of every device: {device pair mode rating nodeA nodeB class}.
 proc stress::pairs {devices substrate} {
     set pairs {}
     foreach device $devices {
@@ -231,7 +237,7 @@ proc stress::pairs {devices substrate} {
         }
         foreach rule [dict get $stress::ratings $kind] {
             lassign $rule pair first second mode rating
-            lappend pairs [list $path $pair $mode $rating [dict get $at $first] [dict get $at $second]]
+            lappend pairs [list $path $pair $mode $rating [dict get $at $first] [dict get $at $second] [stress::class $kind]]
         }
     }
     return $pairs
@@ -285,7 +291,7 @@ proc stress::control {pairs output} {
     set lines [list "* control lines, sourced after the transient" ".control"]
     set count 0
     foreach pair $pairs {
-        lassign $pair path name mode rating nodeA nodeB
+        lassign $pair path name mode rating nodeA nodeB class
         set a [stress::vector $nodeA]
         set b [stress::vector $nodeB]
         switch -- $mode {
@@ -301,7 +307,7 @@ proc stress::control {pairs output} {
             }
             incr count
             lappend lines "let stress_$count = $limit - $expression"
-            lappend lines "echo \"stress $path $label \$&stress_$count\" >> $output"
+            lappend lines "echo \"stress $class $path $label \$&stress_$count\" >> $output"
         }
     }
     set lines [linsert $lines 2 "echo \"pairs $count\" > $output"]

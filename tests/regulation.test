@@ -108,6 +108,15 @@ test regulation-known-5 {two bursts in the window are too few} -body {
     list [dict get $figures regulating] [dict get $figures cycles]
 } -result {0 1}
 
+test regulation-shift-1 {mean below the static set point gives a negative shift} -body {
+    set figures [regulation::figures [synthetic] [regulation::settings $cases/regulation_static.par]]
+    format %.3f [dict get $figures shift_pct]
+} -result {-0.278}
+
+test regulation-shift-2 {no static set point, no shift figure} -body {
+    dict exists [regulation::figures [synthetic] [settings]] shift_pct
+} -result {0}
+
 test regulation-bursts-1 {burst starts and stops, edges not swapped} -body {
     set times {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     set clock {0 1 0 1 0 0 0 0 0 1 0 1 0 0 0 0}
@@ -122,16 +131,17 @@ test regulation-discharge-1 {the run must reach 2 V after EN falls} -body {
 # worst of several, in both orders
 # --------------------------------------------------------------------------
 
-test regulation-stress-1 {least margin in the middle} -body {
+test regulation-stress-1 {least margin in the middle, and each class's own} -body {
     regulation::stress $cases/stress_low_middle.txt
-} -result {0.25 xdut.xp.x2 ds}
+} -result {lv {0.25 xdut.xp.x2 ds} all {0.25 xdut.xp.x2 ds} hv {2.5 xdut.xc.x3 plates}}
 
 test regulation-stress-2 {the same, reversed} -body {
-    regulation::stress $cases/stress_low_middle_reversed.txt
-} -result {0.25 xdut.xp.x2 ds}
+    set worst [regulation::stress $cases/stress_low_middle_reversed.txt]
+    list [dict get $worst all] [dict get $worst lv] [dict get $worst hv]
+} -result {{0.25 xdut.xp.x2 ds} {0.25 xdut.xp.x2 ds} {2.5 xdut.xc.x3 plates}}
 
 test regulation-stress-3 {a negative margin first} -body {
-    regulation::stress $cases/stress_negative_first.txt
+    dict get [regulation::stress $cases/stress_negative_first.txt] all
 } -result {-0.4 xdut.xp.x1 gs}
 
 test regulation-extremes-1 {minimum before maximum and after it} -body {
@@ -179,8 +189,16 @@ test fail-5 {settings without the end of the window} -body {
     regulation::settings $cases/regulation_noend.par
 } -returnCodes error -match glob -result {*does not set window_end*}
 
+test fail-10 {a static set point without a number} -body {
+    regulation::settings $cases/regulation_static_blank.par
+} -returnCodes error -match glob -result {*unparsed line*}
+
 test fail-6 {a stress pair without a number} -body {
     regulation::stress $cases/stress_blank.txt
+} -returnCodes error -match glob -result {*unparsed stress line*}
+
+test fail-9 {a stress line of no known class} -body {
+    regulation::stress $cases/stress_unknown_class.txt
 } -returnCodes error -match glob -result {*unparsed stress line*}
 
 test fail-7 {fewer stress pairs than announced} -body {

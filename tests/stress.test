@@ -38,12 +38,12 @@ test stress-flatten-2 {ports map to the deck's nodes, inner nets get the path} -
 test stress-pairs-1 {ratings and terminal order of a thick NMOS} -body {
     set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
     list [pairNamed $pairs xdut.xmn1 gd] [pairNamed $pairs xdut.xmn1 bs]
-} -result {{xdut.xmn1 gd abs 10.5 xdut.mid a} {xdut.xmn1 bs reverse 5.5 xdut.well b}}
+} -result {{xdut.xmn1 gd abs 10.5 xdut.mid a hv} {xdut.xmn1 bs reverse 5.5 xdut.well b hv}}
 
 test stress-pairs-2 {a PMOS well is judged against the substrate node} -body {
     set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
     pairNamed $pairs xdut.xmp1 well
-} -result {xdut.xmp1 well junction 11.0 0 xdut.nw}
+} -result {xdut.xmp1 well junction 11.0 0 xdut.nw lv}
 
 test stress-pairs-3 {deep n-well diode: anode on the substrate, two terms} -body {
     set pairs [stress::pairs [stress::devices $cases/stress_deck.sp xdut {}] 0]
@@ -99,7 +99,7 @@ proc runWaves {} {
     set channel [open $folder/stress.txt r]
     while {[gets $channel line] >= 0} {
         if {[lindex $line 0] eq "stress"} {
-            dict set margins "[lindex $line 1] [lindex $line 2]" [lindex $line 3]
+            dict set margins "[lindex $line 2] [lindex $line 3]" [lindex $line 4]
         }
     }
     close $channel

@@ -1,0 +1,138 @@
+============================
+boltbias design notes
+============================
+
+Each entry is a failure met while the first cut was designed, with its
+cause and the change that removed it. Figures come from the schematic, on
+the block benches named, at tt unless a corner is given.
+
+1. Pump
+=======
+
+1.1 Wide switches made the output depend on clock slope
+-------------------------------------------------------
+
+With charge-transfer switches of W = 10 um, a scratch run at tt with a
+2 Mohm load gave 9.369 V with 0.5 ns edges and 9.122 V with 4 ns edges, a
+2.6% change. Reverse current flowed through the switch while the phase
+edge was still moving. At W = 3 um the same run changed by 0.08%.
+
+1.2 Floating stack middles broke the operating point
+----------------------------------------------------
+
+The middle plates of the series MIM stacks have no DC path. Gmin and
+source stepping failed, and ngspice fell back to a transient operating
+point without saying so. A shunt on every node converged but left the
+middles at 0 V, so one half of a stack saw about 1.5 V more than the
+other. Every bench that holds bb_pump now starts at power-up from all
+nodes at 0 V (uic) with the supply ramped in 100 ns, which is how silicon
+charges the stacks.
+
+1.3 M_D's body on V(k-3) overstressed it
+----------------------------------------
+
+With the diode-connected NMOS that refills Vaux in a p-well on V(k-3),
+its body-to-source voltage reached 5.66 V at VOUT = 9.2 V. M_D runs at a
+few nA, so its body effect lowered Vaux by only about 0.6 V, not the
+1.6 V expected. The p-well was moved to V(k-2), which gives 3.98 to
+4.42 V at 9.27 V over the corners.
+
+1.4 Switch gate above threshold at the CLK edge
+-----------------------------------------------
+
+With M_D at W = 1, L = 1 and the auxiliary PMOS at W = 4, the switch gate
+stood 0.07 to 0.23 V above threshold when CLK moved, because M_D refilled
+Vaux within t_d. A weaker M_D (W = 0.42, L = 4, and L = 8 in stage 1) and
+an auxiliary PMOS of W = 16 bring every stage below threshold at every
+corner. The cost is a forward-biased PMOS drain junction for a few ns of
+every cycle (section 1 of the design review table).
+
+1.5 An n-well above its rating
+------------------------------
+
+The stage 7 clamp first went to the boost node, which put an n-well at
+VOUT + 1.8 V, 11.1 to 11.3 V at 9.27 V against the 11 V rating. The clamp
+now goes to VPUMP, and the highest n-well is 10.4 to 10.6 V.
+
+2. Clock generator and gating latch
+===================================
+
+2.1 Starving device at the rail
+-------------------------------
+
+With the starving device at VSS and the switch at the output, t_d fell to
+2.7 ns on one edge and 0.6 ns on the other. The L = 4 device idles in
+triode, and its channel charge jumps onto the few-fF output when the
+switch closes. The starving device now sits next to the output.
+
+2.2 One inverter starved on both rails
+--------------------------------------
+
+t_d grew to 29 to 35 ns. While one side pulls, the other side's starving
+device keeps feeding the output from its floating source node. Two
+NMOS-starved inverters in series replace it.
+
+2.3 Kick on NBIAS
+-----------------
+
+Each starved stage's switch node steps by about 0.1 V at an edge and
+kicked NBIAS down by about 12 mV through the starving devices' gate
+capacitance, which cut the starving current during the delay itself. A
+local 0.8 pF gate capacitor holds the dip to 6 to 8 mV.
+
+2.4 Leakage with the clock stopped
+----------------------------------
+
+The gated current was 16.3 uA at ff_hot, because an off PMOS of
+L = 0.15 um leaks about 180 nA/um there. Every PMOS of bb_clkgen is drawn
+at L = 0.18 um, which gives 0.16 uA.
+
+2.5 Bench step size
+-------------------
+
+A PUMP edge in the latch bench that started at the same instant as a CLK
+edge stopped ngspice with "timestep too small". The sweep carries an odd
+0.1 ns offset. A 20 ps step limit also made the runs five times slower
+for the same figures within 0.02 ns.
+
+3. Comparator and divider
+=========================
+
+3.1 Cross-coupled load too slow
+-------------------------------
+
+Diode loads with cross-coupled PMOS (ratio 1.06) took 540 ns to decide at
+10 mV of overdrive, because the losing node rose to the rail and had to
+come back about 1 V on a few hundred nA. Plain diode loads with the
+hysteresis current steered by the output replace them.
+
+3.2 Idle current at ff_hot
+--------------------------
+
+The comparator drew 8 to 9 uA at ff_hot while VFB sat in the hysteresis
+band, because the second stage's output rests about 0.3 V inside the
+rails and the following inverter conducted. That inverter is now starved
+from PBIAS (0.5 uA) and NBIAS (0.25 uA).
+
+3.3 Offset over budget
+----------------------
+
+The offset was 3.3 mV sigma, 1.1% at 3 sigma against the 1.0% budget.
+The first stage's gain is only about 1.5, so the second-stage mirror
+counted almost one for one. Its NMOS went from L = 2 to L = 4, which gives
+2.6 mV.
+
+3.4 Mux resistance near threshold
+---------------------------------
+
+At 0.9 V on a 1.62 V supply both halves of each transmission gate sit near
+threshold, about 1.4 Mohm at ss_cold for W = 2 and 4 um. Gates of W = 10
+and 16 um at L = 0.15 um bring it to 100 to 250 kohm, with about 20 pA of
+off leakage at ff_hot.
+
+3.5 Inverter threshold at ss_cold
+---------------------------------
+
+A high inverter threshold after the second stage failed at ss_cold, where
+the PMOS threshold is 0.9 to 1.0 V. Moving the threshold onto the NMOS
+side slowed ff_hot to 179 ns and was not kept.

@@ -1,0 +1,171 @@
+==========================
+boltbias design review
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was broken by reading and hand calculation before any circuit
+existed, and fixed. The table below keeps each finding with its failing
+case, its severity, the fix now in the circuit, and the bench or row that
+covers it. Present results are from the schematic, on the runs named in
+the README's results table (tt unless a corner is given).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 24 14 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - DR1
+     - After EN falls the chain drains behind VOUT while Vaux only leaks,
+       so a switch gate and its auxiliary PMOS see about 6.4 V against
+       5.5 V.
+     - Blocks the product
+     - Three diode-connected PMOS from each Vaux to V(k+1) (stage 7 to
+       VPUMP), off in operation.
+     - reg9 runs on with EN low until VOUT is under 2 V; row stress over
+       the whole run.
+     - High-voltage margin +0.13 V at tt (least: M_D of stage 5, gate to
+       body). Row stress misses on the 1.8 V devices, see section 3.
+   * - DR2
+     - From all nodes at 0 V the first stages rise before the later
+       ones, so a deep n-well tied to a later node is forward biased and
+       a vertical PNP drains pump charge.
+     - Blocks the product
+     - Every deep n-well is tied to its own p-well, with the kit's
+       well-to-substrate diode of the drawn area in the schematic.
+     - Row stress counts each well junction, forward bias past 0.3 V as
+       a negative margin. LVS of the drawn core is not built yet.
+     - Least well forward margin +0.28 V at tt (deep n-well of stage 7).
+   * - DR3
+     - M_D refills Vaux from V(k+1) during t_d, so the switch is still on
+       when CLK moves and reverse current flows.
+     - Costs the technique
+     - M_D weakened (W = 0.42, L = 4) in its own p-well. The p-well moved
+       from V(k-3) to V(k-2), because at the nA that M_D carries its body
+       effect lowers Vaux by only 0.6 V while its body-source voltage
+       reached 5.66 V.
+     - Row slope; the pump bench prints each switch's gate overdrive at
+       the CLK edge.
+     - Every switch below threshold at the edge at every corner (worst
+       -0.06 V at ff_cold). slope 0.03% to 0.59% over the corners.
+   * - DR4
+     - One starved inverter delays one clock edge only.
+     - Costs the technique
+     - Two NMOS-starved inverters in series delay both edges.
+     - The clkgen bench prints t_d for each edge; slope measures t_d at
+       its corner and uses it.
+     - t_d 4.5 and 5.4 ns at tt, 3.1 to 7.7 ns over the corners.
+   * - DR5
+     - res_xhigh_po loses its temperature coefficient in ngspice, so a
+       24 Mohm string would draw 0.56 uA at 125 C while simulating
+       0.44 uA.
+     - Costs row idiv in silicon
+     - A 30 Mohm string, 0.457 uA at 9.27 V, low resistance and 125 C by
+       hand with the kit's coefficient (in the cell).
+     - Row idiv, and the hand sum in bb_div.
+     - 0.30 uA at tt in reg9 (the simulation leaves the coefficient out).
+   * - DR6
+     - With a latency of one clock period the 6 V range's ripple reaches
+       220 to 250 mV.
+     - Costs row ripple6
+     - Latency from a VOUT step to PUMP under 150 ns.
+     - Row ripple6; the latency bench.
+     - Latency 136 ns at ss_cold (9 V range). ripple6 84 to 94 mV over
+       the corners.
+   * - DR7
+     - C_aux of stage 3 sees about 5.6 V.
+     - Costs row stress
+     - C_aux is two MIMs in series from stage 3, C_u from stage 4.
+     - Row stress.
+     - Least MIM margin +0.29 V at tt (boost capacitor stack).
+   * - DR8
+     - CTS_7's gate is charged from the DC node VPUMP and has about 0 V
+       of drive at ss_cold, so start-up takes 45 us, not 29 us.
+     - Halves the margin of row start
+     - A boost node, charged from V7 and kicked on CLKB, swings above
+       VPUMP and feeds M_D of stage 7.
+     - Rows start and model.
+     - t_start 27.2 us at tt. The model is not built yet.
+   * - DR9
+     - 0.35 um segments give 1.1% of ratio error at 3 sigma.
+     - Minor
+     - 0.69 um segments.
+     - Rows reg9_mismatch, reg6_mismatch, and the project's reg9_random
+       and reg6_random.
+     - See the README's results table.
+   * - DR10
+     - About 8 pF on CLK behind 1 kohm gives 18 ns edges, so the slope
+       row cannot fail.
+     - Costs the row's meaning
+     - The phases are driven through 10 ohm and the edges are measured
+       at the pump pins.
+     - slope prints edge_fast_ns and edge_slow_ns.
+     - 0.49 to 0.50 ns and 4.04 to 4.05 ns at every corner.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification found three more
+cases. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - R1
+     - The set point with mismatch and the nominal mean over the ripple
+       are judged in separate rows, so a part can pass both and still
+       regulate outside 3%.
+     - Costs rows reg9 and reg6 in silicon
+     - Two project rows per range split the 3% as budgeted: 3 sigma of
+       the mismatched set point within 1.1% (reg9_random, reg6_random),
+       and the nominal mean over the ripple within 1.9%
+       (reg9_systematic, reg6_systematic). Together they bound every
+       part.
+     - Figures in the README's results table; a miss is listed in the
+       pending list.
+   * - R2
+     - A floating middle plate of a series MIM stack settles where
+       leakage puts it, and at 2 to 1 leakage one half sees 6 V.
+     - Costs row stress in silicon
+     - bb_cout's middle plate is tied to the divider's mid tap, which
+       sets it through 7.5 Mohm and matches the capacitive split. The
+       pump's own stacks have no DC path yet: a res_xhigh_po balancing
+       pair would need about 4 Gohm a half, and off MOS devices cannot be
+       shown to dominate a leakage that the kit does not model.
+     - Project row cout_midplate (bench midplate, 4 to 1 leakage):
+       4.64 V against 5.0 V. The pump stacks are on the pending list.
+   * - R3
+     - The plan's fallback for ripple6 takes the output from V4, which
+       cannot reach 5.82 V at ss_cold and delivers charge on the other
+       clock phase.
+     - Would fail late
+     - The fallback is not needed: ripple6 is 84 to 94 mV at every
+       corner with seven stages. Should it ever be built, its output
+       must come from V5 (about 7 V at ss_cold, charge on V7's phase).
+     - Row ripple6.
+
+3. Open after the first cut
+===========================
+
+Row stress misses on 1.8 V devices. The plan rates them at 1.98 V, the
+supply's top, so any overshoot of a logic node past the rail counts
+against them. The clock-gating latch's internal nodes overshoot by up to
+0.45 V at tt through gate-drain coupling (least margin -0.27 V at tt).
+The high-voltage devices and wells keep a positive margin at tt. The
+auxiliary PMOS's drain junction to its n-well is forward biased by up to
+1.0 V for a few ns of each cycle while C_aux pulls the switch gate down.
+The stress row judges a MOS junction in reverse only, so this is not in
+its figure. Its vertical PNP injects a few fC a cycle into the
+substrate.
