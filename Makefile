@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := $(wildcard cells/*.spice)
 
-.PHONY: all stress sim tcltest signoff test clean
+.PHONY: all stress sim tcltest signoff test results clean
 
 all: stress
 
@@ -43,6 +43,11 @@ signoff: stress
 	done
 
 test: tcltest signoff
+
+# The README's results table, typed out from the last sign-off run.
+results:
+	tclsh scripts/results_table.tcl build/signoff/boltbias/spec/values.csv \
+	    signoff/boltbias.limits.toml signoff/boltbias.toml
 
 clean:
 	rm -rf build

@@ -136,3 +136,59 @@ off leakage at ff_hot.
 A high inverter threshold after the second stage failed at ss_cold, where
 the PMOS threshold is 0.9 to 1.0 V. Moving the threshold onto the NMOS
 side slowed ff_hot to 179 ns and was not kept.
+
+3.6 Hysteresis source in the model's longest bin
+------------------------------------------------
+
+The 40 nA hysteresis source was two PMOS of W = 0.5, L = 17 um in series.
+In the closed-loop run their shared node fell to -3.7 V during power-up,
+though both devices were on, which no charge path explains. Lengths over
+8 um fall in the model's longest bin. Four devices of L = 8 um in series
+give the same current (hysteresis 3.39 mV at tt) and no such excursion.
+
+4. Closed loop
+==============
+
+4.1 Charge spill in the starved inverters
+-----------------------------------------
+
+In the joined loop the two starved nodes of bb_clkgen rose 0.85 V above
+VDD at every GCLK edge, because two W = 2, L = 4 starving devices per
+stage spilled their channel charge onto a node of about 13 fF when the
+switch below them closed. One W = 0.7, L = 1 device per stage carries
+about the same current with a tenth of the channel. t_d is now 4.5 and
+5.4 ns at tt and 3.1 to 7.7 ns over the corners.
+
+4.2 Trapezoidal ringing on latch nodes
+--------------------------------------
+
+With the default trapezoidal integration, a stacked node of bb_icg went
+to 3.0 V and stayed there while its neighbour rang point to point by
+0.2 V. The closed-loop and slope benches integrate with Gear, which
+removed it. The overshoot that is left is gate-drain coupling at the
+latch's edges (section 3 of the design review table).
+
+4.3 Static set point needs a settled divider
+--------------------------------------------
+
+The first static set point in the closed-loop bench ramped the replica's
+VOUT 20 us after power-up and read 6.038 V on the 6 V range with 60 mV of
+hysteresis, against 5.986 V and 25 mV on the trip bench. The ladder passes
+about 94% of a step at once and the rest settles through the 30 Mohm
+string, so VFB still lagged. The replica now waits 90 us and ramps at
+under 5 mV/us.
+
+4.4 Start-up overshoot from the divider's lag (open)
+----------------------------------------------------
+
+The ladder's capacitors pass about 94% of a fast VOUT change to VFB, the
+rest being lost to the comparator's gate, the mux junctions and the
+string's poly capacitance to substrate, and the remainder settles through
+the 30 Mohm string with a time constant of about 30 us. During start-up
+the loop therefore regulates VOUT high and then walks it down. In the
+reg9 run at ss_cold VOUT peaks at 9.26 V at 45 us, and the mean still
+falls by about 8 mV every 5 us in the window from 75 to 95 us. The rows
+are met, but the window's mean is not yet a settled value. The fix is to
+raise the ladder's upper capacitors by the parasitic load at TAP9 and
+TAP6, so that a step divides at once as it does at DC. It is not made
+yet.

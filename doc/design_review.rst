@@ -8,8 +8,9 @@ boltbias design review
 The plan was broken by reading and hand calculation before any circuit
 existed, and fixed. The table below keeps each finding with its failing
 case, its severity, the fix now in the circuit, and the bench or row that
-covers it. Present results are from the schematic, on the runs named in
-the README's results table (tt unless a corner is given).
+covers it. Present results are from the schematic: row figures from the
+run in the README's results table, and block figures from `signoff sim`
+runs of the bench named (tt unless a corner is given).
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,9 @@ the README's results table (tt unless a corner is given).
        VPUMP), off in operation.
      - reg9 runs on with EN low until VOUT is under 2 V; row stress over
        the whole run.
-     - High-voltage margin +0.13 V at tt (least: M_D of stage 5, gate to
-       body). Row stress misses on the 1.8 V devices, see section 3.
+     - High-voltage margin +0.13 V at tt and +0.04 V at ff_cold (least:
+       M_D of stage 5, gate to body). Row stress misses on the 1.8 V
+       devices, see section 3.
    * - DR2
      - From all nodes at 0 V the first stages rise before the later
        ones, so a deep n-well tied to a later node is forward biased and
@@ -41,7 +43,8 @@ the README's results table (tt unless a corner is given).
        well-to-substrate diode of the drawn area in the schematic.
      - Row stress counts each well junction, forward bias past 0.3 V as
        a negative margin. LVS of the drawn core is not built yet.
-     - Least well forward margin +0.28 V at tt (deep n-well of stage 7).
+     - No well junction is forward biased by more than 1 mV at any
+       corner.
    * - DR3
      - M_D refills Vaux from V(k+1) during t_d, so the switch is still on
        when CLK moves and reverse current flows.
@@ -53,7 +56,8 @@ the README's results table (tt unless a corner is given).
      - Row slope; the pump bench prints each switch's gate overdrive at
        the CLK edge.
      - Every switch below threshold at the edge at every corner (worst
-       -0.06 V at ff_cold). slope 0.03% to 0.59% over the corners.
+       -0.06 V at ff_cold, pump bench). slope 0.03% to 0.59% over the
+       corners.
    * - DR4
      - One starved inverter delays one clock edge only.
      - Costs the technique
@@ -76,14 +80,14 @@ the README's results table (tt unless a corner is given).
      - Costs row ripple6
      - Latency from a VOUT step to PUMP under 150 ns.
      - Row ripple6; the latency bench.
-     - Latency 136 ns at ss_cold (9 V range). ripple6 84 to 94 mV over
-       the corners.
+     - Latency 136 ns at ss_cold (9 V range, latency bench). ripple6 70
+       to 93 mV over the corners.
    * - DR7
      - C_aux of stage 3 sees about 5.6 V.
      - Costs row stress
      - C_aux is two MIMs in series from stage 3, C_u from stage 4.
      - Row stress.
-     - Least MIM margin +0.29 V at tt (boost capacitor stack).
+     - Least MIM margin +0.28 V at ff_cold (boost capacitor stack).
    * - DR8
      - CTS_7's gate is charged from the DC node VPUMP and has about 0 V
        of drive at ss_cold, so start-up takes 45 us, not 29 us.
@@ -91,7 +95,8 @@ the README's results table (tt unless a corner is given).
      - A boost node, charged from V7 and kicked on CLKB, swings above
        VPUMP and feeds M_D of stage 7.
      - Rows start and model.
-     - t_start 27.2 us at tt. The model is not built yet.
+     - t_start 27.2 us at tt and 37.6 us at ss_cold. The model is not
+       built yet.
    * - DR9
      - 0.35 um segments give 1.1% of ratio error at 3 sigma.
      - Minor
@@ -133,8 +138,8 @@ cases. Each was checked with the shortest run that shows it.
        and the nominal mean over the ripple within 1.9%
        (reg9_systematic, reg6_systematic). Together they bound every
        part.
-     - Figures in the README's results table; a miss is listed in the
-       pending list.
+     - Every sample within 8.877 to 9.072 V and 5.924 to 6.042 V, and
+       the shift within 0.10% to 0.28%, so every row is met.
    * - R2
      - A floating middle plate of a series MIM stack settles where
        leakage puts it, and at 2 to 1 leakage one half sees 6 V.
@@ -151,7 +156,7 @@ cases. Each was checked with the shortest run that shows it.
        cannot reach 5.82 V at ss_cold and delivers charge on the other
        clock phase.
      - Would fail late
-     - The fallback is not needed: ripple6 is 84 to 94 mV at every
+     - The fallback is not needed: ripple6 is 70 to 93 mV at every
        corner with seven stages. Should it ever be built, its output
        must come from V5 (about 7 V at ss_cold, charge on V7's phase).
      - Row ripple6.
@@ -162,8 +167,10 @@ cases. Each was checked with the shortest run that shows it.
 Row stress misses on 1.8 V devices. The plan rates them at 1.98 V, the
 supply's top, so any overshoot of a logic node past the rail counts
 against them. The clock-gating latch's internal nodes overshoot by up to
-0.45 V at tt through gate-drain coupling (least margin -0.27 V at tt).
-The high-voltage devices and wells keep a positive margin at tt. The
+0.45 V at tt through gate-drain coupling (least margin -0.27 V at tt,
+-0.49 V at ff_cold). The high-voltage devices and wells keep a positive
+margin at every corner, the least being +0.04 V at ff_cold between the
+gate and body of stage 5's M_D. The
 auxiliary PMOS's drain junction to its n-well is forward biased by up to
 1.0 V for a few ns of each cycle while C_aux pulls the switch gate down.
 The stress row judges a MOS junction in reverse only, so this is not in

@@ -1,0 +1,153 @@
+# ==========================================================================
+# results_table.tcl   README results table from a sign-off run
+# ==========================================================================
+
+namespace eval results {}
+
+# --------------------------------------------------------------------------
+# inputs
+# --------------------------------------------------------------------------
+
+# [[spec]] rows of TOML files: a dict from row name to a dict of its keys
+# (min, max, unit, stretch). Only the flat "key = value" lines of a [[spec]]
+# table are read; other tables are skipped.
+proc results::rows {paths} {
+    set rows [dict create]
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "results: cannot read $path"
+        }
+        set channel [open $path r]
+        set inSpec 0
+        set current {}
+        while {[gets $channel line] >= 0} {
+            set line [string trim [regsub {#.*$} $line {}]]
+            if {$line eq ""} {
+                continue
+            }
+            if {[string index $line 0] eq "\["} {
+                if {$current ne ""} {
+                    dict set rows [dict get $current name] $current
+                }
+                set inSpec [expr {$line eq "\[\[spec\]\]"}]
+                set current {}
+                continue
+            }
+            if {$inSpec && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                dict set current $key [string trim $value {"}]
+            }
+        }
+        if {$current ne ""} {
+            dict set rows [dict get $current name] $current
+        }
+        close $channel
+    }
+    return $rows
+}
+
+# Values of a run's spec/values.csv: a dict from row name to a dict from
+# corner to the list of its values, and each row's netlist.
+proc results::values {path} {
+    if {![file readable $path]} {
+        error "results: cannot read $path"
+    }
+    set channel [open $path r]
+    set header [gets $channel]
+    if {$header ne "row,where,value,unit,netlist"} {
+        close $channel
+        error "results: $path has the header '$header'"
+    }
+    set values [dict create]
+    while {[gets $channel line] >= 0} {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            close $channel
+            error "results: unparsed line in $path: '$line'"
+        }
+        lassign $fields row where value unit netlist
+        set corner [lindex $where 0]
+        set list {}
+        if {[dict exists $values $row $corner]} {
+            set list [dict get $values $row $corner]
+        }
+        dict set values $row $corner [linsert $list end $value]
+        dict set values $row netlist $netlist
+    }
+    close $channel
+    return $values
+}
+
+# --------------------------------------------------------------------------
+# table
+# --------------------------------------------------------------------------
+
+proc results::limit {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts ">= [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "<= [dict get $row max]"
+    }
+    set text [join $parts ", "]
+    if {[dict exists $row unit]} {
+        append text " [dict get $row unit]"
+    }
+    if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+        append text " (stretch)"
+    }
+    return $text
+}
+
+# One cell: a lone value, or the least and greatest of a corner's samples.
+proc results::cell {list} {
+    if {[llength $list] == 0} {
+        return "not run"
+    }
+    set sorted [lsort -real $list]
+    if {[llength $sorted] == 1} {
+        return [format %.4g [lindex $sorted 0]]
+    }
+    return [format "%.4g to %.4g (%d samples)" [lindex $sorted 0] [lindex $sorted end] [llength $sorted]]
+}
+
+proc results::table {rows values corners} {
+    set lines [list "| Row | Limit | [join $corners { | }] | Netlist |"]
+    lappend lines "|[string repeat ---| [expr {[llength $corners] + 3}]]"
+    dict for {name row} $rows {
+        if {![dict exists $values $name]} {
+            lappend lines "| $name | [results::limit $row] |[string repeat { not run |} [llength $corners]] |"
+            continue
+        }
+        set cells {}
+        foreach corner $corners {
+            if {[dict exists $row corners] && $corner ni [regexp -all -inline {[\w]+} [dict get $row corners]]} {
+                lappend cells "not judged"
+                continue
+            }
+            set list [expr {[dict exists $values $name $corner] ? [dict get $values $name $corner] : {}}]
+            lappend cells [results::cell $list]
+        }
+        lappend lines "| $name | [results::limit $row] | [join $cells { | }] | [dict get $values $name netlist] |"
+    }
+    return [join $lines \n]
+}
+
+# --------------------------------------------------------------------------
+# main
+# --------------------------------------------------------------------------
+
+proc results::main {argv} {
+    if {[llength $argv] < 2} {
+        error "usage: results_table.tcl VALUES_CSV CONFIG_TOML ..."
+    }
+    set paths [lassign $argv csv]
+    puts [results::table [results::rows $paths] [results::values $csv] {tt ss_cold ff_cold ff_hot}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "results_table.tcl"} {
+    if {[catch {results::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
