@@ -82,8 +82,8 @@ resistors and wells (stress_hv_margin_v) and for the 1.8 V devices
 
 The 1.8 V devices are rated at 1.98 V, the supply's top, so the gate-drain
 overshoot of the latch's internal nodes at each clock edge counts against
-them. Row stress is on the pending list with these figures. The run took
-30 minutes on 8 cores (`make test`, of which `signoff run` 29.9 minutes).
+them. Row stress is on the pending list with these figures. `.ci/run` on a
+fresh clone took 28 minutes on 8 cores and gave the same table.
 
 
 ## 2. Commands
