@@ -9,7 +9,7 @@ namespace eval results {}
 # --------------------------------------------------------------------------
 
 # [[spec]] rows of TOML files: a dict from row name to a dict of its keys
-# (min, max, unit, stretch). Only the flat "key = value" lines of a [[spec]]
+# (min, max, unit, stretch, corners). Only the flat "key = value" lines of a [[spec]]
 # table are read; other tables are skipped.
 proc results::rows {paths} {
     set rows [dict create]
