@@ -1,16 +1,21 @@
 trip: output-referred thresholds of bb_div and bb_comp on both ranges
+* ==========================================================================
+* trip.sp   comparator thresholds referred to the output
+* ==========================================================================
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * include
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 .include cells/bb_bias.spice
 .include cells/bb_cout.spice
 .include cells/bb_div.spice
 .include cells/bb_comp.spice
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * parameters
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 * VOUT rises from vlow to vhigh and falls back at 2 mV/us, so a comparator
 * delay of 200 ns moves a threshold by 0.4 mV and the mean by far less. The
 * span is 3.2% each side of the set point, past the row's limits.
@@ -21,16 +26,18 @@ trip: output-referred thresholds of bb_div and bb_comp on both ranges
 .param tturn = {tedge + (vhigh - vlow)/rate}
 .param tend  = {tturn + (vhigh - vlow)/rate}
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * supplies
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 VDD    vdd_src 0       {vdd}
 RDD    vdd_src vdd     1
 IBIAS  vdd     ibias   1u
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * stimulus
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 VREF   vref_src  0     {vref}
 RREF   vref_src  vref  10k
 VRANGE range_src 0     {vdd*rsel}
@@ -38,24 +45,27 @@ RRANGE range_src range 1k
 VOUT   vout_src  0     PWL(0 {vlow} {tedge} {vlow} {tturn} {vhigh} {tend} {vlow} 1 {vlow})
 ROUT   vout_src  vout  1k
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * DUT
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 XBIAS  ibias nbias pbias vdd 0 bb_bias
 XDIV   vout vmid range vfb vdd 0 bb_div
 XCOMP  vfb vref nbias pbias pump vdd 0 bb_comp
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * load
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 * bb_cout is the divider's real load on VMID. PUMP drives the latch input
 * of bb_icg.
 XCOUT  vout vmid 0 bb_cout
 CPUMP  pump 0 5f
 
-* ==========================================================================
+* --------------------------------------------------------------------------
 * control
-* ==========================================================================
+* --------------------------------------------------------------------------
+
 .control
 set num_threads=1
 save v(vout) v(vfb) v(vmid) v(pump) v(vdd) i(VOUT)
