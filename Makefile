@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := $(wildcard cells/*.spice)
 
-.PHONY: all stress sim tcltest signoff test results clean
+.PHONY: all stress sim crossings tcltest signoff test results clean
 
 all: stress
 
@@ -27,6 +27,11 @@ stress: build/stress/reg9_save.inc build/stress/reg9_stress.ctl
 
 sim: stress
 	$(SIGNOFF) sim signoff/boltbias.toml reg9 --corner tt -j 1
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+# Its table, misses included, is typed out into doc/crossings.rst.
+crossings: stress
+	tclsh scripts/crossings.tcl run build/crossings benches/crossings.toml doc/crossings.rst
 
 # --------------------------------------------------------------------------
 # tests and sign-off
