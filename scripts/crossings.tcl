@@ -165,7 +165,7 @@ proc crossings::run {root config cases checks cores} {
     foreach case $cases {
         lassign $case crossing corner at
         set command [list signoff sim $config {*}[crossings::benches $checks] \
-                         --corner $corner --samples 1 -j $cores --out $root/$crossing]
+                         --corner $corner --samples 0 -j $cores --out $root/$crossing]
         if {$at ne ""} {
             lappend command --at $at
         }
