@@ -14,9 +14,8 @@
 * supplies and references
 * --------------------------------------------------------------------------
 
-* The run starts at power-up from all nodes at 0 V (uic). The middle plates
-* of the pump's MIM stacks have no DC path, so an operating point cannot
-* place them, and a discharged start is what silicon sees.
+* The run starts at power-up from all nodes at 0 V (uic), which is what
+* silicon sees. The pump's middle plates then follow their ties.
 VSUPPLY  VDD_SOURCE 0          PWL(0 0 100n {vdd})
 RSUPPLY  VDD_SOURCE VDD        0.5
 IBIAS    VDD        IBIAS_PIN  1u

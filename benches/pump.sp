@@ -96,16 +96,15 @@ BHOLD  vsink 0 I = V(hold) * max(V(vsink) - {vhold}, 0) / 1k
 + v(xpump.vaux1) v(xpump.vaux2) v(xpump.vaux3) v(xpump.vaux4)
 + v(xpump.vaux5) v(xpump.vaux6) v(xpump.vaux7)
 + v(xpump.vm4) v(xpump.vm5) v(xpump.vm6) v(xpump.vm7)
-+ v(xpump.vam3) v(xpump.vam4) v(xpump.vam5) v(xpump.vam6) v(xpump.vam7)
-+ v(xpump.vbm) v(xpump.vcba)
++ v(xpump.vam3) v(xpump.vam4) v(xpump.vam5) v(xpump.vam6)
++ v(xpump.vam7a) v(xpump.vam7b) v(xpump.vbma) v(xpump.vbmb) v(xpump.vcba)
 
 .control
 set num_threads=1
 
 * No operating point: the run starts from power-up with every capacitor
-* discharged (uic). The middle plates of the MIM stacks have no DC path, and
-* an operating point would leave them at 0 V instead of at the capacitive
-* split that the discharged stack takes when VDD and the clock rails rise.
+* discharged (uic), which is how silicon charges the stacks. Each middle
+* plate then follows its tie node within a few microseconds.
 tran 0.5n 201u 0 1n uic
 
 * threshold of the switch replica
@@ -311,16 +310,18 @@ let mim_aux_5a  = abs(v(xpump.vam5) - v(CLKEB))
 let mim_aux_5b  = abs(v(xpump.vaux5) - v(xpump.vam5))
 let mim_aux_6a  = abs(v(xpump.vam6) - v(CLKE))
 let mim_aux_6b  = abs(v(xpump.vaux6) - v(xpump.vam6))
-let mim_aux_7a  = abs(v(xpump.vam7) - v(CLKEB))
-let mim_aux_7b  = abs(v(xpump.vaux7) - v(xpump.vam7))
-let mim_boost_a = abs(v(xpump.vbm) - v(CLKB))
-let mim_boost_b = abs(v(xpump.vboost) - v(xpump.vbm))
+let mim_aux_7a  = abs(v(xpump.vam7a) - v(CLKEB))
+let mim_aux_7b  = abs(v(xpump.vam7b) - v(xpump.vam7a))
+let mim_aux_7c  = abs(v(xpump.vaux7) - v(xpump.vam7b))
+let mim_boost_a = abs(v(xpump.vbma) - v(CLKB))
+let mim_boost_b = abs(v(xpump.vbmb) - v(xpump.vbma))
+let mim_boost_c = abs(v(xpump.vboost) - v(xpump.vbmb))
 let mim_cout_u  = abs(v(VOUT) - v(VMID))
 let mim_cout_l  = abs(v(VMID))
-let mim_all = vector(27)
-let mim_hold = vector(27)
+let mim_all = vector(29)
+let mim_hold = vector(29)
 let k = 0
-foreach name mim_pump_1 mim_pump_2 mim_pump_3 mim_pump_4a mim_pump_4b mim_pump_5a mim_pump_5b mim_pump_6a mim_pump_6b mim_pump_7a mim_pump_7b mim_aux_1 mim_aux_2 mim_aux_3a mim_aux_3b mim_aux_4a mim_aux_4b mim_aux_5a mim_aux_5b mim_aux_6a mim_aux_6b mim_aux_7a mim_aux_7b mim_boost_a mim_boost_b mim_cout_u mim_cout_l
+foreach name mim_pump_1 mim_pump_2 mim_pump_3 mim_pump_4a mim_pump_4b mim_pump_5a mim_pump_5b mim_pump_6a mim_pump_6b mim_pump_7a mim_pump_7b mim_aux_1 mim_aux_2 mim_aux_3a mim_aux_3b mim_aux_4a mim_aux_4b mim_aux_5a mim_aux_5b mim_aux_6a mim_aux_6b mim_aux_7a mim_aux_7b mim_aux_7c mim_boost_a mim_boost_b mim_boost_c mim_cout_u mim_cout_l
   let mim_all[k] = vecmax($name)
   meas tran mim_window max $name from=146u to=161u
   let mim_hold[k] = mim_window

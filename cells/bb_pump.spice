@@ -10,9 +10,9 @@
 * tied to it. The n-well of XMPk is on VAUXk.
 * Pump caps from stage 4 and aux caps from stage 3 are two MIMs in series,
 * top plates on the middle node and each bottom plate towards the clock.
-* The middle plates have no DC path. They sit at the capacitive split of a
-* stack that starts discharged, so a deck must start from uic (or add a
-* shunt option) because an operating point leaves them at 0 V.
+* The aux cap of stage 7 and the boost cap are three MIMs in series.
+* Each middle plate is tied through 1 MOhm of res_xhigh_po to a pump node
+* of its own phase (middle-plate ties, below the output diode).
 
 * --------------------------------------------------------------------------
 * stage 1
@@ -224,8 +224,12 @@ XCU7A1 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7A2 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7B1 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7B2 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA7A  VAM7  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCA7B  VAUX7 VAM7  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+* aux cap in three 1.0 pF parts: the stack holds about 8.4 V, and no pump
+* node of its phase leaves both halves of a two-part stack under 5 V
+XCA7A  VAM7A CLKEB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCA7B  VAM7B VAM7A sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCA7C  VAUX7 VAM7B sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 XDW7   VSS   V6    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 
@@ -237,11 +241,13 @@ XDW7   VSS   V6    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 * and feeds XMD7. Its clamp to VPUMP drains it once the clock stops, and
 * clips it near VPUMP + 1.8 V (the clamp's charge goes to the output).
 * XMB and the 0.33 pF stacked boost cap only feed XMD7 and the clamp, so
-* both stay small
+* both stay small. The boost cap holds about 9.4 V and is three 1.0 pF
+* parts, as stage 7's aux cap.
 XMB    V7    V7    VBOOST V7   sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 +      ad=1 as=1 pd=5 ps=5
-XCBA   VBM   CLKB  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCBB   VBOOST VBM  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCBA   VBMA  CLKB  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCBB   VBMB  VBMA  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCBC   VBOOST VBMB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XMCBA  VCBA  VCBA  VBOOST VCBA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 XMCBB  VCBB  VCBB  VCBA  VCBB  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
@@ -258,16 +264,56 @@ XMOUT  V7    V7    VPUMP V7    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 XDW8   VSS   V7    sky130_fd_pr__model__parasitic__diode_ps2dn area=308 perim=72
 
 * --------------------------------------------------------------------------
+* middle-plate ties
+* --------------------------------------------------------------------------
+
+* A tie pins its plate's mean to its node's mean, so the part below the
+* plate carries about that node's own pump-cap voltage and the part above
+* the rest. CLKB and CLKEB stacks tie to even nodes, CLK and CLKE stacks to
+* odd nodes, each to the node that keeps both parts under 5 V at 9.27 V.
+* Largest voltages across the parts, clocked and settled at 9.27 V, tt:
+*
+*   plate    stack    mean   tie     lower   middle  upper
+*   VAM3     C_aux3   3.9 V  V2      2.74 V          1.31 V
+*   VM4      C_u4     4.9 V  V2      2.81 V          2.46 V
+*   VAM4     C_aux4   5.0 V  V1      1.58 V          3.60 V
+*   VM5      C_u5     6.0 V  V3      3.97 V          2.43 V
+*   VAM5     C_aux5   6.1 V  V2      2.74 V          3.57 V
+*   VM6      C_u6     7.2 V  V2      2.81 V          4.71 V
+*   VAM6     C_aux6   7.3 V  V3      3.90 V          3.54 V
+*   VM7      C_u7     8.3 V  V3      3.96 V          4.69 V
+*   VAM7A/B  C_aux7   8.4 V  V2, V4  2.73 V  2.36 V  3.43 V
+*   VBMA/B   boost    9.3 V  V2, V4  2.71 V  2.34 V  4.41 V
+*
+* 1 MOhm each, 0.35 um wide and 136 um long. R C is 1.3 us or more on every
+* plate, long against the 200 ns period, and dielectric leakage of a few pA
+* moves a plate by microvolts. A longer tie adds body capacitance to the
+* low pump nodes, which costs open-loop output.
+XRT3   VAM3  V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU4   VM4   V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT4   VAM4  V1    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU5   VM5   V3    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT5   VAM5  V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU6   VM6   V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT6   VAM6  V3    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU7   VM7   V3    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT7A  VAM7A V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT7B  VAM7B V4    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRBA   VBMA  V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRBB   VBMB  V4    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+
+* --------------------------------------------------------------------------
 * wire load estimates
 * --------------------------------------------------------------------------
 
 * MIM bottom plates, metal 3 to substrate at 12.37 aF/um2 and 40.99 aF/um
-* fringe on a plate 2 um wider than the MIM: 17.9 fF for 30 x 30, 8.3 fF
-* for 18.1 x 18.1 and 5.1 fF for 12.75 x 12.75, plus 20 fF of route.
+* fringe on a plate 2 um wider than the MIM: 17.9 fF for 30 x 30, 11.2 fF
+* for 22.21 x 22.21, 8.3 fF for 18.1 x 18.1 and 5.1 fF for 12.75 x 12.75,
+* plus 20 fF of route.
 CW_CLK   CLK   VSS 127f
-CW_CLKB  CLKB  VSS 118f
+CW_CLKB  CLKB  VSS 121f
 CW_CLKE  CLKE  VSS 42f
-CW_CLKEB CLKEB VSS 50f
+CW_CLKEB CLKEB VSS 53f
 CW_VM4   VM4   VSS 36f
 CW_VM5   VM5   VSS 36f
 CW_VM6   VM6   VSS 36f
@@ -276,8 +322,10 @@ CW_VAM3  VAM3  VSS 8f
 CW_VAM4  VAM4  VSS 8f
 CW_VAM5  VAM5  VSS 8f
 CW_VAM6  VAM6  VSS 8f
-CW_VAM7  VAM7  VSS 8f
-CW_VBM   VBM   VSS 8f
+CW_VAM7A VAM7A VSS 11f
+CW_VAM7B VAM7B VSS 11f
+CW_VBMA  VBMA  VSS 11f
+CW_VBMB  VBMB  VSS 11f
 
 * pump nodes: route between cap, switches and the next stage
 CW_V1    V1    VSS 15f
@@ -288,6 +336,26 @@ CW_V5    V5    VSS 15f
 CW_V6    V6    VSS 15f
 CW_V7    V7    VSS 15f
 CW_VPUMP VPUMP VSS 20f
+
+* tie bodies: the kit's model holds only the area term of the poly's
+* capacitance to substrate (2.2 fF an end). The edge term, 0.050 fF/um
+* around 136 um, adds 7 fF at each end of a tie.
+CT_V1    V1    VSS 7f
+CT_V2    V2    VSS 42f
+CT_V3    V3    VSS 21f
+CT_V4    V4    VSS 14f
+CT_VM4   VM4   VSS 7f
+CT_VM5   VM5   VSS 7f
+CT_VM6   VM6   VSS 7f
+CT_VM7   VM7   VSS 7f
+CT_VAM3  VAM3  VSS 7f
+CT_VAM4  VAM4  VSS 7f
+CT_VAM5  VAM5  VSS 7f
+CT_VAM6  VAM6  VSS 7f
+CT_VAM7A VAM7A VSS 7f
+CT_VAM7B VAM7B VSS 7f
+CT_VBMA  VBMA  VSS 7f
+CT_VBMB  VBMB  VSS 7f
 
 * aux nodes: route plus the aux PMOS n-well (about 6 x 5 um) to substrate
 CW_VAUX1 VAUX1 VSS 8f
