@@ -38,22 +38,31 @@ XR19   S19  S18  VSS sky130_fd_pr__res_xhigh_po W=0.69 L=475.6
 XR20   VOUT S19  VSS sky130_fd_pr__res_xhigh_po W=0.69 L=475.6
 
 * capacitor ladder
-* Each capacitance is inverse to the resistance it spans (10 : 7 : 1 : 2
-* segments), so a VOUT step divides at once as it will at DC. The string
-* alone would need about 3.7 MOhm x 0.1 pF at TAP9 with the 41 MOhm string,
-* far beyond the loop latency. Effective areas, with the kit's 0.15 um edge
-* term, are 350 : 500 : 3500 : 1750 um2 (0.70, 1.00, 7.00, 3.50 pF). VFB then
-* takes about 94% of its share of a fast step at once, the rest going to the
-* comparator's gate, the switches and the string's own poly capacitance. The largest plate
-* voltage is 4.6 V, VOUT to VMID at 9.27 V. Each bottom plate goes where
-* its parasitic costs least (XC3's on TAP9, which has 10.5 pF to share it).
-* VMID is also held at VOUT/2 by bb_cout's two 40 pF halves.
-XC1    VMID VOUT sky130_fd_pr__cap_mim_m3_1 W=18.56 L=18.56
-XC2    TAP6 VMID sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+* With no load on the taps, each capacitance would be inverse to the
+* resistance it spans (10 : 7 : 1 : 2 segments, 0.70 : 1.00 : 7.00 :
+* 3.50 pF), so that a VOUT step divides at once as it does at DC. The taps
+* are loaded, though, and the largest load is the string's own poly
+* capacitance (about 32 fF a node), whose charge after a step is drawn
+* from the taps through the string within a microsecond. The six nodes
+* between TAP6 and VMID alone take about 8% of the charge that XC2 passes
+* to TAP6. XC1, XC2 and XC3 are therefore raised to 1.13, 1.18 and
+* 7.30 pF (from the kit's 2 fF/um2 with its 0.15 um edge term), which puts
+* a step's division 2 us after the step within 0.5% of the DC ratio on
+* both ranges at tt. The comparator's gate sits on TAP9 on the 9 V range
+* and on TAP6 on the 6 V range, which parts the two ranges by about 0.9%,
+* so the ladder is centred between them. Within the first few hundred ns
+* VFB reads 2 to 5% high, until the string has taken its charge.
+* The largest plate voltage is 4.6 V, VOUT to VMID at 9.27 V. Each bottom
+* plate goes where its parasitic costs least (XC3's on TAP9, which has
+* 10.8 pF to share it). VMID is also held at VOUT/2 by bb_cout's two 40 pF
+* halves.
+XC1    VMID VOUT sky130_fd_pr__cap_mim_m3_1 W=23.62 L=23.62
+XC2    TAP6 VMID sky130_fd_pr__cap_mim_m3_1 W=24.12 L=24.12
 XC3A   TAP6 TAP9 sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 XC3B   TAP6 TAP9 sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 XC3C   TAP6 TAP9 sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 XC3D   TAP6 TAP9 sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
+XC3E   TAP6 TAP9 sky130_fd_pr__cap_mim_m3_1 W=12.0  L=12.0
 XC4A   TAP9 VSS  sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 XC4B   TAP9 VSS  sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 
@@ -81,9 +90,9 @@ XMP6   TAP6 RANGE  VFB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15
 * TAP9 and VMID include the metal 3 bottom plates of XC3 and XC2
 * (about 0.01 fF/um2).
 CW_VFB    VFB    VSS 5f
-CW_TAP9   TAP9   VSS 40f
+CW_TAP9   TAP9   VSS 42f
 CW_TAP6   TAP6   VSS 5f
-CW_VMID   VMID   VSS 10f
+CW_VMID   VMID   VSS 11f
 CW_RANGEB RANGEB VSS 2f
 
 .ends bb_div

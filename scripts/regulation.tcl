@@ -136,6 +136,7 @@ proc regulation::figures {columns settings} {
     dict set figures idd_ua [expr {-1e6 * [wave::mean $times $supply $from $to]}]
     dict set figures idiv_ua [expr {1e6 * [wave::mean $times $divider $from $to]}]
     dict set figures cycles [expr {max(0, [llength $windowStarts] - 1)}]
+    dict set figures drift_mv [regulation::drift $times $vout $starts $windowStart $windowEnd]
     if {[info exists static_setpoint]} {
         # mean over the ripple against the static set point of this corner
         dict set figures shift_pct [expr {100.0 * ([dict get $figures vout_mean] - $static_setpoint) / $setpoint}]
@@ -154,6 +155,12 @@ proc regulation::figures {columns settings} {
         dict set figures t_start_us [expr {1e6 * ($reached - $t_en)}]
     }
 
+    # highest output from EN rising to the end of the window
+    if {$t_en < [lindex $times 0] || $t_en >= $windowEnd} {
+        error "regulation: EN rises at $t_en, outside the run or after the window"
+    }
+    dict set figures vout_peak_v [lindex [wave::extremes $times $vout $t_en $windowEnd] 1]
+
     # regulating: inside 5% over the whole window after settling, and the
     # clock started and stopped at least three times each
     lassign [wave::extremes $times $vout $windowStart $windowEnd] windowLow windowHigh
@@ -163,6 +170,28 @@ proc regulation::figures {columns settings} {
     set toggled [expr {[llength $windowStarts] >= 3 && [llength $windowStops] >= 3}]
     dict set figures regulating [expr {$inside && $settled && $toggled ? 1 : 0}]
     return $figures
+}
+
+# Change of the mean over the window: the mean of its second half less
+# that of its first, each over whole ripple cycles where a half holds two
+# burst starts or more.
+proc regulation::drift {times vout starts windowStart windowEnd} {
+    set middle [expr {($windowStart + $windowEnd) / 2.0}]
+    set means {}
+    foreach {from to} [list $windowStart $middle $middle $windowEnd] {
+        set inside {}
+        foreach start $starts {
+            if {$start >= $from && $start <= $to} {
+                lappend inside $start
+            }
+        }
+        if {[llength $inside] >= 2} {
+            set from [lindex $inside 0]
+            set to [lindex $inside end]
+        }
+        lappend means [wave::mean $times $vout $from $to]
+    }
+    return [expr {1e3 * ([lindex $means 1] - [lindex $means 0])}]
 }
 
 # EN falls at the end of the window in reg9. The lowest output after that
@@ -191,7 +220,7 @@ proc regulation::main {argv} {
     set settings [regulation::settings [file join $folder regulation.par]]
     set columns [wave::read [file join $folder regulation.dat]]
     set figures [regulation::figures $columns $settings]
-    foreach name {regulating vout_mean ripple_mv t_start_us idd_ua idiv_ua cycles shift_pct} {
+    foreach name {regulating vout_mean ripple_mv t_start_us vout_peak_v drift_mv idd_ua idiv_ua cycles shift_pct} {
         if {[dict exists $figures $name]} {
             puts [format "%s = %.6g" $name [dict get $figures $name]]
         } elseif {$name ne "shift_pct"} {

@@ -80,7 +80,7 @@ proc rounded {figures} {
 
 test regulation-known-1 {mean over whole cycles, ripple, currents, start} -body {
     rounded [regulation::figures [synthetic] [settings]]
-} -result {vout_mean 9.0250 ripple_mv 150.0000 idd_ua 19.0000 idiv_ua 0.3000 cycles 9.0000 t_start_us 39.2000 regulating 1.0000}
+} -result {vout_mean 9.0250 ripple_mv 150.0000 idd_ua 19.0000 idiv_ua 0.3000 cycles 9.0000 drift_mv 0.0000 t_start_us 39.2000 vout_peak_v 9.1000 regulating 1.0000}
 
 test regulation-known-2 {a later set point: start-up counts from EN, not from 0} -body {
     set figures [regulation::figures [synthetic cycleStart 51e-6] [settings]]
@@ -127,9 +127,61 @@ test regulation-discharge-1 {the run must reach 2 V after EN falls} -body {
     list [regulation::discharged [synthetic] [settings] 2.0] [regulation::discharged [synthetic] [settings] 1.0]
 } -result {1 0}
 
+# Replaces VOUT by a straight line from 9.20 V at 75 us to 9.10 V at 95 us
+# inside the window, keeping GCLK. Over whole 2 us cycles the first half's
+# mean is 9.175 V and the second's 9.125 V.
+proc sloped {} {
+    set columns [synthetic]
+    set vout {}
+    foreach t [dict get $columns time] v [dict get $columns vout] {
+        if {$t >= 75e-6 && $t <= 95e-6} {
+            set v [expr {9.20 - 0.10 * ($t - 75e-6) / 20e-6}]
+        }
+        lappend vout $v
+    }
+    dict set columns vout $vout
+    return $columns
+}
+
+# Adds a one-point spike of VOUT at each time given, with its level.
+proc spiked {columns args} {
+    foreach {at level} $args {
+        set times [dict get $columns time]
+        set index [lsearch -bisect -real $times $at]
+        foreach name [dict keys $columns] {
+            set values [dict get $columns $name]
+            set value [expr {$name eq "time" ? $at : ($name eq "vout" ? $level : [lindex $values $index])}]
+            dict set columns $name [linsert $values [expr {$index + 1}] $value]
+        }
+    }
+    return $columns
+}
+
+test regulation-drift-1 {a falling mean gives a negative drift, over whole cycles} -body {
+    format %.2f [dict get [regulation::figures [sloped] [settings]] drift_mv]
+} -result {-50.00}
+
+test regulation-peak-1 {peak after start-up, before the window} -body {
+    format %.3f [dict get [regulation::figures [spiked [synthetic] 45.1e-6 9.31] [settings]] vout_peak_v]
+} -result {9.310}
+
+test regulation-peak-2 {a spike after the window's end does not count} -body {
+    format %.3f [dict get [regulation::figures [spiked [synthetic] 96e-6 9.9] [settings]] vout_peak_v]
+} -result {9.100}
+
 # --------------------------------------------------------------------------
 # worst of several, in both orders
 # --------------------------------------------------------------------------
+
+test regulation-peak-3 {higher spike first} -body {
+    set columns [spiked [synthetic] 45.1e-6 9.31 80.1e-6 9.22]
+    format %.3f [dict get [regulation::figures $columns [settings]] vout_peak_v]
+} -result {9.310}
+
+test regulation-peak-4 {higher spike last} -body {
+    set columns [spiked [synthetic] 45.1e-6 9.22 80.1e-6 9.31]
+    format %.3f [dict get [regulation::figures $columns [settings]] vout_peak_v]
+} -result {9.310}
 
 test regulation-stress-1 {least margin in the middle, and each class's own} -body {
     regulation::stress $cases/stress_low_middle.txt
@@ -192,6 +244,12 @@ test fail-5 {settings without the end of the window} -body {
 test fail-10 {a static set point without a number} -body {
     regulation::settings $cases/regulation_static_blank.par
 } -returnCodes error -match glob -result {*unparsed line*}
+
+test fail-11 {EN rising after the window} -body {
+    set settings [settings]
+    dict set settings t_en 96e-6
+    regulation::figures [synthetic] $settings
+} -returnCodes error -match glob -result {*after the window*}
 
 test fail-6 {a stress pair without a number} -body {
     regulation::stress $cases/stress_blank.txt
