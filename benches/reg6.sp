@@ -14,13 +14,12 @@ reg6: boltbias closed loop on the 6 V range
 * parameters
 * --------------------------------------------------------------------------
 
-* EN stays high to the end of the run, which is as long as the static set
-* point's ramp needs. The control block sets t_en and t_off again, with the
-* values that it also hands to the measure.
+* EN stays high to the end of the run. The control block sets t_en and
+* t_off again, with the values that it also hands to the measure.
 .param setpoint    = 6.0
 .param range_level = 0
 .param t_en        = 1u
-.param t_off       = 231u
+.param t_off       = 91u
 
 * --------------------------------------------------------------------------
 * probe
@@ -38,10 +37,10 @@ set num_threads=1
 
 * timing, one place for the deck and the measure
 set t_en   = 1e-6
-set window_end = 230e-6
-set t_stop     = 230e-6
+set window_end = 90e-6
+set t_stop     = 90e-6
 alterparam t_en = $t_en
-alterparam t_off = 231e-6
+alterparam t_off = 91e-6
 reset
 tran 1n $t_stop 0 1n uic
 
@@ -60,8 +59,8 @@ echo "window_end $window_end" >> regulation.par
 echo "window 20e-6"    >> regulation.par
 echo "period 200e-9"   >> regulation.par
 let level = 0.5 * v(static_vdd)[length(v(static_vdd)) - 1]
-meas tran static_up   find v(static_out) when v(static_pump)=$&level fall=1 td=100u
-meas tran static_down find v(static_out) when v(static_pump)=$&level rise=1 td=160u
+meas tran static_up   find v(static_out) when v(static_pump)=$&level fall=1 td=45u
+meas tran static_down find v(static_out) when v(static_pump)=$&level rise=1 td=65u
 let static_setpoint = (static_up + static_down) / 2
 echo "static_setpoint $&static_setpoint" >> regulation.par
 echo "settle 10e-6"    >> regulation.par

@@ -22,7 +22,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 .param setpoint    = 9.0
 .param range_level = 1
 .param t_en        = 1u
-.param t_off       = 95u
+.param t_off       = 80u
 
 * --------------------------------------------------------------------------
 * probe
@@ -40,8 +40,8 @@ set num_threads=1
 
 * timing, one place for the deck and the measure
 set t_en   = 1e-6
-set t_off  = 95e-6
-set t_stop = 300e-6
+set t_off  = 80e-6
+set t_stop = 240e-6
 alterparam t_en = $t_en
 alterparam t_off = $t_off
 reset
@@ -62,8 +62,8 @@ echo "window_end $t_off" >> regulation.par
 echo "window 20e-6"  >> regulation.par
 echo "period 200e-9" >> regulation.par
 let level = 0.5 * v(static_vdd)[length(v(static_vdd)) - 1]
-meas tran static_up   find v(static_out) when v(static_pump)=$&level fall=1 td=100u
-meas tran static_down find v(static_out) when v(static_pump)=$&level rise=1 td=160u
+meas tran static_up   find v(static_out) when v(static_pump)=$&level fall=1 td=45u
+meas tran static_down find v(static_out) when v(static_pump)=$&level rise=1 td=65u
 let static_setpoint = (static_up + static_down) / 2
 echo "static_setpoint $&static_setpoint" >> regulation.par
 echo "settle 10e-6"  >> regulation.par
