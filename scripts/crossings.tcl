@@ -30,6 +30,10 @@ set crossings::checks {
     {bb_comp    latency   latency_ns           -      150}
     {bb_div     trip      vset9_v              8.73   9.27}
     {bb_div     trip      vset6_v              5.82   6.18}
+    {bb_div     ladder    step9_err_pct        -1     1}
+    {bb_div     ladder    step6_err_pct        -1     1}
+    {bb_pump    pump_core vopen_v              9.27   -}
+    {bb_pump    midplate  pump_half_max_v      -      5.0}
     {bb_cout    midplate  cout_half_max_v      -      5.0}
 }
 
