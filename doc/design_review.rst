@@ -101,8 +101,8 @@ runs of the bench named (tt unless a corner is given).
      - 0.35 um segments give 1.1% of ratio error at 3 sigma.
      - Minor
      - 0.69 um segments.
-     - Rows reg9_mismatch, reg6_mismatch, and the project's reg9_random
-       and reg6_random.
+     - Rows reg9_mismatch, reg6_mismatch, and the project's
+       reg9_setpoint_budget and reg6_setpoint_budget.
      - See the README's results table.
    * - DR10
      - About 8 pF on CLK behind 1 kohm gives 18 ns edges, so the slope
@@ -133,11 +133,12 @@ cases. Each was checked with the shortest run that shows it.
        are judged in separate rows, so a part can pass both and still
        regulate outside 3%.
      - Costs rows reg9 and reg6 in silicon
-     - Two project rows per range split the 3% as budgeted: 3 sigma of
-       the mismatched set point within 1.1% (reg9_random, reg6_random),
-       and the nominal mean over the ripple within 1.9%
-       (reg9_systematic, reg6_systematic). Together they bound every
-       part.
+     - Two project rows per range split the 3% as budgeted. Every
+       mismatch sample's set point must lie within 1.8% of the range
+       (reg9_setpoint_budget, reg6_setpoint_budget), which holds the
+       random lines and the drift. The nominal mean over the ripple must
+       lie within 1.2% of the static set point at the same corner
+       (reg9_shift, reg6_shift). Together they bound every part.
      - Every sample within 8.877 to 9.072 V and 5.924 to 6.042 V, and
        the shift within 0.10% to 0.28%, so every row is met.
    * - R2
