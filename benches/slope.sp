@@ -26,8 +26,8 @@ slope: bb_pump and bb_cout open loop, clock edges of 0.5 ns and 4 ns
 .param period    = 200n
 .param start     = 1u
 
-* 1.56 Mohm in all holds VOUT near 9 V at tt (open-loop 12.6 V behind
-* about 630 kohm). The two halves also give VMID its DC level.
+* 1.56 Mohm in all holds VOUT near 9 V at tt (the pump bench gives 12.69 V
+* behind 680 kohm). The two halves also give VMID its DC level.
 .param rhalf     = 780k
 
 * --------------------------------------------------------------------------
