@@ -98,6 +98,13 @@ BHOLD  vsink 0 I = V(hold) * max(V(vsink) - {vhold}, 0) / 1k
 + v(xpump.vm4) v(xpump.vm5) v(xpump.vm6) v(xpump.vm7)
 + v(xpump.vam3) v(xpump.vam4) v(xpump.vam5) v(xpump.vam6)
 + v(xpump.vam7a) v(xpump.vam7b) v(xpump.vbma) v(xpump.vbmb) v(xpump.vcba)
++ @m.xpump.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xpump.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xpump.xmp3.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xpump.xmp4.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xpump.xmp5.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xpump.xmp6.msky130_fd_pr__pfet_g5v0d10v5[ibd]
++ @m.xpump.xmp7.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 
 .control
 set num_threads=1
@@ -278,15 +285,38 @@ let vbs_md_max_v = vecmax(bs_all)
 let vbs_md_hold_max_v = vecmax(bs_hold)
 print vbs_md_max_v vbs_md_hold_max_v
 let fwd = vector(7)
-let fwd[0] = vecmax(v(xpump.vg1) - v(xpump.vaux1))
-let fwd[1] = vecmax(v(xpump.vg2) - v(xpump.vaux2))
-let fwd[2] = vecmax(v(xpump.vg3) - v(xpump.vaux3))
-let fwd[3] = vecmax(v(xpump.vg4) - v(xpump.vaux4))
-let fwd[4] = vecmax(v(xpump.vg5) - v(xpump.vaux5))
-let fwd[5] = vecmax(v(xpump.vg6) - v(xpump.vaux6))
-let fwd[6] = vecmax(v(xpump.vg7) - v(xpump.vaux7))
+let fwd_hold = vector(7)
+let k = 0
+foreach stage 1 2 3 4 5 6 7
+  let fwd_now = v(xpump.vg$stage) - v(xpump.vaux$stage)
+  let fwd[k] = vecmax(fwd_now)
+  meas tran fwd_window max fwd_now from=146u to=161u
+  let fwd_hold[k] = fwd_window
+  let k = k + 1
+end
 let vfwd_mp_max_v = vecmax(fwd)
-print vfwd_mp_max_v
+let vfwd_mp_hold_max_v = vecmax(fwd_hold)
+print vfwd_mp_max_v vfwd_mp_hold_max_v
+
+* charge through each aux PMOS drain junction per period at vhold, as the
+* model's bulk-drain diode current gives it (75 periods in the window)
+let ibd1 = @m.xpump.xmp1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let ibd2 = @m.xpump.xmp2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let ibd3 = @m.xpump.xmp3.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let ibd4 = @m.xpump.xmp4.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let ibd5 = @m.xpump.xmp5.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let ibd6 = @m.xpump.xmp6.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+let ibd7 = @m.xpump.xmp7.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+meas tran qbd1 integ ibd1 from=146u to=161u
+meas tran qbd2 integ ibd2 from=146u to=161u
+meas tran qbd3 integ ibd3 from=146u to=161u
+meas tran qbd4 integ ibd4 from=146u to=161u
+meas tran qbd5 integ ibd5 from=146u to=161u
+meas tran qbd6 integ ibd6 from=146u to=161u
+meas tran qbd7 integ ibd7 from=146u to=161u
+let qfwd_mp1_fc = qbd1 / 75 * 1e15
+let qfwd_mp_fc = max(max(max(qbd1, qbd2), max(qbd3, qbd4)), max(max(qbd5, qbd6), qbd7)) / 75 * 1e15
+print qfwd_mp1_fc qfwd_mp_fc
 
 * largest voltage across any MIM, over the whole run and at vhold
 let mim_pump_1  = abs(v(xpump.v1) - v(CLK))
