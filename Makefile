@@ -5,8 +5,11 @@
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS    := $(wildcard cells/*.spice)
+POCKETS  := $(wildcard cells/*.pockets)
+MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all stress sim tcltest signoff test results clean
+.PHONY: all stress sim layout layout-png tcltest signoff test results clean
 
 all: stress
 
@@ -16,10 +19,25 @@ all: stress
 
 # Node saves and rating checks of every device under the DUT, typed out
 # from the netlists into build/ (never committed).
-build/stress/reg9_save.inc build/stress/reg9_stress.ctl: benches/reg9.sp $(CELLS) scripts/stress.tcl
-	tclsh scripts/stress.tcl benches/reg9.sp xdut 0 build/stress/reg9 $(CELLS)
+# Pocket lists stand in for the well junctions that drawn cells drop.
+build/stress/reg9_save.inc build/stress/reg9_stress.ctl: benches/reg9.sp $(CELLS) $(POCKETS) scripts/stress.tcl scripts/pockets.tcl
+	tclsh scripts/stress.tcl benches/reg9.sp xdut 0 build/stress/reg9 $(CELLS) $(POCKETS)
 
 stress: build/stress/reg9_save.inc build/stress/reg9_stress.ctl
+
+# --------------------------------------------------------------------------
+# layout
+# --------------------------------------------------------------------------
+
+# The pump core is redrawn on every call (about two seconds), then each
+# pocket's ring is checked against its p-well in the flat extraction.
+layout:
+	$(MAGIC) layout/bb_pump.tcl </dev/null
+	tclsh scripts/pockets.tcl cells/bb_pump.pockets build/layout/bb_pump_flat.ext
+
+# The committed picture, remade from the layout.
+layout-png: layout
+	$(PYTHON) layout/png.py build/layout/bb_pump.gds doc/bb_pump_layout.png
 
 # --------------------------------------------------------------------------
 # design runs
@@ -35,7 +53,7 @@ sim: stress
 tcltest:
 	tclsh tests/run.tcl
 
-signoff: stress
+signoff: stress layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

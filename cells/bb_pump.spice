@@ -7,7 +7,8 @@
 * Stage k moves charge from V(k-1) to Vk through XMCTSk. Odd stages pump on
 * CLK with the aux kick on CLKEB, even stages on CLKB and CLKE.
 * XMCTSk, XMNk and XMD(k+1) share one p-well on V(k-1) over a deep n-well
-* tied to it. The n-well of XMPk is on VAUXk.
+* tied to it. The n-well of XMPk is on VAUXk. The pockets and their nodes
+* are listed in bb_pump.pockets, since no device here models a well junction.
 * Pump caps from stage 4 and aux caps from stage 3 are two MIMs in series,
 * top plates on the middle node and each bottom plate towards the clock.
 * The middle plates have no DC path. They sit at the capacitive split of a
@@ -51,9 +52,6 @@ XMC1C  V2    V2    VC1B  V2    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 XCU1   V1    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCA1   VAUX1 CLKEB sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
 
-* pocket on VDD (XMCTS1, XMN1, XMD2): 14 x 14 um deep n-well
-XDW1   VSS   VDD   sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
-
 * --------------------------------------------------------------------------
 * stage 2, sized as stage 1 but for the aux diode
 * --------------------------------------------------------------------------
@@ -78,8 +76,6 @@ XMC2C  V3    V3    VC2B  V3    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 
 XCU2   V2    CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCA2   VAUX2 CLKE  sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
-
-XDW2   VSS   V1    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 
 * --------------------------------------------------------------------------
 * stage 3, sized as stage 1
@@ -107,8 +103,6 @@ XCU3   V3    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * aux cap stacked: VAUX3 rises above 5 V, two 0.67 pF halves give 0.33 pF
 XCA3A  VAM3  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 XCA3B  VAUX3 VAM3  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-
-XDW3   VSS   V2    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 
 * --------------------------------------------------------------------------
 * stage 4, sized as stage 1
@@ -138,8 +132,6 @@ XCU4B2 V4    VM4   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCA4A  VAM4  CLKE  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 XCA4B  VAUX4 VAM4  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 
-XDW4   VSS   V3    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
-
 * --------------------------------------------------------------------------
 * stage 5, sized as stage 4
 * --------------------------------------------------------------------------
@@ -167,8 +159,6 @@ XCU5B2 V5    VM5   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCA5A  VAM5  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 XCA5B  VAUX5 VAM5  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 
-XDW5   VSS   V4    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
-
 * --------------------------------------------------------------------------
 * stage 6, sized as stage 4
 * --------------------------------------------------------------------------
@@ -195,8 +185,6 @@ XCU6B1 V6    VM6   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU6B2 V6    VM6   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCA6A  VAM6  CLKE  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 XCA6B  VAUX6 VAM6  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-
-XDW6   VSS   V5    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
 
 * --------------------------------------------------------------------------
 * stage 7, sized as stage 4, aux diode fed from VBOOST
@@ -227,8 +215,6 @@ XCU7B2 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCA7A  VAM7  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 XCA7B  VAUX7 VAM7  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 
-XDW7   VSS   V6    sky130_fd_pr__model__parasitic__diode_ps2dn area=196 perim=56
-
 * --------------------------------------------------------------------------
 * boost node and output
 * --------------------------------------------------------------------------
@@ -253,50 +239,5 @@ XMCBC  VPUMP VPUMP VCBB  VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 * the drop near 0.6 V at the peak transfer current
 XMOUT  V7    V7    VPUMP V7    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 +      ad=5 as=5 pd=21 ps=21
-
-* pocket on V7 (XMOUT, XMB): 22 x 14 um deep n-well
-XDW8   VSS   V7    sky130_fd_pr__model__parasitic__diode_ps2dn area=308 perim=72
-
-* --------------------------------------------------------------------------
-* wire load estimates
-* --------------------------------------------------------------------------
-
-* MIM bottom plates, metal 3 to substrate at 12.37 aF/um2 and 40.99 aF/um
-* fringe on a plate 2 um wider than the MIM: 17.9 fF for 30 x 30, 8.3 fF
-* for 18.1 x 18.1 and 5.1 fF for 12.75 x 12.75, plus 20 fF of route.
-CW_CLK   CLK   VSS 127f
-CW_CLKB  CLKB  VSS 118f
-CW_CLKE  CLKE  VSS 42f
-CW_CLKEB CLKEB VSS 50f
-CW_VM4   VM4   VSS 36f
-CW_VM5   VM5   VSS 36f
-CW_VM6   VM6   VSS 36f
-CW_VM7   VM7   VSS 36f
-CW_VAM3  VAM3  VSS 8f
-CW_VAM4  VAM4  VSS 8f
-CW_VAM5  VAM5  VSS 8f
-CW_VAM6  VAM6  VSS 8f
-CW_VAM7  VAM7  VSS 8f
-CW_VBM   VBM   VSS 8f
-
-* pump nodes: route between cap, switches and the next stage
-CW_V1    V1    VSS 15f
-CW_V2    V2    VSS 15f
-CW_V3    V3    VSS 15f
-CW_V4    V4    VSS 15f
-CW_V5    V5    VSS 15f
-CW_V6    V6    VSS 15f
-CW_V7    V7    VSS 15f
-CW_VPUMP VPUMP VSS 20f
-
-* aux nodes: route plus the aux PMOS n-well (about 6 x 5 um) to substrate
-CW_VAUX1 VAUX1 VSS 8f
-CW_VAUX2 VAUX2 VSS 8f
-CW_VAUX3 VAUX3 VSS 8f
-CW_VAUX4 VAUX4 VSS 8f
-CW_VAUX5 VAUX5 VSS 8f
-CW_VAUX6 VAUX6 VSS 8f
-CW_VAUX7 VAUX7 VSS 8f
-CW_VBOOST VBOOST VSS 8f
 
 .ends bb_pump

@@ -4,6 +4,8 @@
 
 namespace eval stress {}
 
+source [file join [file dirname [info script]] pockets.tcl]
+
 # --------------------------------------------------------------------------
 # ratings
 # --------------------------------------------------------------------------
@@ -165,6 +167,23 @@ proc stress::instance {line} {
     return [list [lindex $tokens 0] [lrange $tokens 1 end-1] [lindex $tokens end]]
 }
 
+# Deep n-well pockets of a cell, from its pocket list (CELL.pockets): cell
+# -> rows of {pocket pwell ring substrate}, lower case. A drawn cell's
+# netlist has no well junction, so each ring is rated against its substrate
+# node from the list.
+set stress::pockets [dict create]
+
+proc stress::readPockets {paths subckts} {
+    set stress::pockets [dict create]
+    foreach path $paths {
+        set cell [string tolower [file rootname [file tail $path]]]
+        if {![dict exists $subckts $cell]} {
+            error "stress: $path lists pockets of $cell, which no file defines"
+        }
+        dict set stress::pockets $cell [string tolower [pockets::table $path]]
+    }
+}
+
 # Flattens an instance into its kit devices. Returns a list of
 # {path kind terminals nodes}, nodes as ngspice names its vectors.
 proc stress::flatten {subckts name nodes model prefix} {
@@ -217,6 +236,27 @@ proc stress::flatten {subckts name nodes model prefix} {
             error "stress: $path.$instanceName is a $instanceModel, which has no rating here"
         }
     }
+    if {[dict exists $stress::pockets $model]} {
+        set known $ports
+        foreach line $body {
+            lappend known {*}[lindex [stress::instance $line] 1]
+        }
+        foreach row [dict get $stress::pockets $model] {
+            lassign $row pocket pwell ring substrate
+            set mapped {}
+            foreach node [list $substrate $ring] {
+                if {$node ni $known} {
+                    error "stress: the pocket list of $model names $node, which $model lacks"
+                }
+                if {[dict exists $map $node]} {
+                    lappend mapped [dict get $map $node]
+                } else {
+                    lappend mapped "$path.$node"
+                }
+            }
+            lappend devices [list "$path.$pocket" diode_11v {a c} $mapped]
+        }
+    }
     return $devices
 }
 
@@ -243,13 +283,14 @@ proc stress::pairs {devices substrate} {
     return $pairs
 }
 
-# Devices of one instance in a deck.
-proc stress::devices {deck instanceName skip {cells {}}} {
+# Devices of one instance in a deck, with the pockets that the lists give.
+proc stress::devices {deck instanceName skip {cells {}} {pocketLists {}}} {
     set lines [stress::lines $deck $skip]
     foreach cell $cells {
         lappend lines {*}[stress::lines $cell $skip 0]
     }
     lassign [stress::parse $lines] subckts top
+    stress::readPockets $pocketLists $subckts
     foreach line $top {
         lassign [stress::instance $line] name nodes model
         if {$name eq [string tolower $instanceName]} {
@@ -327,12 +368,21 @@ proc stress::write {path lines} {
 
 proc stress::main {argv} {
     if {[llength $argv] < 4} {
-        error "usage: stress.tcl DECK INSTANCE SUBSTRATE OUTPUT_PREFIX ?CELL_FILE ...?"
+        error "usage: stress.tcl DECK INSTANCE SUBSTRATE OUTPUT_PREFIX ?CELL_FILE ...? ?CELL.pockets ...?"
     }
-    set cells [lassign $argv deck instanceName substrate prefix]
+    set files [lassign $argv deck instanceName substrate prefix]
+    set cells {}
+    set pocketLists {}
+    foreach file $files {
+        if {[file extension $file] eq ".pockets"} {
+            lappend pocketLists $file
+        } else {
+            lappend cells $file
+        }
+    }
     set saveFile ${prefix}_save.inc
     set controlFile ${prefix}_stress.ctl
-    set devices [stress::devices $deck $instanceName [list $saveFile] $cells]
+    set devices [stress::devices $deck $instanceName [list $saveFile] $cells $pocketLists]
     if {[llength $devices] == 0} {
         error "stress: $instanceName in $deck holds no rated device"
     }

@@ -85,6 +85,38 @@ test stress-fail-5 {an instance the deck lacks} -body {
 } -returnCodes error -match glob -result {*has no instance xnone*}
 
 # --------------------------------------------------------------------------
+# pockets from a list
+# --------------------------------------------------------------------------
+
+test stress-pockets-1 {a listed ring is rated against the substrate node} -body {
+    set devices [stress::devices $cases/stress_deck.sp xdut {} {} [list $cases/outer.pockets]]
+    set pairs [stress::pairs $devices 0]
+    set pair [pairNamed $pairs xdut.pocketa junction]
+    list $pair [lsearch -all -inline [stress::control [list $pair] out.txt] "let *"]
+} -result {{xdut.pocketa junction junction 11.0 0 xdut.well hv} {{let stress_1 = 11.0 - vecmax(v(xdut.well) - 0)} {let stress_2 = 0.3 - vecmax(0 - v(xdut.well))}}}
+
+test stress-pockets-2 {without the list the same deck has no pocket} -body {
+    set devices [stress::devices $cases/stress_deck.sp xdut {}]
+    lsearch -all -inline [lmap device $devices {lindex $device 0}] *pocket*
+} -result {}
+
+test stress-pockets-3 {a list for a cell that no file defines} -body {
+    stress::devices $cases/stress_deck.sp xdut {} {} [list $cases/stress_pockets_odd.pockets]
+} -returnCodes error -match glob -result {*which no file defines*}
+
+test stress-pockets-4 {a list that names a node the cell lacks} -body {
+    set folder [makeDirectory pocketlists]
+    set list [makeFile "pocketB bulk bulk gnd" outer.pockets $folder]
+    stress::devices $cases/stress_deck.sp xdut {} {} [list $list]
+} -returnCodes error -match glob -result {*names bulk, which outer lacks*}
+
+test stress-pockets-5 {a garbled list} -body {
+    set folder [makeDirectory garbledlists]
+    set list [makeFile "pocketB well" outer.pockets $folder]
+    stress::devices $cases/stress_deck.sp xdut {} {} [list $list]
+} -returnCodes error -match glob -result {*unparsed line*}
+
+# --------------------------------------------------------------------------
 # margins from ngspice on known waveforms
 # --------------------------------------------------------------------------
 

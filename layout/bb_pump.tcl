@@ -1,0 +1,516 @@
+# ==========================================================================
+# bb_pump.tcl   pump core layout from the kit's device generators
+# ==========================================================================
+
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bb_pump.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build layout]
+file mkdir $out
+
+# Magic paints over a cell that is already on disk, so every old view goes.
+foreach old [glob -nocomplain -directory $out *.mag *.ext *.gds] {
+    file delete $old
+}
+cd $out
+
+drc off
+units microns
+load bb_pump
+
+# --------------------------------------------------------------------------
+# floorplan, um
+# --------------------------------------------------------------------------
+
+set pitch       93.0
+set firstColumn 22.0
+set pocketEdge  2.2
+set deviceGap   1.6
+set pmosLeft    22.6
+set clampStep   5.33
+set pmosBottom  1.0
+set trackBase   21.0
+set trackStep   1.0
+set trackWidth  0.5
+set busBase     33.0
+set busStep     1.6
+set busWidth    1.0
+set mimRow1     41.0
+set mimRow2     76.0
+set mimSlots    {0.0 35.0 70.0}
+set pumpStack   50.0
+set auxStack    80.0
+set capmGap     2.0
+set phases      {CLK CLKB CLKE CLKEB}
+
+proc column {k} {
+    return [expr {$::firstColumn + ($k - 1) * $::pitch}]
+}
+
+proc um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# --------------------------------------------------------------------------
+# drawing helpers
+# --------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Contact sizes and the metal pads around them, per step up the stack.
+set stackSteps {
+    li  {mcon 0.17 metal1 0.29}
+    m1  {via1 0.26 metal2 0.44}
+    m2  {via2 0.28 metal3 0.44}
+    m3  {via3 0.32 metal4 0.5}
+    m4  {via4 1.18 metal5 1.6}
+}
+set stackOrder {li m1 m2 m3 m4 m5}
+set stackPads  {li 0.17 m1 0.44 m2 0.44 m3 0.5 m4 1.6 m5 1.6}
+set stackLayer {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5}
+
+proc stack {x y from to} {
+    set first [lsearch $::stackOrder $from]
+    set last  [lsearch $::stackOrder $to]
+    for {set i $first} {$i < $last} {incr i} {
+        set level [lindex $::stackOrder $i]
+        set upper [lindex $::stackOrder [expr {$i + 1}]]
+        lassign [dict get $::stackSteps $level] contact size
+        if {$level ne "li"} {
+            square [dict get $::stackLayer $level] $x $y [dict get $::stackPads $level]
+        }
+        square [dict get $::stackLayer $upper] $x $y [dict get $::stackPads $upper]
+        square $contact $x $y $size
+    }
+}
+
+# Each pin goes up to metal 3 where it sits and later drops onto its net's
+# track in the channel.
+set pins {}
+proc pin {net x y from} {
+    stack $x $y $from m3
+    lappend ::pins [list $net $x $y]
+}
+
+# --------------------------------------------------------------------------
+# devices
+# --------------------------------------------------------------------------
+
+# Offsets of the generated MOS cells (nf = 1), from the cell's centre:
+# source and drain columns at +-(L/2 + 0.145), gate pads from W/2 + g0 to
+# W/2 + g1 above the centre, guard ring on the abutment box.
+set gatePad {nfet {0.16 0.39} pfet {0.205 0.435}}
+
+proc mos {name type w l x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l $l
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    lassign [dict get $::gatePad $type] g0 g1
+    return [dict create type $type w $w l $l \
+        xc [expr {($x1 + $x2) / 2.0}] yc [expr {($y1 + $y2) / 2.0}] \
+        hw [expr {($x2 - $x1) / 2.0}] hh [expr {($y2 - $y1) / 2.0}] \
+        sd [expr {$l / 2.0 + 0.145}] g0 $g0 g1 $g1]
+}
+
+proc terminal {device which} {
+    dict with device {
+        switch -- $which {
+            source  {return [list [expr {$xc - $sd}] $yc]}
+            drain   {return [list [expr {$xc + $sd}] $yc]}
+            left    {return [list [expr {$xc - $hw}] $yc]}
+            right   {return [list [expr {$xc + $hw}] $yc]}
+            bottom  {return [list $xc [expr {$yc - $hh}]]}
+            gate    {return [list [expr {$xc + $hw + 0.6}] [expr {$yc + $w / 2.0 + ($g0 + $g1) / 2.0}]]}
+        }
+    }
+}
+
+# Source and body joined on the ring's left side.
+proc sourceBody {device net} {
+    dict with device {
+        rect metal1 [expr {$xc - $hw - 0.145}] [expr {$yc - 0.2}] [expr {$xc - $sd + 0.115}] [expr {$yc + 0.2}]
+    }
+    pin $net {*}[terminal $device left] li
+}
+
+proc drainPin {device net} {
+    pin $net {*}[terminal $device drain] m1
+}
+
+proc sourcePin {device net} {
+    pin $net {*}[terminal $device source] m1
+}
+
+# Gate from the top pad, out to the right of the guard ring.
+proc gatePin {device net} {
+    lassign [terminal $device gate] x y
+    dict with device {
+        rect metal1 [expr {$xc - $l / 2.0 + 0.02}] [expr {$yc + $w / 2.0 + $g0}] $x [expr {$yc + $w / 2.0 + $g1}]
+    }
+    pin $net $x $y m1
+}
+
+# Gate tied to the drain over the column's top end.
+proc gateToDrain {device} {
+    dict with device {
+        set top [expr {$yc + $w / 2.0}]
+        rect metal1 [expr {$xc - $l / 2.0 + 0.02}] [expr {$top + $g0}] [expr {$xc + $sd + 0.115}] [expr {$top + $g1}]
+        rect metal1 [expr {$xc + $sd - 0.115}] [expr {$top - 0.1}] [expr {$xc + $sd + 0.115}] [expr {$top + $g1}]
+    }
+}
+
+# Diode-connected device with its body on the drain (ring's right side).
+proc diodeBody {device net} {
+    gateToDrain $device
+    dict with device {
+        rect metal1 [expr {$xc + $sd - 0.115}] [expr {$yc - 0.2}] [expr {$xc + $hw + 0.145}] [expr {$yc + 0.2}]
+    }
+    pin $net {*}[terminal $device right] li
+}
+
+proc mim {name size x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    return [dict create size $size x $x y $y \
+        cx [expr {$x + 0.2 + $size / 2.0}] cy [expr {$y + 0.2 + $size / 2.0}] \
+        top [expr {$y + 0.2 + $size}]]
+}
+
+# --------------------------------------------------------------------------
+# deep n-well pockets
+# --------------------------------------------------------------------------
+
+# The kit's procedure reads the box in internal units only. It paints the
+# deep n-well in the box and its n-well ring from 0.55 um outside to
+# 1.03 um inside, tapped along the edge.
+proc pocket {name x1 y1 x2 y2 ringNet wellDevice} {
+    units internal
+    box [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    sky130::mvdeep_nwell_draw
+    units microns
+    set ringX [expr {$x1 - 0.03}]
+    set ringY [expr {($y1 + $y2) / 2.0}]
+    pin $ringNet $ringX $ringY li
+    square locali $ringX $ringY 0.17
+    label ${name}_ring c locali
+    lassign [terminal $wellDevice left] wellX wellY
+    square locali $wellX $wellY 0.17
+    label ${name}_well c locali
+}
+
+# --------------------------------------------------------------------------
+# nets
+# --------------------------------------------------------------------------
+
+proc node {j} {
+    return [expr {$j == 0 ? "VDD" : "V$j"}]
+}
+
+# One track per net in the channel. Pump nodes take four rows in turn,
+# since V(j) reaches from stage j - 2 to stage j + 1.
+proc trackRow {net} {
+    switch -regexp -matchvar match -- $net {
+        {^VDD$}         {return 0}
+        {^V(\d)$}       {return [expr {[lindex $match 1] % 4}]}
+        {^VBOOST$}      {return 0}
+        {^VAUX(\d)$}    {return [expr {4 + [lindex $match 1] % 2}]}
+        {^VG\d$}        {return 6}
+        {^VC(\d|B)A$}   {return 7}
+        {^VC(\d|B)B$}   {return 8}
+        {^VPUMP$}       {return 9}
+        {^VSS$}         {return 10}
+    }
+    error "bb_pump.tcl: no track for net $net"
+}
+
+proc trackY {net} {
+    return [expr {$::trackBase + [trackRow $net] * $::trackStep}]
+}
+
+# --------------------------------------------------------------------------
+# stage columns
+# --------------------------------------------------------------------------
+
+# Column k holds pocket k on V(k-1) (XMCTSk, XMNk, XMD(k+1)), the n-wells
+# of XMPk and the clamp, and stage k's MIM units.
+proc stageDevices {k} {
+    set x [column $k]
+    set in   [node [expr {$k - 1}]]
+    set here [node $k]
+    set next [expr {$k == 7 ? "VPUMP" : [node [expr {$k + 1}]]}]
+    set diodeTop [expr {$k == 6 ? "VBOOST" : [node [expr {$k + 2}]]}]
+    set bottom [expr {$::pocketEdge}]
+
+    set cts [mos XMCTS$k nfet 3 0.5 [expr {$x + $::pocketEdge}] $bottom]
+    set inv [mos XMN$k nfet 2 0.5 [expr {$x + $::pocketEdge + 2.13 + $::deviceGap}] $bottom]
+    sourceBody $cts $in
+    drainPin   $cts $here
+    gatePin    $cts VG$k
+    sourceBody $inv $in
+    drainPin   $inv VG$k
+    gatePin    $inv $here
+    if {$k < 7} {
+        set aux [mos XMD[expr {$k + 1}] nfet 0.42 4 [expr {$x + $::pocketEdge + 2 * (2.13 + $::deviceGap)}] $bottom]
+        sourcePin $aux VAUX[expr {$k + 1}]
+        gateToDrain $aux
+        drainPin $aux $diodeTop
+        pin $in {*}[terminal $aux bottom] li
+    }
+    pocket pocket$k $x 0 [expr {$x + 17.5}] 9.4 $in $cts
+
+    set pmos [mos XMP$k pfet 16 0.5 [expr {$x + $::pmosLeft}] $::pmosBottom]
+    sourceBody $pmos VAUX$k
+    drainPin   $pmos VG$k
+    gatePin    $pmos $here
+    clamp $k $x VAUX$k VC${k}A VC${k}B $next
+}
+
+# Three diode-connected PMOS from the aux node up to the next pump node,
+# each in its own n-well on its lower terminal.
+proc clamp {k x from a b to} {
+    set nets [list $from $a $b $to]
+    foreach letter {A B C} i {0 1 2} {
+        set left [expr {$x + $::pmosLeft + 2.13 + 3.2 + $i * $::clampStep}]
+        set device [mos XMC$k$letter pfet 1 0.5 $left $::pmosBottom]
+        sourcePin $device [lindex $nets $i]
+        diodeBody $device [lindex $nets [expr {$i + 1}]]
+    }
+}
+
+# --------------------------------------------------------------------------
+# MIM units
+# --------------------------------------------------------------------------
+
+# Bottom plate onto its phase: a metal 3 stub down across all four buses,
+# with vias onto its own, so that every phase sees the same crossings.
+proc phaseStub {cap phase} {
+    set x1 [expr {[dict get $cap x] + 6.0}]
+    set x2 [expr {$x1 + 4.0}]
+    set y1 [expr {$::busBase - $::busWidth / 2.0}]
+    rect metal3 $x1 $y1 $x2 [expr {[dict get $cap y] + 1.0}]
+    set row [lsearch $::phases $phase]
+    set yb [expr {$::busBase + $row * $::busStep}]
+    rect via2 [expr {$x1 + 0.2}] [expr {$yb - 0.3}] [expr {$x2 - 0.2}] [expr {$yb + 0.3}]
+}
+
+# Lower unit's top plate onto the upper unit's bottom plate: the upper
+# plate reaches down to 2 um above the lower capm, where metal 4 from the
+# lower top plate meets it through via 3.
+proc stackJoin {lower upper} {
+    set strip [expr {[dict get $lower top] + $::capmGap}]
+    set x1 [expr {[dict get $upper x] + 2.0}]
+    set x2 [expr {[dict get $upper x] + [dict get $upper size] - 2.0}]
+    rect metal3 $x1 $strip $x2 [expr {[dict get $upper y] + 1.0}]
+    set x1 [expr {[dict get $lower x] + 4.0}]
+    set x2 [expr {[dict get $lower x] + [dict get $lower size] - 4.0}]
+    rect metal4 $x1 [expr {[dict get $lower top] - 1.0}] $x2 [expr {$strip + 1.4}]
+    rect via3 [expr {$x1 + 0.2}] [expr {$strip + 0.4}] [expr {$x2 - 0.2}] [expr {$strip + 1.2}]
+}
+
+# Top plates onto a net: metal 5 from the net's track up to each plate.
+proc topPlates {net x caps} {
+    set y [trackY $net]
+    stack $x $y m2 m5
+    lappend ::pins [list $net $x $y]
+    set high 0
+    foreach cap $caps {
+        set high [expr {max($high, [dict get $cap cy])}]
+    }
+    rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] [expr {$high + 0.8}]
+    foreach cap $caps {
+        set cx [dict get $cap cx]
+        set cy [dict get $cap cy]
+        rect metal5 [expr {min($x, $cx) - 0.8}] [expr {$cy - 0.8}] [expr {max($x, $cx) + 0.8}] [expr {$cy + 0.8}]
+        square via4 $cx $cy 1.18
+    }
+}
+
+proc stageCaps {k} {
+    set x [column $k]
+    lassign $::mimSlots slotA slotB slotC
+    if {$k % 2} {
+        lassign {CLK CLKEB} pumpPhase auxPhase
+    } else {
+        lassign {CLKB CLKE} pumpPhase auxPhase
+    }
+
+    if {$k <= 3} {
+        set cu [mim XCU$k 30 [expr {$x + $slotA}] $::mimRow1]
+        phaseStub $cu $pumpPhase
+        topPlates V$k [expr {$x + $::pumpStack}] [list $cu]
+    } else {
+        set a1 [mim XCU${k}A1 30 [expr {$x + $slotA}] $::mimRow1]
+        set a2 [mim XCU${k}A2 30 [expr {$x + $slotB}] $::mimRow1]
+        set b1 [mim XCU${k}B1 30 [expr {$x + $slotA}] $::mimRow2]
+        set b2 [mim XCU${k}B2 30 [expr {$x + $slotB}] $::mimRow2]
+        phaseStub $a1 $pumpPhase
+        phaseStub $a2 $pumpPhase
+        stackJoin $a1 $b1
+        stackJoin $a2 $b2
+        rect metal3 [expr {$x + $slotA + 2.0}] [expr {[dict get $a1 top] + $::capmGap}] \
+            [expr {$x + $slotB + 28.0}] [expr {$::mimRow2 + 1.0}]
+        topPlates V$k [expr {$x + $::pumpStack}] [list $b1 $b2]
+    }
+
+    if {$k <= 2} {
+        set ca [mim XCA$k 12.75 [expr {$x + $slotC}] $::mimRow1]
+        phaseStub $ca $auxPhase
+        topPlates VAUX$k [expr {$x + $::auxStack}] [list $ca]
+    } else {
+        set lower [mim XCA${k}A 18.1 [expr {$x + $slotC}] $::mimRow1]
+        set upper [mim XCA${k}B 18.1 [expr {$x + $slotC}] $::mimRow2]
+        phaseStub $lower $auxPhase
+        stackJoin $lower $upper
+        topPlates VAUX$k [expr {$x + $::auxStack}] [list $upper]
+    }
+}
+
+# --------------------------------------------------------------------------
+# output column: pocket 8 on V7, boost clamp and boost stack
+# --------------------------------------------------------------------------
+
+proc outputColumn {} {
+    set x [column 8]
+    set out [mos XMOUT nfet 10 0.5 [expr {$x + $::pocketEdge}] $::pocketEdge]
+    set boost [mos XMB nfet 2 0.5 [expr {$x + $::pocketEdge + 2.13 + $::deviceGap}] $::pocketEdge]
+    sourcePin $out VPUMP
+    diodeBody $out V7
+    sourcePin $boost VBOOST
+    diodeBody $boost V7
+    pocket pocket8 $x 0 [expr {$x + 10.3}] 16.4 V7 $out
+    clamp B $x VBOOST VCBA VCBB VPUMP
+
+    lassign $::mimSlots slotA slotB slotC
+    set lower [mim XCBA 18.1 [expr {$x + $slotC}] $::mimRow1]
+    set upper [mim XCBB 18.1 [expr {$x + $slotC}] $::mimRow2]
+    phaseStub $lower CLKB
+    stackJoin $lower $upper
+    topPlates VBOOST [expr {$x + $::auxStack}] [list $upper]
+}
+
+# --------------------------------------------------------------------------
+# layout
+# --------------------------------------------------------------------------
+
+# stage 1's aux diode, body on the substrate
+set left [expr {$firstColumn - 16.0}]
+set diode1 [mos XMD1 nfet 0.42 8 $left $pocketEdge]
+sourcePin $diode1 VAUX1
+gateToDrain $diode1
+drainPin $diode1 V2
+pin VSS {*}[terminal $diode1 bottom] li
+
+for {set k 1} {$k <= 7} {incr k} {
+    stageDevices $k
+    stageCaps $k
+}
+outputColumn
+
+# --------------------------------------------------------------------------
+# channel
+# --------------------------------------------------------------------------
+
+set layoutLeft  2.0
+set layoutRight [expr {[column 8] + $pitch}]
+
+# Pins close enough for their metal 3 to touch are an error in the floorplan.
+set sorted [lsort -real -index 1 $pins]
+for {set i 1} {$i < [llength $sorted]} {incr i} {
+    lassign [lindex $sorted [expr {$i - 1}]] netA xA yA
+    lassign [lindex $sorted $i] netB xB yB
+    if {$netA ne $netB && $xB - $xA < 0.75} {
+        error "bb_pump.tcl: pins of $netA and $netB are [expr {$xB - $xA}] um apart at x = $xA"
+    }
+}
+
+set extent [dict create]
+foreach entry $pins {
+    lassign $entry net x y
+    set ty [trackY $net]
+    if {$y < $ty} {
+        rect metal3 [expr {$x - 0.22}] $y [expr {$x + 0.22}] $ty
+        square via2 $x $ty 0.28
+        square metal3 $x $ty 0.44
+    }
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] low high
+        dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set extent $net [list $x $x]
+    }
+}
+
+# port ends of the supply tracks
+foreach net {VDD VSS} {
+    dict set extent $net [list $layoutLeft [lindex [dict get $extent $net] 1]]
+}
+dict set extent VPUMP [list [lindex [dict get $extent VPUMP] 0] $layoutRight]
+
+# Tracks that share a row must not overlap.
+set taken [dict create]
+dict for {net span} $extent {
+    lassign $span low high
+    set row [trackRow $net]
+    if {[dict exists $taken $row]} {
+        foreach {other otherSpan} [dict get $taken $row] {
+            lassign $otherSpan otherLow otherHigh
+            if {$low < $otherHigh + 1.0 && $otherLow < $high + 1.0} {
+                error "bb_pump.tcl: tracks of $net and $other overlap in row $row"
+            }
+        }
+    }
+    dict lappend taken $row $net $span
+    set y [trackY $net]
+    set half [expr {$trackWidth / 2.0}]
+    rect metal2 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
+    if {$net ni {VDD VSS VPUMP}} {
+        box [um $low] [um [expr {$y - $half}]] [um [expr {$low + 0.4}]] [um [expr {$y + $half}]]
+        label $net c metal2
+    }
+}
+
+# --------------------------------------------------------------------------
+# phase buses and ports
+# --------------------------------------------------------------------------
+
+set index 0
+foreach phase $phases {
+    set y [expr {$busBase + $index * $busStep}]
+    rect metal2 $layoutLeft [expr {$y - $busWidth / 2.0}] $layoutRight [expr {$y + $busWidth / 2.0}]
+    box [um $layoutLeft] [um [expr {$y - $busWidth / 2.0}]] [um [expr {$layoutLeft + 1.0}]] [um [expr {$y + $busWidth / 2.0}]]
+    label $phase c metal2
+    port make [incr index]
+}
+
+foreach {net x} [list VPUMP [expr {$layoutRight - 1.0}] VDD $layoutLeft VSS $layoutLeft] {
+    set y [trackY $net]
+    box [um $x] [um [expr {$y - $trackWidth / 2.0}]] [um [expr {$x + 1.0}]] [um [expr {$y + $trackWidth / 2.0}]]
+    label $net c metal2
+    port make [incr index]
+}
+
+# --------------------------------------------------------------------------
+# output
+# --------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write bb_pump.gds
+
+# Flat extraction for the pocket check, which reads the ring and p-well
+# labels of each pocket from it.
+flatten bb_pump_flat
+load bb_pump_flat
+extract no all
+extract all
+puts "bb_pump: [llength $pins] pins, written to $out"
+quit -noprompt
