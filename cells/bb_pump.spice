@@ -11,9 +11,9 @@
 * are listed in bb_pump.pockets, since no device here models a well junction.
 * Pump caps from stage 4 and aux caps from stage 3 are two MIMs in series,
 * top plates on the middle node and each bottom plate towards the clock.
-* The middle plates have no DC path. They sit at the capacitive split of a
-* stack that starts discharged, so a deck must start from uic (or add a
-* shunt option) because an operating point leaves them at 0 V.
+* The aux cap of stage 7 and the boost cap are three MIMs in series.
+* Each middle plate is tied through 1 MOhm of res_xhigh_po to a pump node
+* of its own phase (middle-plate ties, below the output diode).
 
 * --------------------------------------------------------------------------
 * stage 1
@@ -212,8 +212,12 @@ XCU7A1 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7A2 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7B1 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7B2 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA7A  VAM7  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCA7B  VAUX7 VAM7  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+
+* aux cap in three 1.0 pF parts: the stack holds about 8.4 V, and no pump
+* node of its phase leaves both halves of a two-part stack under 5 V
+XCA7A  VAM7A CLKEB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCA7B  VAM7B VAM7A sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCA7C  VAUX7 VAM7B sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * --------------------------------------------------------------------------
 * boost node and output
@@ -223,11 +227,13 @@ XCA7B  VAUX7 VAM7  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
 * and feeds XMD7. Its clamp to VPUMP drains it once the clock stops, and
 * clips it near VPUMP + 1.8 V (the clamp's charge goes to the output).
 * XMB and the 0.33 pF stacked boost cap only feed XMD7 and the clamp, so
-* both stay small
+* both stay small. The boost cap holds about 9.4 V and is three 1.0 pF
+* parts, as stage 7's aux cap.
 XMB    V7    V7    VBOOST V7   sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 +      ad=1 as=1 pd=5 ps=5
-XCBA   VBM   CLKB  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCBB   VBOOST VBM  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCBA   VBMA  CLKB  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCBB   VBMB  VBMA  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCBC   VBOOST VBMB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XMCBA  VCBA  VCBA  VBOOST VCBA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 XMCBB  VCBB  VCBB  VCBA  VCBB  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
@@ -239,5 +245,44 @@ XMCBC  VPUMP VPUMP VCBB  VPUMP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 * the drop near 0.6 V at the peak transfer current
 XMOUT  V7    V7    VPUMP V7    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5
 +      ad=5 as=5 pd=21 ps=21
+
+* --------------------------------------------------------------------------
+* middle-plate ties
+* --------------------------------------------------------------------------
+
+* A tie pins its plate's mean to its node's mean, so the part below the
+* plate carries about that node's own pump-cap voltage and the part above
+* the rest. CLKB and CLKEB stacks tie to even nodes, CLK and CLKE stacks to
+* odd nodes, each to the node that keeps both parts under 5 V at 9.27 V.
+* Largest voltages across the parts, clocked and settled at 9.27 V, tt:
+*
+*   plate    stack    mean   tie     lower   middle  upper
+*   VAM3     C_aux3   3.9 V  V2      2.74 V          1.31 V
+*   VM4      C_u4     4.9 V  V2      2.81 V          2.46 V
+*   VAM4     C_aux4   5.0 V  V1      1.58 V          3.60 V
+*   VM5      C_u5     6.0 V  V3      3.97 V          2.43 V
+*   VAM5     C_aux5   6.1 V  V2      2.74 V          3.57 V
+*   VM6      C_u6     7.2 V  V2      2.81 V          4.71 V
+*   VAM6     C_aux6   7.3 V  V3      3.90 V          3.54 V
+*   VM7      C_u7     8.3 V  V3      3.96 V          4.69 V
+*   VAM7A/B  C_aux7   8.4 V  V2, V4  2.73 V  2.36 V  3.43 V
+*   VBMA/B   boost    9.3 V  V2, V4  2.71 V  2.34 V  4.41 V
+*
+* 1 MOhm each, 0.35 um wide and 136 um long. R C is 1.3 us or more on every
+* plate, long against the 200 ns period, and dielectric leakage of a few pA
+* moves a plate by microvolts. A longer tie adds body capacitance to the
+* low pump nodes, which costs open-loop output.
+XRT3   VAM3  V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU4   VM4   V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT4   VAM4  V1    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU5   VM5   V3    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT5   VAM5  V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU6   VM6   V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT6   VAM6  V3    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRU7   VM7   V3    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT7A  VAM7A V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRT7B  VAM7B V4    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRBA   VBMA  V2    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
+XRBB   VBMB  V4    VSS sky130_fd_pr__res_xhigh_po W=0.35 L=136
 
 .ends bb_pump
