@@ -23,7 +23,7 @@ load bb_pump
 # floorplan, um
 # --------------------------------------------------------------------------
 
-set pitch       93.0
+set pitch       97.0
 set firstColumn 22.0
 set pocketEdge  2.2
 set deviceGap   1.6
@@ -33,15 +33,20 @@ set pmosBottom  1.0
 set trackBase   21.0
 set trackStep   1.0
 set trackWidth  0.5
-set busBase     33.0
+set busBase     48.0
 set busStep     1.6
 set busWidth    1.0
-set mimRow1     41.0
-set mimRow2     76.0
+set mimRow1     56.0
+set mimRow2     91.0
+set mimRow3     118.0
 set mimSlots    {0.0 35.0 70.0}
 set pumpStack   50.0
 set auxStack    80.0
 set capmGap     2.0
+set tieLanes    {38.0 41.0 44.0}
+set tieLength   67.335
+set tieTaps     {33.4 69.1 68.0}
+set tieLink     46.0
 set phases      {CLK CLKB CLKE CLKEB}
 
 proc column {k} {
@@ -96,9 +101,12 @@ proc stack {x y from to} {
 # Each pin goes up to metal 3 where it sits and later drops onto its net's
 # track in the channel.
 set pins {}
-proc pin {net x y from} {
+proc pin {net x y from {row {}}} {
     stack $x $y $from m3
-    lappend ::pins [list $net $x $y]
+    if {$row eq ""} {
+        set row [trackRow $net]
+    }
+    lappend ::pins [list $net $x $y $row]
 }
 
 # --------------------------------------------------------------------------
@@ -211,6 +219,12 @@ proc pocket {name x1 y1 x2 y2 ringNet wellDevice} {
 # nets
 # --------------------------------------------------------------------------
 
+# Pump node of each middle plate's tie.
+set ties {
+    VAM3 V2  VM4 V2  VAM4 V1  VM5 V3  VAM5 V2  VM6 V2  VAM6 V3  VM7 V3
+    VAM7A V2  VAM7B V4  VBMA V2  VBMB V4
+}
+
 proc node {j} {
     return [expr {$j == 0 ? "VDD" : "V$j"}]
 }
@@ -232,8 +246,18 @@ proc trackRow {net} {
     error "bb_pump.tcl: no track for net $net"
 }
 
+# Ties reach pump nodes far from their own stage, so V1 to V4 each have a
+# second track above the others, joined to the first in the node's column.
+proc tieRow {net} {
+    return [expr {10 + [string range $net 1 end]}]
+}
+
+proc rowY {row} {
+    return [expr {$::trackBase + $row * $::trackStep}]
+}
+
 proc trackY {net} {
-    return [expr {$::trackBase + [trackRow $net] * $::trackStep}]
+    return [rowY [trackRow $net]]
 }
 
 # --------------------------------------------------------------------------
@@ -305,22 +329,62 @@ proc phaseStub {cap phase} {
 # Lower unit's top plate onto the upper unit's bottom plate: the upper
 # plate reaches down to 2 um above the lower capm, where metal 4 from the
 # lower top plate meets it through via 3.
-proc stackJoin {lower upper} {
+proc stackJoin {lower upper {reach {}}} {
     set strip [expr {[dict get $lower top] + $::capmGap}]
     set x1 [expr {[dict get $upper x] + 2.0}]
+    if {$reach ne ""} {
+        set x1 [expr {min($x1, $reach)}]
+    }
     set x2 [expr {[dict get $upper x] + [dict get $upper size] - 2.0}]
     rect metal3 $x1 $strip $x2 [expr {[dict get $upper y] + 1.0}]
     set x1 [expr {[dict get $lower x] + 4.0}]
     set x2 [expr {[dict get $lower x] + [dict get $lower size] - 4.0}]
     rect metal4 $x1 [expr {[dict get $lower top] - 1.0}] $x2 [expr {$strip + 1.4}]
     rect via3 [expr {$x1 + 0.2}] [expr {$strip + 0.4}] [expr {$x2 - 0.2}] [expr {$strip + 1.2}]
+    return $strip
+}
+
+# --------------------------------------------------------------------------
+# middle-plate ties
+# --------------------------------------------------------------------------
+
+# A tie is the kit's snaked resistor (two legs, both ends at one side),
+# turned to lie along its lane with the ends on the right, at the column's
+# tap for the lane. The upper end climbs in metal 4 between the MIM units
+# to the middle plate's strip, the lower end drops in metal 3 to the node's
+# tie track.
+proc tie {name lane column plateStrip node} {
+    set tapX [expr {$column + [lindex $::tieTaps $lane]}]
+    set laneY [lindex $::tieLanes $lane]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name w 0.35 l $::tieLength nx 2 snake 1
+    select cell $name
+    rotate 270
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    set dx [expr {$tapX - ($x2 - 1.645)}]
+    set dy [expr {$laneY - ($y1 + $y2) / 2.0}]
+    select cell $name
+    move e [um $dx]
+    move n [um $dy]
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    if {abs($x2 - 1.645 - $tapX) > 0.003 || abs(($y1 + $y2) / 2.0 - $laneY) > 0.003} {
+        error "bb_pump.tcl: tie $name is not at its tap ($x1 $y1 $x2 $y2)"
+    }
+    set upper [expr {$laneY + 0.415}]
+    set lower [expr {$laneY - 0.415}]
+    stack $tapX $upper li m3
+    square via3 $tapX $upper 0.32
+    square metal4 $tapX $upper 0.5
+    rect metal4 [expr {$tapX - 0.25}] $upper [expr {$tapX + 0.25}] [expr {$plateStrip + 1.4}]
+    square via3 $tapX [expr {$plateStrip + 0.8}] 0.32
+    pin $node $tapX $lower li [tieRow $node]
 }
 
 # Top plates onto a net: metal 5 from the net's track up to each plate.
 proc topPlates {net x caps} {
     set y [trackY $net]
     stack $x $y m2 m5
-    lappend ::pins [list $net $x $y]
+    lappend ::pins [list $net $x $y [trackRow $net]]
     set high 0
     foreach cap $caps {
         set high [expr {max($high, [dict get $cap cy])}]
@@ -354,24 +418,45 @@ proc stageCaps {k} {
         set b2 [mim XCU${k}B2 30 [expr {$x + $slotB}] $::mimRow2]
         phaseStub $a1 $pumpPhase
         phaseStub $a2 $pumpPhase
-        stackJoin $a1 $b1
+        set strip [stackJoin $a1 $b1]
         stackJoin $a2 $b2
-        rect metal3 [expr {$x + $slotA + 2.0}] [expr {[dict get $a1 top] + $::capmGap}] \
-            [expr {$x + $slotB + 28.0}] [expr {$::mimRow2 + 1.0}]
+        rect metal3 [expr {$x + $slotA + 2.0}] $strip [expr {$x + $slotB + 28.0}] [expr {$::mimRow2 + 1.0}]
         topPlates V$k [expr {$x + $::pumpStack}] [list $b1 $b2]
+        tie XRU$k 0 $x $strip [dict get $::ties VM$k]
     }
 
     if {$k <= 2} {
         set ca [mim XCA$k 12.75 [expr {$x + $slotC}] $::mimRow1]
         phaseStub $ca $auxPhase
         topPlates VAUX$k [expr {$x + $::auxStack}] [list $ca]
-    } else {
+    } elseif {$k <= 6} {
         set lower [mim XCA${k}A 18.1 [expr {$x + $slotC}] $::mimRow1]
         set upper [mim XCA${k}B 18.1 [expr {$x + $slotC}] $::mimRow2]
         phaseStub $lower $auxPhase
-        stackJoin $lower $upper
+        set strip [stackJoin $lower $upper [tapReach 1 $x]]
         topPlates VAUX$k [expr {$x + $::auxStack}] [list $upper]
+        tie XRT$k 1 $x $strip [dict get $::ties VAM$k]
+    } else {
+        tripleStack XCA$k $x $auxPhase VAUX$k XRT$k VAM$k
     }
+}
+
+proc tapReach {lane column} {
+    return [expr {$column + [lindex $::tieTaps $lane] - 0.4}]
+}
+
+# Three 1.0 pF parts in the third slot, each middle plate tied.
+proc tripleStack {name x phase top tieName plate} {
+    set slot [expr {$x + [lindex $::mimSlots 2]}]
+    set first  [mim ${name}A 22.21 $slot $::mimRow1]
+    set second [mim ${name}B 22.21 $slot $::mimRow2]
+    set third  [mim ${name}C 22.21 $slot $::mimRow3]
+    phaseStub $first $phase
+    set strip [stackJoin $first $second [tapReach 1 $x]]
+    tie ${tieName}A 1 $x $strip [dict get $::ties ${plate}A]
+    set strip [stackJoin $second $third [tapReach 2 $x]]
+    tie ${tieName}B 2 $x $strip [dict get $::ties ${plate}B]
+    topPlates $top [expr {$x + $::auxStack}] [list $third]
 }
 
 # --------------------------------------------------------------------------
@@ -389,12 +474,7 @@ proc outputColumn {} {
     pocket pocket8 $x 0 [expr {$x + 10.3}] 16.4 V7 $out
     clamp B $x VBOOST VCBA VCBB VPUMP
 
-    lassign $::mimSlots slotA slotB slotC
-    set lower [mim XCBA 18.1 [expr {$x + $slotC}] $::mimRow1]
-    set upper [mim XCBB 18.1 [expr {$x + $slotC}] $::mimRow2]
-    phaseStub $lower CLKB
-    stackJoin $lower $upper
-    topPlates VBOOST [expr {$x + $::auxStack}] [list $upper]
+    tripleStack XCB $x CLKB VBOOST XRB VBM
 }
 
 # --------------------------------------------------------------------------
@@ -422,44 +502,67 @@ outputColumn
 set layoutLeft  2.0
 set layoutRight [expr {[column 8] + $pitch}]
 
-# Pins close enough for their metal 3 to touch are an error in the floorplan.
+# Each tie track joins its node's own track in the node's column.
+foreach net {V1 V2 V3 V4} {
+    set x [expr {[column [string range $net 1 end]] + $tieLink}]
+    stack $x [trackY $net] m2 m3
+    lappend pins [list $net $x [trackY $net] [tieRow $net]]
+    lappend pins [list $net $x [trackY $net] [trackRow $net]]
+}
+
+# Drops whose metal 3 would touch are an error in the floorplan.
+proc span {entry} {
+    lassign $entry net x y row
+    set ty [rowY $row]
+    return [list [expr {min($y, $ty) - 0.5}] [expr {max($y, $ty) + 0.5}]]
+}
 set sorted [lsort -real -index 1 $pins]
-for {set i 1} {$i < [llength $sorted]} {incr i} {
-    lassign [lindex $sorted [expr {$i - 1}]] netA xA yA
-    lassign [lindex $sorted $i] netB xB yB
-    if {$netA ne $netB && $xB - $xA < 0.75} {
-        error "bb_pump.tcl: pins of $netA and $netB are [expr {$xB - $xA}] um apart at x = $xA"
+for {set i 0} {$i < [llength $sorted]} {incr i} {
+    lassign [lindex $sorted $i] netA xA
+    lassign [span [lindex $sorted $i]] lowA highA
+    for {set j [expr {$i + 1}]} {$j < [llength $sorted]} {incr j} {
+        lassign [lindex $sorted $j] netB xB
+        if {$xB - $xA >= 0.75} {
+            break
+        }
+        lassign [span [lindex $sorted $j]] lowB highB
+        if {$netA ne $netB && $lowA < $highB && $lowB < $highA} {
+            error "bb_pump.tcl: drops of $netA and $netB are [expr {$xB - $xA}] um apart at x = $xA"
+        }
     }
 }
 
 set extent [dict create]
 foreach entry $pins {
-    lassign $entry net x y
-    set ty [trackY $net]
-    if {$y < $ty} {
-        rect metal3 [expr {$x - 0.22}] $y [expr {$x + 0.22}] $ty
+    lassign $entry net x y row
+    set ty [rowY $row]
+    if {$y != $ty} {
+        rect metal3 [expr {$x - 0.22}] [expr {min($y, $ty)}] [expr {$x + 0.22}] [expr {max($y, $ty)}]
         square via2 $x $ty 0.28
         square metal3 $x $ty 0.44
     }
-    if {[dict exists $extent $net]} {
-        lassign [dict get $extent $net] low high
-        dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    set key [list $net $row]
+    if {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] low high
+        dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
-        dict set extent $net [list $x $x]
+        dict set extent $key [list $x $x]
     }
 }
 
 # port ends of the supply tracks
 foreach net {VDD VSS} {
-    dict set extent $net [list $layoutLeft [lindex [dict get $extent $net] 1]]
+    set key [list $net [trackRow $net]]
+    dict set extent $key [list $layoutLeft [lindex [dict get $extent $key] 1]]
 }
-dict set extent VPUMP [list [lindex [dict get $extent VPUMP] 0] $layoutRight]
+set key [list VPUMP [trackRow VPUMP]]
+dict set extent $key [list [lindex [dict get $extent $key] 0] $layoutRight]
 
 # Tracks that share a row must not overlap.
 set taken [dict create]
-dict for {net span} $extent {
+dict for {key span} $extent {
+    lassign $key net row
     lassign $span low high
-    set row [trackRow $net]
     if {[dict exists $taken $row]} {
         foreach {other otherSpan} [dict get $taken $row] {
             lassign $otherSpan otherLow otherHigh
@@ -469,10 +572,10 @@ dict for {net span} $extent {
         }
     }
     dict lappend taken $row $net $span
-    set y [trackY $net]
+    set y [rowY $row]
     set half [expr {$trackWidth / 2.0}]
     rect metal2 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
-    if {$net ni {VDD VSS VPUMP}} {
+    if {$net ni {VDD VSS VPUMP} && $row == [trackRow $net]} {
         box [um $low] [um [expr {$y - $half}]] [um [expr {$low + 0.4}]] [um [expr {$y + $half}]]
         label $net c metal2
     }

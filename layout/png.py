@@ -11,7 +11,7 @@ import sys
 import klayout.lay as lay
 
 WIDTH = 1600
-HEIGHT = 560
+HEIGHT = 330
 
 
 def main(argv):
