@@ -44,6 +44,9 @@ set pumpStack   50.0
 set auxStack    80.0
 set capmGap     2.0
 set tieLanes    {38.0 41.0 44.0}
+
+# Two legs of 67.335 um extract as one resistor of L = 136.175 um, against
+# 136 um in the schematic, because the bend adds to the length.
 set tieLength   67.335
 set tieTaps     {33.4 69.1 68.0}
 set tieLink     46.0
