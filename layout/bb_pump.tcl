@@ -31,19 +31,19 @@ set pmosLeft    22.6
 set clampStep   5.33
 set pmosBottom  1.0
 set trackBase   21.0
-set trackStep   1.0
+set trackStep   2.0
 set trackWidth  0.5
-set busBase     48.0
+set busBase     62.0
 set busStep     1.6
 set busWidth    1.0
-set mimRow1     56.0
-set mimRow2     91.0
-set mimRow3     118.0
+set mimRow1     70.0
+set mimRow2     105.0
+set mimRow3     132.0
 set mimSlots    {0.0 35.0 70.0}
 set pumpStack   50.0
 set auxStack    80.0
 set capmGap     2.0
-set tieLanes    {38.0 41.0 44.0}
+set tieLanes    {52.0 55.0 58.0}
 
 # Two legs of 67.335 um extract as one resistor of L = 136.175 um, against
 # 136 um in the schematic, because the bend adds to the length.
