@@ -19,7 +19,21 @@ all: stress
 build/stress/reg9_save.inc build/stress/reg9_stress.ctl: benches/reg9.sp $(CELLS) scripts/stress.tcl
 	tclsh scripts/stress.tcl benches/reg9.sp xdut 0 build/stress/reg9 $(CELLS)
 
-stress: build/stress/reg9_save.inc build/stress/reg9_stress.ctl
+# The block benches' own stress files: the instances judged in each bench
+# (commas between them), under build/stress/BENCH_*.
+STRESS_BLOCKS := icg clkgen comp latency
+stress_instances_icg     := xicg
+stress_instances_clkgen  := xclk
+stress_instances_comp    := xcomp,xstep
+stress_instances_latency := xcomp
+
+# A pattern rule with two targets makes both files in one run.
+build/stress/%_save.inc build/stress/%_stress.ctl: benches/%.sp $(CELLS) scripts/stress.tcl
+	@test -n "$(stress_instances_$*)" || { echo "Makefile: no stress instances for bench $*"; exit 1; }
+	tclsh scripts/stress.tcl benches/$*.sp $(stress_instances_$*) 0 build/stress/$* $(CELLS)
+
+stress: build/stress/reg9_save.inc build/stress/reg9_stress.ctl \
+        $(foreach block,$(STRESS_BLOCKS),build/stress/$(block)_save.inc build/stress/$(block)_stress.ctl)
 
 # --------------------------------------------------------------------------
 # design runs

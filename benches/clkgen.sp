@@ -9,6 +9,7 @@ bb_clkgen testbench: four phases from GCLK into the pump's stand-in loads
 * --------------------------------------------------------------------------
 .include cells/bb_bias.spice
 .include cells/bb_clkgen.spice
+.include build/stress/clkgen_save.inc
 
 * --------------------------------------------------------------------------
 * parameters
@@ -17,6 +18,13 @@ bb_clkgen testbench: four phases from GCLK into the pump's stand-in loads
 .param period  = 200n
 .param start   = 1u
 .param cycles  = 10
+
+* --------------------------------------------------------------------------
+* options
+* --------------------------------------------------------------------------
+* Gear integration, as in the closed-loop benches: the trapezoidal rule
+* rings point to point on femtofarad nodes, which the stress figure reads.
+.options method=gear
 
 * --------------------------------------------------------------------------
 * supplies
@@ -73,7 +81,9 @@ set half   = $&mid
 set low10  = $&low
 set high90 = $&high
 
-tran 100p 5u
+* 10 ps steps at most, so that the stress figure sees every edge's
+* overshoot on the starved stages' small nodes.
+tran 10p 5u 0 10p
 
 * delay on each GCLK edge, fifth period
 meas tran td_rise  trig v(clke)  val=$half rise=5 targ v(clk)  val=$half rise=5
@@ -148,6 +158,10 @@ let rest_clkb_v  = rest_clkb
 let rest_clke_v  = rest_clke
 let rest_clkeb_v = rest_clkeb
 print rest_clk_v rest_clkb_v rest_clke_v rest_clkeb_v
+
+* rating margin of every device of bb_clkgen over the whole run, read by
+* the post script
+source $ROOT/build/stress/clkgen_stress.ctl
 .endc
 
 .end

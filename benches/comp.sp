@@ -5,6 +5,7 @@ comp: bb_comp hysteresis, delay, current and output levels
 * ==========================================================================
 .include cells/bb_bias.spice
 .include cells/bb_comp.spice
+.include build/stress/comp_save.inc
 
 * ==========================================================================
 * parameters
@@ -14,6 +15,13 @@ comp: bb_comp hysteresis, delay, current and output levels
 * steps VFB by 20 mV in 1 ns across VREF and back.
 .param vstep = 0.01
 .param tsettle = 5u
+
+* ==========================================================================
+* options
+* ==========================================================================
+* Gear integration, as in the closed-loop benches: the trapezoidal rule
+* rings point to point on femtofarad nodes, which the stress figure reads.
+.options method=gear
 
 * ==========================================================================
 * supplies
@@ -113,6 +121,12 @@ echo "idd_pump_low_ua = $&idd_high_ua"
 echo "idd_band_ua = $&idd_band_ua"
 echo "pump_high_v = $&pump_high_v"
 echo "pump_low_v = $&pump_low_v"
+
+* Stress, at 10 ps steps at most, over a run of its own that holds both
+* steps of XSTEP (PUMP falls at 2 us and rises at 3 us) and XCOMP at rest.
+* The stress figure covers both instances over this run only.
+tran 10p 4u 0 10p
+source $ROOT/build/stress/comp_stress.ctl
 .endc
 
 .end

@@ -8,6 +8,7 @@ bb_icg testbench: PUMP edges swept across both CLK edges, runt count
 * include
 * --------------------------------------------------------------------------
 .include cells/bb_icg.spice
+.include build/stress/icg_save.inc
 
 * --------------------------------------------------------------------------
 * parameters
@@ -24,6 +25,13 @@ bb_icg testbench: PUMP edges swept across both CLK edges, runt count
 .param rise_start = 1.3971u
 .param fall_start = 7.0971u
 .param en_off     = 14.05u
+
+* --------------------------------------------------------------------------
+* options
+* --------------------------------------------------------------------------
+* Gear integration, as in the closed-loop benches: the trapezoidal rule
+* rings point to point on femtofarad nodes, which the stress figure reads.
+.options method=gear
 
 * --------------------------------------------------------------------------
 * supplies
@@ -76,7 +84,9 @@ let low    = supply*0.1
 set half   = $&mid
 set low10  = $&low
 
-tran 100p 15u
+* 10 ps steps at most, so that the stress figure sees every edge's
+* overshoot on the latch's small nodes.
+tran 10p 15u 0 10p
 
 * CLK high time at the pin
 meas tran clk_width trig v(clk) val=$half rise=3 targ v(clk) val=$half fall=3
@@ -141,6 +151,9 @@ let en_high   = high_50 * en_window
 let en_up     = en_high[1,$&last] - en_high[0,$&prev]
 let pulses_en_low = floor(mean(en_up gt 0)*length(en_up) + 0.5)
 print pulses_en_low
+
+* rating margin of every device over the whole run, read by the post script
+source $ROOT/build/stress/icg_stress.ctl
 .endc
 
 .end

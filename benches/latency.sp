@@ -7,6 +7,7 @@ latency: VOUT step to PUMP falling through bb_div and bb_comp
 .include cells/bb_cout.spice
 .include cells/bb_div.spice
 .include cells/bb_comp.spice
+.include build/stress/latency_save.inc
 
 * ==========================================================================
 * parameters
@@ -17,6 +18,13 @@ latency: VOUT step to PUMP falling through bb_div and bb_comp
 .param rsel = 1
 .param v0   = 9.15    v1 = 8.85
 .param t1   = 1u      t2 = 31u
+
+* ==========================================================================
+* options
+* ==========================================================================
+* Gear integration, as in the closed-loop benches: the trapezoidal rule
+* rings point to point on femtofarad nodes, which the stress figure reads.
+.options method=gear
 
 * ==========================================================================
 * supplies
@@ -53,9 +61,12 @@ CPUMP  pump 0 5f
 * ==========================================================================
 * control
 * ==========================================================================
+* In the deck, not the control block: reset keeps .save lines, and the
+* stress saves come in as .save lines too.
+.save v(vout) v(vfb) v(vmid) v(pump) v(vdd)
+
 .control
 set num_threads=1
-save v(vout) v(vfb) v(vmid) v(pump) v(vdd)
 
 * 9 V range first, then 6 V
 let ratio   = vector(2)
@@ -141,7 +152,11 @@ foreach name $names
   alterparam v1 = $&vb
   alterparam t2 = 1.001u
   reset
-  tran 0.1n 1.6u
+  * 10 ps steps at most: the 9 V range's step is also the stress run
+  tran 10p 1.6u 0 10p
+  if k = 0
+    set stress_plot = $curplot
+  end
   let half = v(vdd)[0]/2
   let stepmid = v(vout)[0] + 0.0325
   if v(pump)[0] < half
@@ -168,6 +183,10 @@ echo "vdown6_v = $&vdown6"
 echo "latency9_ns = $&latency9"
 echo "latency6_ns = $&latency6"
 echo "latency_ns = $&latency_worst"
+
+* rating margin of every device of bb_comp over the 9 V range's step
+setplot $stress_plot
+source $ROOT/build/stress/latency_stress.ctl
 .endc
 
 .end

@@ -179,9 +179,33 @@ proc regulation::discharged {columns settings level} {
     return [expr {$low < $level}]
 }
 
+# Figure lines of the least margins that regulation::stress found: each
+# class's and the overall one, with the device and pair where it sits.
+proc regulation::stressLines {worst} {
+    set lines {}
+    foreach {key figure} {all stress_margin_v hv stress_hv_margin_v lv stress_lv_margin_v} {
+        if {[dict exists $worst $key]} {
+            lassign [dict get $worst $key] margin device pair
+            lappend lines [format "%s = %.4g" $figure $margin]
+            lappend lines "${figure}_at: $device $pair"
+        }
+    }
+    return $lines
+}
+
 # --------------------------------------------------------------------------
 # main
 # --------------------------------------------------------------------------
+
+# A block bench that writes only stress.txt: "regulation.tcl --stress BENCH"
+# prints the stress figures alone, as the closed-loop benches do.
+proc regulation::stressMain {argv} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ne "--stress"} {
+        error "usage: regulation.tcl --stress BENCH (run in the bench's folder, or with SIGNOFF_DIR set)"
+    }
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    puts [join [regulation::stressLines [regulation::stress [file join $folder stress.txt]]] \n]
+}
 
 proc regulation::main {argv} {
     if {[llength $argv] != 1} {
@@ -202,21 +226,15 @@ proc regulation::main {argv} {
         if {![regulation::discharged $columns $settings 2.0]} {
             error "regulation: VOUT did not fall below 2 V after EN fell, so stress has not covered the discharge"
         }
-        set worst [regulation::stress [file join $folder stress.txt]]
-        foreach {key figure} {all stress_margin_v hv stress_hv_margin_v lv stress_lv_margin_v} {
-            if {[dict exists $worst $key]} {
-                lassign [dict get $worst $key] margin device pair
-                puts [format "%s = %.4g" $figure $margin]
-                puts "${figure}_at: $device $pair"
-            }
-        }
+        puts [join [regulation::stressLines [regulation::stress [file join $folder stress.txt]]] \n]
     } elseif {[dict exists $settings stress]} {
         error "regulation: the deck asks for stress figures but wrote no stress.txt"
     }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "regulation.tcl"} {
-    if {[catch {regulation::main $argv} message]} {
+    set entry [expr {[lindex $argv 0] eq "--stress" ? "regulation::stressMain" : "regulation::main"}]
+    if {[catch {$entry $argv} message]} {
         puts stderr $message
         exit 1
     }

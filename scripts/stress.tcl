@@ -259,6 +259,22 @@ proc stress::devices {deck instanceName skip {cells {}}} {
     error "stress: $deck has no instance $instanceName"
 }
 
+# Devices of several instances in a deck, named with commas between them
+# ("xcomp,xstep"), in that order. An instance named twice is an error.
+proc stress::instances {deck names skip {cells {}}} {
+    set devices {}
+    set seen {}
+    foreach name [split $names ,] {
+        set name [string tolower [string trim $name]]
+        if {$name eq "" || $name in $seen} {
+            error "stress: instance list '$names' is empty or names one twice"
+        }
+        lappend seen $name
+        lappend devices {*}[stress::devices $deck $name $skip $cells]
+    }
+    return $devices
+}
+
 # --------------------------------------------------------------------------
 # output
 # --------------------------------------------------------------------------
@@ -327,12 +343,12 @@ proc stress::write {path lines} {
 
 proc stress::main {argv} {
     if {[llength $argv] < 4} {
-        error "usage: stress.tcl DECK INSTANCE SUBSTRATE OUTPUT_PREFIX ?CELL_FILE ...?"
+        error "usage: stress.tcl DECK INSTANCE\[,INSTANCE...\] SUBSTRATE OUTPUT_PREFIX ?CELL_FILE ...?"
     }
     set cells [lassign $argv deck instanceName substrate prefix]
     set saveFile ${prefix}_save.inc
     set controlFile ${prefix}_stress.ctl
-    set devices [stress::devices $deck $instanceName [list $saveFile] $cells]
+    set devices [stress::instances $deck $instanceName [list $saveFile] $cells]
     if {[llength $devices] == 0} {
         error "stress: $instanceName in $deck holds no rated device"
     }
