@@ -2,11 +2,10 @@
 * bb_clkgen.spice   four-phase pump clock from GCLK
 * ==========================================================================
 
-.subckt bb_clkgen GCLK NBIAS PBIAS CLK CLKB CLKE CLKEB VDD VSS
+.subckt bb_clkgen GCLK NBIAS CLK CLKB CLKE CLKEB VDD VSS
 
 * Every PMOS is drawn at L = 0.18, because at L = 0.15 an off PMOS leaks
 * about 180 nA/um at ff and 125 C (16 uA over the drivers at rest).
-* PBIAS is not used.
 
 * input buffer
 XMNI1  gclk_b   GCLK     VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ small load on GCLK
@@ -40,29 +39,48 @@ XMPEB2 CLKEB    early    VDD    VDD sky130_fd_pr__pfet_01v8 W=13 L=0.18
 
 * two starved inverters
 * Each one delays only its falling output, so the pair delays both GCLK
-* edges. The starving devices sit next to the output with the switch at
-* VSS. The other way round, the long device idles in triode and its
-* channel charge jumps onto the output at the edge.
-* The starving devices are short (L = 1) so that little channel charge is
-* left to spill onto the output when the switch closes. Two copies of
-* W = 2, L = 4 pushed the slow nodes 0.85 V above VDD at every edge.
+* edges. No node is left floating. The starving NMOS (gate on NBIAS) does
+* not sit on a switch whose shared node is cut off from both rails: its
+* source goes to a full inverter output that is the inverse of the
+* stage's input (gclk_b for the first stage, slow_x for the second). With
+* that output low it sinks the starved current; with it high the device
+* has no drain-source voltage. The first cut's NMOS switch at VSS left the
+* node between the two devices floating at every edge, and slow_b went
+* 0.21 V under VSS at ff_cold.
+* The fast rising edge of each starved node is a minimum PMOS. Its gate
+* kick on the node is held down by a MOS capacitor pair on the node, so
+* the starving devices are six times the first cut's width to keep t_d.
+* Pairs of W = L = 1.5 with W = 2.1 gave t_d of 13 to 19 ns, pairs of
+* W = L = 1 with W = 2.1 gave 7 to 10.5 ns.
 XMP1   slow_b   gclk_buf VDD      VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 $ minimum, fast edge is not timed
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS1   slow_b   NBIAS    switch_1 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 $ NBIAS copy, about 1.5 uA
-+      ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMN1   switch_1 gclk_buf VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, a few mV at 1.5 uA
+XMS1   slow_b   NBIAS    gclk_b   VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.5 $ NBIAS copy, about 9 uA, source on an inverter output
++      ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMCN1  VSS      slow_b   VSS      VSS sky130_fd_pr__nfet_01v8 W=1 L=1 $ MOS load, with the PMOS about 10 fF over the swing
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP1  VDD      slow_b   VDD      VDD sky130_fd_pr__pfet_01v8 W=1 L=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow_x is the inverse of slow_b from a full inverter: the far end of the
+* second stage's starving device.
+XMNX   slow_x   slow_b   VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, sinks the second stage's current
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPX   slow_x   slow_b   VDD      VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 $ minimum
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 XMP2   slow     slow_b   VDD      VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 $ minimum, sets the load on slow_b
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2   slow     NBIAS    switch_2 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 $ NBIAS copy, about 1.5 uA
-+      ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMN2   switch_2 slow_b   VSS      VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 $ minimum, a few mV at 1.5 uA
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2   slow     NBIAS    slow_x   VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.5 $ NBIAS copy, about 9 uA, source on an inverter output
++      ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMCN2  VSS      slow     VSS      VSS sky130_fd_pr__nfet_01v8 W=1 L=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP2  VDD      slow     VDD      VDD sky130_fd_pr__pfet_01v8 W=1 L=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NBIAS decoupling
-* The switch nodes step at each edge and kick NBIAS through the starving
-* devices' gate-source capacitance. This doubles the gate on the line.
+* The starving devices' sources step by the full swing at each edge and
+* kick NBIAS through their gate-source capacitance. This doubles the gate
+* on the line.
 XMDEC  VSS      NBIAS    VSS      VSS sky130_fd_pr__nfet_01v8 W=10 L=10 $ 0.8 pF, as in bb_bias
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -27,21 +27,37 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * hysteresis
-* About 40 nA from PBIAS is steered by the decision into the side that
+* About 42 nA is steered by the decision into the side that
 * holds it, which moves each trip by I/gm of the pair (near 1.7 mV at tt).
 * Feedback from the output keeps the first stage's swing small, so a
 * decision is not held up by a latched node that must leave the rail first.
-* The source is four L = 8 devices in series. A single device beyond L = 8
-* falls in the model's longest bin, where two L = 17 devices in series
-* drove their shared node to -3.7 V in a power-up transient.
-XMH1   HYST1   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH2   HYST2   PBIAS   HYST1   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH3   HYST3   PBIAS   HYST2   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH4   HYST    PBIAS   HYST3   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
+* The source is single PMOS devices of L = 8, the longest length short of
+* the model's last bin, with no node inside them. The first cut's four L = 8
+* devices in series left three inner nodes held only through channels of
+* a few tens of nA, which the gates' swing at power-up pulled past the
+* rails (XMH2 drain to body 2.05 V in reg9). On PBIAS one minimum device
+* carried about four times the stack's current (hysteresis 12.6 mV at
+* tt), so its gate has a line of its own: an L = 8 copy of NBIAS (about
+* 0.1 uA) into a diode of five minimum devices, onto two such devices in
+* parallel (about 42 nA). Every device is a single one between driven
+* nodes. All are W = 0.42 so that the ratio holds: a diode of W = 4.2 gave
+* only 1.8 to 1 against a W = 0.42 source, through the narrow-width shift.
+XMHN   PHYST   NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ about 0.1 uA from the NBIAS line
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD1  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ diode, five of the unit
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD2  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD3  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD4  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD5  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMH1   HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ source, two of the unit in parallel
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMH2   HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMSA   LOADA   PUMP    HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSB   LOADB   PUMPB   HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
