@@ -35,28 +35,30 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 * the model's last bin, with no node inside them. The first cut's four L = 8
 * devices in series left three inner nodes held only through channels of
 * a few tens of nA, which the gates' swing at power-up pulled past the
-* rails (XMH2 drain to body 2.05 V in reg9). On PBIAS one minimum device
-* carried about four times the stack's current (hysteresis 12.6 mV at
-* tt), so its gate has a line of its own: an L = 8 copy of NBIAS (about
-* 0.1 uA) into a diode of five minimum devices, onto two such devices in
-* parallel (about 42 nA). Every device is a single one between driven
-* nodes. All are W = 0.42 so that the ratio holds: a diode of W = 4.2 gave
-* only 1.8 to 1 against a W = 0.42 source, through the narrow-width shift.
-XMHN   PHYST   NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ about 0.1 uA from the NBIAS line
+* rails (XMH2 drain to body 2.05 V in reg9). Every device here is a single
+* minimum unit (W = 0.42, L = 8) between driven nodes, so the ratios hold
+* (a W = 4.2 diode gave only 1.8 to 1 against a W = 0.42 source, through
+* the narrow-width shift). One unit on PBIAS carries about 150 nA; four
+* NMOS units take it as a diode and one copies a quarter of it into a
+* PMOS unit's diode, which XMH copies 1:1 (about 40 nA). The current
+* tracks PBIAS as the first cut's stack did. A copy of NBIAS instead gave
+* 3.9 mV at tt but 5.0 mV at ff_hot, and the latency bench's step then
+* passed the upper threshold by too little (191 ns at ff_hot).
+XMHP   NHYST   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ one unit on PBIAS, about 150 nA
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHD1  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ diode, five of the unit
+XMHD1  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ NMOS diode, four units
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHD2  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XMHD2  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHD3  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XMHD3  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHD4  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XMHD4  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHD5  PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XMHN   PHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ a quarter, about 40 nA
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMH1   HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ source, two of the unit in parallel
+XMHQ   PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ PMOS diode, one unit
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMH2   HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8
+XMH    HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ the source, 1:1, no inner node
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMSA   LOADA   PUMP    HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58

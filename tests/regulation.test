@@ -144,6 +144,45 @@ test regulation-stress-3 {a negative margin first} -body {
     dict get [regulation::stress $cases/stress_negative_first.txt] all
 } -result {-0.4 xdut.xp.x1 gs}
 
+test regulation-stresslines-1 {figure lines of each class present, with where} -body {
+    regulation::stressLines [regulation::stress $cases/stress_low_middle.txt]
+} -result {{stress_margin_v = 0.25} {stress_margin_v_at: xdut.xp.x2 ds} {stress_hv_margin_v = 2.5} {stress_hv_margin_v_at: xdut.xc.x3 plates} {stress_lv_margin_v = 0.25} {stress_lv_margin_v_at: xdut.xp.x2 ds}}
+
+test regulation-stresslines-2 {a block bench of 1.8 V devices only has no hv line} -body {
+    regulation::stressLines [regulation::stress $cases/stress_block.txt]
+} -result {{stress_margin_v = -0.0125} {stress_margin_v_at: xicg.xmp2 ds} {stress_lv_margin_v = -0.0125} {stress_lv_margin_v_at: xicg.xmp2 ds}}
+
+test regulation-stressmain-1 {--stress reads stress.txt alone from SIGNOFF_DIR} -setup {
+    set folder [makeDirectory stressonly]
+    file copy -force $cases/stress_block.txt $folder/stress.txt
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+} -body {
+    regulation::stressMain {--stress icg}
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -output {stress_margin_v = -0.0125
+stress_margin_v_at: xicg.xmp2 ds
+stress_lv_margin_v = -0.0125
+stress_lv_margin_v_at: xicg.xmp2 ds
+}
+
+test regulation-stressmain-2 {--stress with no stress.txt fails} -setup {
+    set folder [makeDirectory stressnone]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+} -body {
+    regulation::stressMain {--stress icg}
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -returnCodes error -match glob -result {*cannot read*stress.txt*}
+
+test regulation-stressmain-3 {--stress takes one bench name} -body {
+    regulation::stressMain {--stress}
+} -returnCodes error -match glob -result {usage: regulation.tcl --stress BENCH*}
+
 test regulation-extremes-1 {minimum before maximum and after it} -body {
     list [wave::extremes {0 1 2 3} {1 -2 5 1} 0 3] [wave::extremes {0 1 2 3} {1 5 -2 1} 0 3]
 } -result {{-2 5} {-2 5}}

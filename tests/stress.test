@@ -56,6 +56,26 @@ test stress-count-1 {sixteen pairs, eighteen terms, one save per node} -body {
     list [llength $pairs] [lindex [stress::control $pairs out.txt] 2] [llength [stress::saves $pairs]]
 } -result {16 {echo "pairs 18" > out.txt} 5}
 
+test stress-instances-1 {an instance list takes each instance's devices, in order} -body {
+    set devices [stress::instances $cases/stress_two.sp xdut,XTWO {}]
+    list [llength $devices] [lindex $devices 0 0] [lindex $devices 5 0] [lindex $devices 5 3]
+} -result {10 xdut.xmn1 xtwo.xmn1 {c xtwo.mid d xtwo.well}}
+
+test stress-instances-2 {one instance alone is the same as stress::devices} -body {
+    expr {[stress::instances $cases/stress_deck.sp xdut {}] eq [stress::devices $cases/stress_deck.sp xdut {}]}
+} -result 1
+
+test stress-instances-3 {the main entry writes the pairs of both instances} -body {
+    set prefix [file join [makeDirectory stresstwo] two]
+    stress::main [list $cases/stress_two.sp xdut,xtwo 0 $prefix]
+    set channel [open ${prefix}_stress.ctl r]
+    set text [read $channel]
+    close $channel
+    list [regexp -all {echo "stress [a-z]+ xdut\.} $text] [regexp -all {echo "stress [a-z]+ xtwo\.} $text] \
+        [regexp -inline {pairs \d+} $text]
+} -match glob -output {stress: 10 devices, 32 pairs from *stress_two.sp
+} -result {18 18 {{pairs 36}}}
+
 # --------------------------------------------------------------------------
 # inputs that must fail
 # --------------------------------------------------------------------------
@@ -82,6 +102,18 @@ test stress-fail-4 {a missing include} -body {
 
 test stress-fail-5 {an instance the deck lacks} -body {
     stress::devices $cases/stress_deck.sp xnone {}
+} -returnCodes error -match glob -result {*has no instance xnone*}
+
+test stress-fail-6 {an instance list naming one twice} -body {
+    stress::instances $cases/stress_two.sp xdut,xtwo,XDUT {}
+} -returnCodes error -match glob -result {*names one twice*}
+
+test stress-fail-7 {an instance list with an empty entry} -body {
+    stress::instances $cases/stress_two.sp xdut,,xtwo {}
+} -returnCodes error -match glob -result {*empty or names one twice*}
+
+test stress-fail-8 {an instance list with one the deck lacks} -body {
+    stress::instances $cases/stress_two.sp xdut,xnone {}
 } -returnCodes error -match glob -result {*has no instance xnone*}
 
 # --------------------------------------------------------------------------
