@@ -192,3 +192,87 @@ are met, but the window's mean is not yet a settled value. The fix is to
 raise the ladder's upper capacitors by the parasitic load at TAP9 and
 TAP6, so that a step divides at once as it does at DC. It is not made
 yet.
+
+5. Row stress, second attempt (1.8 V logic)
+===========================================
+
+Block figures below are the fine-step (10 ps) margins that the block
+benches now print (icg, clkgen, comp and latency .stress_lv_margin_v),
+schematic, at tt, ss_cold, ff_cold and ff_hot.
+
+5.1 Floating stack nodes in bb_icg
+----------------------------------
+
+Every series pair of the first cut (the open NOR, the request NAND, the
+tri-state latch input and keeper, the output NAND) left its shared node
+cut off from both rails whenever the device at the rail turned off after
+its partner, and its gate charge landed there: keep_p 0.43 V above VDD in
+reg9. Each two-input gate now has one input on parallel devices at a rail
+and the other on a single device whose far end is a full inverter output
+that is the inverse of the first input (clk_b for the open NOR, en_b for
+the request NAND, keep for the output NAND), and the latch is a
+transmission-gate latch fed from inverter outputs. No node of the cell is
+ever left without a conducting path to a driven node. The delay line is
+minimum short-channel inverters into MOS capacitor pairs, not L = 1
+inverters.
+
+5.2 Sub-ns edges overshoot the rail at ff
+-----------------------------------------
+
+With 5.1 alone the icg bench gave +0.077, +0.219, -0.119 and -0.094 V:
+every node switched in 40 to 80 ps at ff_cold, and each inverter output
+overshot by its input's slew times a few ps of the holding device (keep
+at 2.09 V when enable rose in 50 ps). A scratch chain of minimum
+inverters at ff_cold overshoots 78, 31, 10 and 4.7 mV for input edges of
+0.1, 0.3, 1 and 2 ns; a pair of W = L = 2 MOS capacitors on a node makes
+0.4 to 0.7 ns edges and about 7 mV on the next node. Every node of
+bb_icg but the request's now carries such a pair: +0.165, +0.306, -0.013
+and -0.012 V. The cost is about 3.5 uA at tt in reg9 (idd 26.0 uA) and a
+CLK to GCLK delay of 4.5 ns at tt (3.1 ns ff_cold, 6.6 ns ss_cold). No
+edge can meet 0 V at ff, where VDD equals the rating: the 1 ns CLK edge
+of the benches alone puts clk_b about 10 mV above VDD.
+
+5.3 Starved stages of bb_clkgen
+-------------------------------
+
+The NMOS switch at VSS below each starving device left the node between
+them floating (slow_b 0.21 V under VSS, clkgen bench -0.198 V at
+ff_cold). The starving device's source now goes to a full inverter output
+that is the inverse of the stage's input (gclk_b, and a new inverter
+slow_x for the second stage), and each starved node carries a W = L = 1
+MOS pair. With that load, devices of W = 2.1, L = 1 gave t_d of 7 to
+10.5 ns and W = 4.2, L = 1 gave 4.9 to 7.2 ns but -0.137 V at ff_hot
+(slow_b 2.12 V at the GCLK fall, through the wide device's gate
+capacitance). W = 3.2, L = 0.5 keeps the gate small: t_d 5.4 and 6.3 ns
+at tt, 4.7 to 8.4 ns over the corners, margins +0.121, +0.280, -0.054
+and -0.066 V. What is left is the fan-out-of-5 driver chain (early_b at
+ff_cold, 56 mV past the rail) and the starved nodes' fast rising edge at
+ff_hot. PBIAS, unused, is no longer a port.
+
+5.4 Hysteresis source of bb_comp
+--------------------------------
+
+The four L = 8 devices in series had three inner nodes held only through
+channels of a few tens of nA (XMH2 drain to body 2.05 V in reg9). One
+W = 0.42, L = 8 device on PBIAS gave 12.6 mV of hysteresis. An L = 8 copy
+of NBIAS into a wider diode gave 7.2 and 6.4 mV for diodes of W = 1.26
+and 2.1, and a W = 4.2 diode mirrored only 1.8 to 1 onto the W = 0.42
+source (narrow-width shift). Five unit diodes onto two units gave 3.9 mV
+at tt but 5.0 mV at ff_hot, and the latency bench's step then passed the
+upper threshold by too little: 150.5 ns at tt, 191 ns at ff_hot. The
+source is now a chain of minimum units from PBIAS (one unit into four NMOS
+diode units, one NMOS unit into a PMOS diode unit, one PMOS unit out):
+hysteresis 3.44, 3.53, 3.37 and 3.31 mV, offset -0.91, +0.02, -1.00 and
+-2.72 mV, latency 128.7, 145.2, 117.7 and 101.9 ns (first cut 126.4,
+136.3, 104.6 and 108.5 ns).
+
+5.5 Block benches and the stress files
+--------------------------------------
+
+The block benches integrate with Gear, as the closed-loop benches do, and
+source their own stress control files, which `make stress` types out
+under build/stress/ (comp judges XCOMP and XSTEP, latency judges XCOMP
+over the 9 V range's step). A run of reg9 that sources a control file
+made from other cells than it simulates gets a blank for every pair on a
+node that its netlist lacks, and the reader refuses the file: make stress
+must not run while a bench is running.
