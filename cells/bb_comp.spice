@@ -27,21 +27,39 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * hysteresis
-* About 40 nA from PBIAS is steered by the decision into the side that
+* About 42 nA is steered by the decision into the side that
 * holds it, which moves each trip by I/gm of the pair (near 1.7 mV at tt).
 * Feedback from the output keeps the first stage's swing small, so a
 * decision is not held up by a latched node that must leave the rail first.
-* The source is four L = 8 devices in series. A single device beyond L = 8
-* falls in the model's longest bin, where two L = 17 devices in series
-* drove their shared node to -3.7 V in a power-up transient.
-XMH1   HYST1   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH2   HYST2   PBIAS   HYST1   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH3   HYST3   PBIAS   HYST2   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMH4   HYST    PBIAS   HYST3   VDD  sky130_fd_pr__pfet_01v8 W=0.5  L=8
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
+* The source is single PMOS devices of L = 8, the longest length short of
+* the model's last bin, with no node inside them. The first cut's four L = 8
+* devices in series left three inner nodes held only through channels of
+* a few tens of nA, which the gates' swing at power-up pulled past the
+* rails (XMH2 drain to body 2.05 V in reg9). Every device here is a single
+* minimum unit (W = 0.42, L = 8) between driven nodes, so the ratios hold
+* (a W = 4.2 diode gave only 1.8 to 1 against a W = 0.42 source, through
+* the narrow-width shift). One unit on PBIAS carries about 150 nA; four
+* NMOS units take it as a diode and one copies a quarter of it into a
+* PMOS unit's diode, which XMH copies 1:1 (about 40 nA). The current
+* tracks PBIAS as the first cut's stack did. A copy of NBIAS instead gave
+* 3.9 mV at tt but 5.0 mV at ff_hot, and the latency bench's step then
+* passed the upper threshold by too little (191 ns at ff_hot).
+XMHP   NHYST   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ one unit on PBIAS, about 150 nA
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD1  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ NMOS diode, four units
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD2  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD3  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHD4  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHN   PHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ a quarter, about 40 nA
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHQ   PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ PMOS diode, one unit
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMH    HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ the source, 1:1, no inner node
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMSA   LOADA   PUMP    HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSB   LOADB   PUMPB   HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15

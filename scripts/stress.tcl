@@ -300,6 +300,22 @@ proc stress::devices {deck instanceName skip {cells {}} {pocketLists {}}} {
     error "stress: $deck has no instance $instanceName"
 }
 
+# Devices of several instances in a deck, named with commas between them
+# ("xcomp,xstep"), in that order. An instance named twice is an error.
+proc stress::instances {deck names skip {cells {}} {pocketLists {}}} {
+    set devices {}
+    set seen {}
+    foreach name [split $names ,] {
+        set name [string tolower [string trim $name]]
+        if {$name eq "" || $name in $seen} {
+            error "stress: instance list '$names' is empty or names one twice"
+        }
+        lappend seen $name
+        lappend devices {*}[stress::devices $deck $name $skip $cells $pocketLists]
+    }
+    return $devices
+}
+
 # --------------------------------------------------------------------------
 # output
 # --------------------------------------------------------------------------
@@ -368,7 +384,7 @@ proc stress::write {path lines} {
 
 proc stress::main {argv} {
     if {[llength $argv] < 4} {
-        error "usage: stress.tcl DECK INSTANCE SUBSTRATE OUTPUT_PREFIX ?CELL_FILE ...? ?CELL.pockets ...?"
+        error "usage: stress.tcl DECK INSTANCE\[,INSTANCE...\] SUBSTRATE OUTPUT_PREFIX ?CELL_FILE ...? ?CELL.pockets ...?"
     }
     set files [lassign $argv deck instanceName substrate prefix]
     set cells {}
@@ -382,7 +398,7 @@ proc stress::main {argv} {
     }
     set saveFile ${prefix}_save.inc
     set controlFile ${prefix}_stress.ctl
-    set devices [stress::devices $deck $instanceName [list $saveFile] $cells $pocketLists]
+    set devices [stress::instances $deck $instanceName [list $saveFile] $cells $pocketLists]
     if {[llength $devices] == 0} {
         error "stress: $instanceName in $deck holds no rated device"
     }
