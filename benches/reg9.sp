@@ -22,7 +22,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 .param setpoint    = 9.0
 .param range_level = 1
 .param t_en        = 1u
-.param t_off       = 80u
+.param t_off       = 110u
 
 * --------------------------------------------------------------------------
 * probe
@@ -40,8 +40,8 @@ set num_threads=1
 
 * timing, one place for the deck and the measure
 set t_en   = 1e-6
-set t_off  = 80e-6
-set t_stop = 240e-6
+set t_off  = 110e-6
+set t_stop = 270e-6
 alterparam t_en = $t_en
 alterparam t_off = $t_off
 reset
