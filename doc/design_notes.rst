@@ -276,3 +276,73 @@ over the 9 V range's step). A run of reg9 that sources a control file
 made from other cells than it simulates gets a blank for every pair on a
 node that its netlist lacks, and the reader refuses the file: make stress
 must not run while a bench is running.
+
+6. Middle plates, ladder and start-up
+=====================================
+
+6.1 Two stacks with no safe tie node
+------------------------------------
+
+A tie pins its middle plate's mean to its node's mean, so the part below
+the plate carries that node's own pump-cap voltage. For the boost stack
+(about 9.4 V) and stage 7's aux stack (about 8.3 V) no pump node of their
+phase kept both halves under 5.0 V at 9.27 V (the upper half of the boost
+stack saw 6.4 V on V2, the lower 5.2 V on V4). Both are now three MIMs in
+series with ties on V2 and V4. The midplate bench gives 4.71 V at tt and
+4.81 V at ss_cold for the worst part (C_u6 and C_u7 upper halves).
+
+6.2 Divider shared the pump's ramped supply
+-------------------------------------------
+
+The first middle-plate bench gave 5.10 V on bb_cout (split 45%), because
+the divider shared the ramped supply, its operating point had VDD = 0 and
+the mux junctions pulled the string down. The divider now has its own
+steady supply in that bench.
+
+6.3 Ladder 9 to 10% low
+-----------------------
+
+The string's own poly capacitance (about 32 fF a node) draws its charge
+from the taps through the string after a step, so two microseconds after
+a fast VOUT step the taps were 9 to 10% below the DC ratio. XC1, XC2 and
+XC3 were raised to 1.13, 1.18 and 7.30 pF. The ladder bench gives +0.41 to
++0.65% on TAP9 and -0.21 to -0.48% on TAP6 over the four corners, and
+reg9's peak after start-up fell from 9.299 V to 9.033 V at tt (schematic).
+
+6.4 Set-point copy in the closed-loop runs
+------------------------------------------
+
+With the ladder compensated, the copy of the divider and comparator that
+gives the static set point starts at its DC division (.ic on every string
+node) and ramps 1.5% each way in 20 us after a 45 us wait. In a run of the
+copy alone at tt it read 8.979 V and 5.988 V, within 0.09% of the trip
+bench (8.971 V and 5.986 V). reg6 now ends at 90 us (230 us before), and at
+ss_cold it gave 6.009 V, ripple 72.8 mV, peak 6.044 V and shift 0.27%
+(signoff sim, schematic of every block).
+
+6.5 Wiring of the drawn core costs start-up
+-------------------------------------------
+
+The extracted core carries 53 to 95 fF from each pump node to the
+substrate (tracks, tie tracks and pocket rings) and about 25 fF on each
+aux node, against 15 fF and 8 fF in the schematic's estimates. At ss_cold
+the pump bench's open-loop output fell from 10.89 V to 9.57 V and the
+first arrival at 8.82 V moved from 34.6 us to 75.0 us, with the switches
+of stages 6 and 7 at 0.63 V and 0.34 V of gate drive. Moving the channel
+tracks from 1 to 2 um pitch gave 86 mV back. A trial on the same
+extraction with every aux and boost cap 1.5 times larger reached 8.82 V at
+54.8 us, but the larger MIMs did not yet fit the column (DRC and LVS
+failed at the third MIM row), so the change was taken back and row start
+stays open at ss_cold.
+
+6.6 Aux PMOS drain forward on its n-well
+----------------------------------------
+
+XMP1's drain sits 0.82 V forward on its n-well at tt in steady state,
+0.89 V at ss_cold and ff_cold and 0.63 V at ff_hot. From the model's
+drain-well diode current, integrated over 75 periods at 9.27 V, the charge
+is 0.51 fC a cycle at tt, 0.03 fC at ss_cold and ff_cold and 2.55 fC
+(about 13 nA) at ff_hot. A stronger refill diode (L = 6 and 5 instead of
+8) gave only 0.80 and 0.78 V. Moving the n-well to V2 would remove the
+forward bias but raise VG1's floor and leave CTS1 on at the CLK edge, so
+it was not made.
