@@ -177,3 +177,114 @@ auxiliary PMOS's drain junction to its n-well is forward biased by up to
 The stress row judges a MOS junction in reverse only, so this is not in
 its figure. Its vertical PNP injects a few fC a cycle into the
 substrate.
+
+4. Repairs after the first cut
+==============================
+
+The first cut was read again against its own runs. The table below keeps
+each case with its fix and the run that covers it. Figures are from
+`signoff sim` runs of the bench named, schematic unless marked extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - S1
+     - Floating stack nodes in bb_icg, bb_clkgen's starved stages and
+       bb_comp's series hysteresis source pass the 1.98 V rating.
+     - Costs row stress
+     - No floating stack node in any of the three blocks, MOS-loaded
+       edges in bb_icg and bb_clkgen, a unit-mirror hysteresis source.
+     - Row stress, and each block bench's stress_lv_margin_v at a 10 ps
+       step. reg9 at ff_cold -0.069 V (was -0.485 V), tt +0.107 V. Block
+       benches meet it at tt and ss_cold and miss by 3 to 54 mV at ff.
+       Open after two attempts (pending list).
+   * - S2
+     - The pump's MIM stacks have no DC path for their middle plates.
+     - Costs row stress in silicon
+     - 1 Mohm res_xhigh_po ties to a pump node of the same phase; three
+       MIMs for the boost and stage 7 aux stacks (DR11).
+     - Project row pump_midplate: 4.71 V tt, 4.81 V ss_cold, 4.69 V
+       ff_cold, 4.56 V ff_hot against 5.0 V. Open-loop output at tt
+       11.81 V (11.85 V before the ties).
+   * - S3
+     - The ladder passes 90 to 94% of a step, so VOUT peaks at 9.299 V
+       after start-up and walks down for about 30 us.
+     - Costs the margin of reg9
+     - Ladder capacitors raised for the taps' load.
+     - Project rows ladder_step9 and ladder_step6 (within 1%): +0.41 to
+       +0.65% and -0.21 to -0.48%. Rows reg9_peak and reg6_peak: 9.033 V
+       at tt, 9.032 V at ss_cold, 6.044 V at ss_cold.
+   * - S4
+     - XMP1's drain sits 0.82 V forward on its n-well.
+     - Minor
+     - Estimated only (design notes 6.6), 0.03 to 2.55 fC a cycle. Not
+       brought under 0.6 V, because the n-well on VAUX1 is what turns
+       CTS1 off in time.
+     - The pump bench's vfwd_mp_hold_max_v and qfwd_mp1_fc.
+   * - S5
+     - Review table named rows that do not exist; comments out of date;
+       unused PBIAS port; trip.sp without banner.
+     - Minor
+     - Mended.
+     - Section 2 of this table, the slope bench's comment (12.69 V behind
+       680 kohm), bb_clkgen's ports.
+   * - S6
+     - CI at 2433 s on a busy machine.
+     - Minor
+     - See DR15.
+     - CI time in the closing figures of the run.
+
+5. Review of the plan for the drawn core
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - DR11
+     - The boost and stage 7 aux stacks have no tie node that keeps both
+       halves under 5.0 V.
+     - Costs row stress
+     - Three MIMs in series with ties on V2 and V4.
+     - Row pump_midplate, as S2.
+   * - DR12
+     - Tie resistors load the low pump nodes and cost open-loop output.
+     - Costs rows start and main at ss_cold
+     - 1 Mohm at 0.35 um, spread over V1 to V4, edge capacitance in the
+       schematic.
+     - Pump bench at ss_cold: 10.55 V open loop and 39.0 us start with
+       the ties (10.59 V and 37.8 us before). On the extracted core the
+       start is 75.0 us, mostly from the wiring (design notes 6.5), and
+       row start is open.
+   * - DR13
+     - LVS cannot see a pocket ring strapped to the wrong node.
+     - Blocks the product
+     - The layout build labels each ring and p-well tap and its pocket
+       check fails when they extract to different nets. The stress check
+       rates every pocket from cells/bb_pump.pockets.
+     - make layout on every CI run; the planted fault (stage 3's ring on
+       V3) is caught with "pocket3: ring and p-well on different nets".
+   * - DR14
+     - Driving the latch's nodes alone does not clear row stress.
+     - Costs row stress
+     - The same rule in bb_clkgen and bb_comp, and block benches at a
+       10 ps step.
+     - As S1. At ff the supply equals the rating, and a 1 ns input edge
+       alone puts an inverter output about 10 mV past the rail.
+   * - DR15
+     - CI at about twice its aim once the core is extracted.
+     - Minor
+     - The set-point copy starts at its DC division, so reg6 ends at
+       90 us (was 230 us) and reg9 at 270 us (was 300 us).
+     - reg6 at ss_cold took 8 minutes of CPU.
