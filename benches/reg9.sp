@@ -41,7 +41,7 @@ set num_threads=1
 * timing, one place for the deck and the measure
 set t_en   = 1e-6
 set t_off  = 110e-6
-set t_stop = 270e-6
+set t_stop = 340e-6
 alterparam t_en = $t_en
 alterparam t_off = $t_off
 reset

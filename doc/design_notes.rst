@@ -332,8 +332,17 @@ of stages 6 and 7 at 0.63 V and 0.34 V of gate drive. Moving the channel
 tracks from 1 to 2 um pitch gave 86 mV back. A trial on the same
 extraction with every aux and boost cap 1.5 times larger reached 8.82 V at
 54.8 us, but the larger MIMs did not yet fit the column (DRC and LVS
-failed at the third MIM row), so the change was taken back and row start
-stays open at ss_cold.
+failed at the third MIM row), so the change was taken back. In the closed
+loop (reg9, extracted core) the output first reaches 8.82 V at 59.6 us at
+ss_cold, which meets row start by 0.4 us only.
+
+6.7 Discharge after EN falls
+----------------------------
+
+reg9 must run on until VOUT is below 2 V, so that stress covers the chain
+draining behind VOUT. With the window ending at 110 us and the run at
+270 us, VOUT was still at 2.68 V at tt and 3.26 V at ss_cold, falling
+about 30 mV/us (extracted core). The run now ends at 340 us.
 
 6.6 Aux PMOS drain forward on its n-well
 ----------------------------------------

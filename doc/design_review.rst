@@ -265,8 +265,9 @@ each case with its fix and the run that covers it. Figures are from
        schematic.
      - Pump bench at ss_cold: 10.55 V open loop and 39.0 us start with
        the ties (10.59 V and 37.8 us before). On the extracted core the
-       start is 75.0 us, mostly from the wiring (design notes 6.5), and
-       row start is open.
+       pump bench reaches 8.82 V at 75.0 us, mostly from the wiring
+       (design notes 6.5). Row start in reg9 on the extracted core:
+       59.6 us at ss_cold, a margin of 0.4 us.
    * - DR13
      - LVS cannot see a pocket ring strapped to the wrong node.
      - Blocks the product
@@ -286,5 +287,7 @@ each case with its fix and the run that covers it. Figures are from
      - CI at about twice its aim once the core is extracted.
      - Minor
      - The set-point copy starts at its DC division, so reg6 ends at
-       90 us (was 230 us) and reg9 at 270 us (was 300 us).
+       90 us (was 230 us). reg9 runs to 340 us (was 300 us), because
+       the extracted core starts later at ss_cold and the discharge
+       after EN falls must reach 2 V.
      - reg6 at ss_cold took 8 minutes of CPU.
