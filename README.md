@@ -93,7 +93,9 @@ The two commands below run the design and its checks.
 | Command | What it does |
 |---|---|
 | `make sim` | reg9 at tt through `signoff sim`, printing its figures |
-| `make test` | the tcltest suite, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws bb_pump into build/layout/ and checks every pocket's ring against its p-well |
+| `make test` | the tcltest suite, the layout, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, typed into doc/crossings.rst |
 
 `make test` fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it
 uses, checks that every tool is present and runs `make test`.
@@ -104,7 +106,8 @@ The project needs `signoff`, the sign-off command. Its last line is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. The benches need ngspice 45
 and the SKY130 PDK (sky130A) under `$PDK_ROOT`. The measurement scripts
-and their tests need tclsh 8.6 with tcltest, and the flow needs GNU make.
+and their tests need tclsh 8.6 with tcltest, and the flow needs GNU make. The pump core's layout needs Magic with the sky130A technology files, and
+its picture needs KLayout's Python module ($PYTHON_EXE).
 
 ## 4. Files
 
@@ -113,11 +116,12 @@ The tree holds the folders below.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell boltbias |
-| benches/ | ngspice decks: reg9, reg6, slope and trip for the specification's rows, block benches clkgen, icg, comp, latency and pump, and midplate |
-| scripts/ | Tcl measurement code: regulation figures from the closed-loop runs, device stress pairs |
-| tests/ | tcltest cases on synthetic waveforms and netlists (tests/cases/) |
-| signoff/ | the configuration, the project's copy of the locked limits, the pending list |
-| doc/ | the design review table and the design notes |
+| benches/ | ngspice decks: reg9, reg6, slope and trip for the specification's rows, block benches clkgen, icg, comp, latency, pump, pump_core, ladder and midplate, and the crossings' corners |
+| layout/ | the Magic script that draws bb_pump, and the script of its picture |
+| scripts/ | Tcl measurement code: regulation figures, device stress pairs, the pocket check, the crossings table |
+| tests/ | tcltest cases on synthetic waveforms and netlists (tests/cases/), planted faults (tests/faults/) |
+| signoff/ | the configurations of the IP and of the drawn pump core, the project's copy of the locked limits, the pending list |
+| doc/ | the design review table, the design notes and the layout picture |
 
 ## 5. Ports
 
