@@ -31,42 +31,51 @@ capacitor's series MIM stack is held at VOUT/2 by the divider's mid tap.
 
 ## 1. Results
 
-The figures below come from one run of `signoff run signoff/boltbias.toml`
-(the CI command), on the schematic of every block. Nothing is drawn or
-extracted yet. Each row is judged at every corner named in its limit, and
-samples are mismatch runs with fixed seeds. The pending list
-(signoff/pending) names every row that misses and every part not built
-yet. The table is typed out by `make results` from the run's
-spec/values.csv.
+The figures below come from one run of `.ci/run` on a fresh clone (the
+CI command, `make test`, 2313 s on 8 cores), which ran `signoff run` on
+signoff/bb_pump.toml (SIGNOFF PASS) and signoff/boltbias.toml (SIGNOFF
+OPEN). bb_pump is drawn, and every bench that holds it simulates its
+extracted netlist (capacitance only), marked "extracted bb_pump" below.
+The other blocks are schematics. Each row is judged at every corner named
+in its limit, and samples are mismatch runs with fixed seeds. The pending
+list (signoff/pending) names every row that misses and every part not
+built yet. The table is typed out by `make results` from the run's
+spec/values.csv, with the netlist column set by hand for the benches that
+hold the pump core.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| main_tt | >= 1 | 1 | not judged | not judged | not judged | schematic |
-| main | >= 1 | 1 | 1 | 1 | 1 | schematic |
-| reg9 | >= 8.73, <= 9.27 V | 9.022 | 9.041 | 9.029 | 9.004 | schematic |
-| reg6 | >= 5.82, <= 6.18 V | 6.019 | 6.025 | 6.021 | 6.004 | schematic |
-| reg9_mismatch | >= 8.73, <= 9.27 V | 8.902 to 9.063 (30 samples) | 8.912 to 9.072 (30 samples) | 8.9 to 9.062 (30 samples) | 8.877 to 9.049 (30 samples) | schematic |
-| reg6_mismatch | >= 5.82, <= 6.18 V | 5.941 to 6.036 (30 samples) | 5.948 to 6.042 (30 samples) | 5.94 to 6.035 (30 samples) | 5.924 to 6.026 (30 samples) | schematic |
-| ripple9 | <= 200 mV | 83.67 | 82.31 | 98.2 | 102.9 | schematic |
-| ripple6 | <= 200 mV | 83.83 | 70.23 | 92.75 | 90.34 | schematic |
-| start | <= 60 us | 27.21 | 37.61 | 23.41 | 21.04 | schematic |
-| idd | <= 80 uA | 22.47 | not judged | not judged | not judged | schematic |
-| idiv | <= 0.5 uA | 0.3029 | 0.2639 | 0.3565 | 0.3554 | schematic |
-| stress | >= 0 V | -0.2681 | -0.08694 | -0.4854 | -0.373 | schematic |
-| slope | <= 3 % | 0.3034 | 0.3467 | 0.5928 | 0.03418 | schematic |
+| main_tt | >= 1 | 1 | not judged | not judged | not judged | extracted bb_pump |
+| main | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
+| reg9 | >= 8.73, <= 9.27 V | 8.987 | 8.997 | 8.994 | 8.978 | extracted bb_pump |
+| reg6 | >= 5.82, <= 6.18 V | 6.008 | 6.002 | 6.013 | 5.996 | extracted bb_pump |
+| reg9_mismatch | >= 8.73, <= 9.27 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
+| reg6_mismatch | >= 5.82, <= 6.18 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
+| ripple9 | <= 200 mV | 81.66 | 72.16 | 100 | 110.7 | extracted bb_pump |
+| ripple6 | <= 200 mV | 90.58 | 60.9 | 105.3 | 100.6 | extracted bb_pump |
+| start | <= 60 us | 27.63 | 59.62 | 22.85 | 20.61 | extracted bb_pump |
+| idd | <= 80 uA | 29.78 | not judged | not judged | not judged | extracted bb_pump |
+| idiv | <= 0.5 uA | 0.3005 | 0.2618 | 0.3538 | 0.3532 | extracted bb_pump |
+| stress | >= 0 V | 0.06348 | 0.185 | -0.0491 | -0.1638 | extracted bb_pump |
+| slope | <= 3 % | 0.1353 | 0.255 | 0.2065 | 0.001182 | extracted bb_pump |
 | model | <= 10 % | not run | not run | not run | not run | |
 | logic_bench | <= 0 | not run | not run | not run | not run | |
 | logic_reset | <= 0 | not run | not run | not run | not run | |
 | flow_setup | >= 0 ns | not run | not run | not run | not run | |
 | flow_hold | >= 0 ns | not run | not run | not run | not run | |
 | flow_routed | <= 0 | not run | not run | not run | not run | |
-| idd_stretch | <= 40 uA (stretch) | 22.47 | not judged | not judged | not judged | schematic |
-| ripple9_stretch | <= 100 mV (stretch) | 83.67 | 82.31 | 98.2 | 102.9 | schematic |
-| reg9_setpoint_budget | >= 8.838, <= 9.162 V | 8.902 to 9.063 (30 samples) | 8.912 to 9.072 (30 samples) | 8.9 to 9.062 (30 samples) | 8.877 to 9.049 (30 samples) | schematic |
-| reg9_shift | >= -1.2, <= 1.2 % | 0.1283 | 0.1886 | 0.2809 | 0.1938 | schematic |
-| reg6_setpoint_budget | >= 5.892, <= 6.108 V | 5.941 to 6.036 (30 samples) | 5.948 to 6.042 (30 samples) | 5.94 to 6.035 (30 samples) | 5.924 to 6.026 (30 samples) | schematic |
-| reg6_shift | >= -1.2, <= 1.2 % | 0.1549 | 0.09684 | 0.2543 | 0.1685 | schematic |
-| cout_midplate | <= 5.0 V | 4.641 | 4.641 | 4.641 | 4.641 | schematic |
+| idd_stretch | <= 40 uA (stretch) | 29.78 | not judged | not judged | not judged | extracted bb_pump |
+| ripple9_stretch | <= 100 mV (stretch) | 81.66 | 72.16 | 100 | 110.7 | extracted bb_pump |
+| reg9_setpoint_budget | >= 8.838, <= 9.162 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
+| reg9_shift | >= -1.2, <= 1.2 % | 0.09226 | 0.119 | 0.1691 | 0.1962 | extracted bb_pump |
+| reg6_setpoint_budget | >= 5.892, <= 6.108 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
+| reg6_shift | >= -1.2, <= 1.2 % | 0.3279 | 0.1572 | 0.4165 | 0.3453 | extracted bb_pump |
+| cout_midplate | <= 5.0 V | 4.641 | 4.641 | 4.641 | 4.641 | extracted bb_pump |
+| pump_midplate | <= 5.0 V | 4.68 | 4.812 | 4.651 | 4.544 | extracted bb_pump |
+| ladder_step9 | >= -1.0, <= 1.0 % | 0.4556 | 0.6455 | 0.5107 | 0.4126 | schematic |
+| ladder_step6 | >= -1.0, <= 1.0 % | -0.4257 | -0.2138 | -0.3612 | -0.4762 | schematic |
+| reg9_peak | <= 9.27 V | 9.027 | 9.029 | 9.043 | 9.031 | extracted bb_pump |
+| reg6_peak | <= 6.18 V | 6.051 | 6.054 | 6.064 | 6.044 | extracted bb_pump |
 
 The stress row's figure is the least margin over every device. The reg9
 post script also prints it apart for the high-voltage devices, MIMs,
@@ -75,15 +84,21 @@ resistors and wells (stress_hv_margin_v) and for the 1.8 V devices
 
 | Corner | stress_hv_margin_v | where | stress_lv_margin_v | where |
 |---|---|---|---|---|
-| tt | +0.131 V | M_D of stage 5, gate to body | -0.268 V | bb_icg keeper PMOS, drain to source |
-| ss_cold | +0.153 V | M_D of stage 5, gate to body | -0.087 V | bb_icg latch PMOS, drain to source |
-| ff_cold | +0.043 V | M_D of stage 5, gate to body | -0.485 V | bb_icg keeper PMOS, drain to source |
-| ff_hot | +0.299 V | boost capacitor stack | -0.373 V | bb_icg delay-line PMOS, drain to source |
+| tt | +0.232 V | M_D of stage 3, gate to body | +0.063 V | bb_clkgen XMPC3, drain to source |
+| ss_cold | +0.185 V | XMP7 well, forward | +0.237 V | bb_clkgen XMNC3, drain to source |
+| ff_cold | +0.092 V | M_D of stage 3, gate to body | -0.049 V | bb_clkgen XMNC3, drain to source |
+| ff_hot | +0.300 V | boost clamp XMCBB well, forward | -0.164 V | bb_clkgen XMNC3, drain to source |
 
-The 1.8 V devices are rated at 1.98 V, the supply's top, so the gate-drain
-overshoot of the latch's internal nodes at each clock edge counts against
-them. Row stress is on the pending list with these figures. `.ci/run` on a
-fresh clone took 28 minutes on 8 cores and gave the same table.
+The 1.8 V devices are rated at 1.98 V, the supply's top. At ff the supply
+equals the rating, so any overshoot of a node past a rail counts, and row
+stress is on the pending list with these figures. The drawn pump core
+(bb_pump.area_um2 = 1.236e+05, about 800 x 155 um) passes DRC in both
+decks and LVS in the same run. Its own row, the open-loop output under
+1.4 uA, gives 11.30 V at tt, 9.56 V at ss_cold and 12.49 V at ff_hot on
+the extracted netlist against 9.27 V. The picture below is made by
+`make layout-png`.
+
+![bb_pump layout](doc/bb_pump_layout.png)
 
 
 ## 2. Commands
