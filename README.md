@@ -121,7 +121,8 @@ The project needs `signoff`, the sign-off command. Its last line is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. The benches need ngspice 45
 and the SKY130 PDK (sky130A) under `$PDK_ROOT`. The measurement scripts
-and their tests need tclsh 8.6 with tcltest, and the flow needs GNU make. The pump core's layout needs Magic with the sky130A technology files, and
+and their tests need tclsh 8.6 with tcltest, and the flow needs GNU make.
+The pump core's layout needs Magic with the sky130A technology files, and
 its picture needs KLayout's Python module ($PYTHON_EXE).
 
 ## 4. Files
