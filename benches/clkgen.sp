@@ -18,6 +18,8 @@ bb_clkgen testbench: four phases from GCLK into the pump's stand-in loads
 .param period  = 200n
 .param start   = 1u
 .param cycles  = 10
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
 
 * --------------------------------------------------------------------------
 * options
@@ -34,8 +36,7 @@ VSUPB  vdd_bias_src 0        {vdd}
 RSUPB  vdd_bias_src vdd_bias 1
 VSUPC  vdd_clk_src  0        {vdd}
 RSUPC  vdd_clk_src  vdd_clk  1
-IBIAS  vdd_bias     ibias    1u
-
+IBIAS  vdd_bias     ibias    {ibias}
 * --------------------------------------------------------------------------
 * stimulus
 * --------------------------------------------------------------------------

@@ -14,11 +14,14 @@
 * supplies and references
 * --------------------------------------------------------------------------
 
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
+
 * The run starts at power-up from all nodes at 0 V (uic), which is what
 * silicon sees. The pump's middle plates then follow their ties.
 VSUPPLY  VDD_SOURCE 0          PWL(0 0 100n {vdd})
 RSUPPLY  VDD_SOURCE VDD        0.5
-IBIAS    VDD        IBIAS_PIN  1u
+IBIAS    VDD        IBIAS_PIN  {ibias}
 VREFSRC  VREF_SOURCE 0         {vref}
 RREF     VREF_SOURCE VREF_PIN  10k
 
@@ -49,7 +52,7 @@ XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT boltbias
 * The comparator's delay moves each threshold by under 1 mV and cancels in
 * the mean.
 VSTATIC      STATIC_VDD 0       {vdd}
-ISTATIC      STATIC_VDD STATIC_IBIAS 1u
+ISTATIC      STATIC_VDD STATIC_IBIAS {ibias}
 VSTATICREF   STATIC_VREF_SOURCE 0 {vref}
 RSTATICREF   STATIC_VREF_SOURCE STATIC_VREF 10k
 VSTATICOUT   STATIC_OUT_SOURCE 0 PWL(0 {0.985 * setpoint} 45u {0.985 * setpoint}

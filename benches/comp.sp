@@ -15,6 +15,8 @@ comp: bb_comp hysteresis, delay, current and output levels
 * steps VFB by 20 mV in 1 ns across VREF and back.
 .param vstep = 0.01
 .param tsettle = 5u
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
 
 * ==========================================================================
 * options
@@ -30,8 +32,7 @@ comp: bb_comp hysteresis, delay, current and output levels
 VDD    vdd_src 0      {vdd}
 RDD    vdd_src vdd    1
 VCOMP  vdd     vddc   0
-IBIAS  vdd     ibias  1u
-
+IBIAS  vdd     ibias  {ibias}
 * ==========================================================================
 * stimulus
 * ==========================================================================

@@ -24,6 +24,8 @@ ladder: step division of bb_div on both ranges with its real load
 * latency. The control block holds these times.
 .param tstep = 1u
 .param tedge = 10n
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
 
 * --------------------------------------------------------------------------
 * supplies and references
@@ -31,8 +33,8 @@ ladder: step division of bb_div on both ranges with its real load
 
 VDD      vdd_source  0     {vdd}
 RDD      vdd_source  vdd   1
-IBIAS9   vdd         ibias9 1u
-IBIAS6   vdd         ibias6 1u
+IBIAS9   vdd         ibias9 {ibias}
+IBIAS6   vdd         ibias6 {ibias}
 VREFSRC  vref_source 0     {vref}
 RREF9    vref_source vref9 10k
 RREF6    vref_source vref6 10k

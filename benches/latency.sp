@@ -18,6 +18,8 @@ latency: VOUT step to PUMP falling through bb_div and bb_comp
 .param rsel = 1
 .param v0   = 9.15    v1 = 8.85
 .param t1   = 1u      t2 = 31u
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
 
 * ==========================================================================
 * options
@@ -31,8 +33,7 @@ latency: VOUT step to PUMP falling through bb_div and bb_comp
 * ==========================================================================
 VDD    vdd_src 0       {vdd}
 RDD    vdd_src vdd     1
-IBIAS  vdd     ibias   1u
-
+IBIAS  vdd     ibias   {ibias}
 * ==========================================================================
 * stimulus
 * ==========================================================================

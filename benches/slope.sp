@@ -29,6 +29,8 @@ slope: bb_pump and bb_cout open loop, clock edges of 0.5 ns and 4 ns
 * 1.56 Mohm in all holds VOUT near 9 V at tt (the pump bench gives 12.69 V
 * behind 680 kohm). The two halves also give VMID its DC level.
 .param rhalf     = 780k
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
 
 * --------------------------------------------------------------------------
 * options
@@ -42,8 +44,7 @@ slope: bb_pump and bb_cout open loop, clock edges of 0.5 ns and 4 ns
 
 VSUPPLY  VDD_SOURCE 0 PWL(0 0 100n {vdd})
 RSUPPLY  VDD_SOURCE VDD 0.5
-IBIAS    VDD IBIAS_PIN 1u
-
+IBIAS    VDD IBIAS_PIN {ibias}
 * --------------------------------------------------------------------------
 * t_d reference: bb_clkgen as its own bench loads it
 * --------------------------------------------------------------------------

@@ -25,6 +25,8 @@ trip: output-referred thresholds of bb_div and bb_comp on both ranges
 .param tedge = 2u
 .param tturn = {tedge + (vhigh - vlow)/rate}
 .param tend  = {tturn + (vhigh - vlow)/rate}
+* bias current into IBIAS, 1 uA nominal; make crossings sets 0.75u and 1.25u
+.param ibias = 1u
 
 * --------------------------------------------------------------------------
 * supplies
@@ -32,8 +34,7 @@ trip: output-referred thresholds of bb_div and bb_comp on both ranges
 
 VDD    vdd_src 0       {vdd}
 RDD    vdd_src vdd     1
-IBIAS  vdd     ibias   1u
-
+IBIAS  vdd     ibias   {ibias}
 * --------------------------------------------------------------------------
 * stimulus
 * --------------------------------------------------------------------------
