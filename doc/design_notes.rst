@@ -336,14 +336,6 @@ failed at the third MIM row), so the change was taken back. In the closed
 loop (reg9, extracted core) the output first reaches 8.82 V at 59.6 us at
 ss_cold, which meets row start by 0.4 us only.
 
-6.7 Discharge after EN falls
-----------------------------
-
-reg9 must run on until VOUT is below 2 V, so that stress covers the chain
-draining behind VOUT. With the window ending at 110 us and the run at
-270 us, VOUT was still at 2.68 V at tt and 3.26 V at ss_cold, falling
-about 30 mV/us (extracted core). The run now ends at 340 us.
-
 6.6 Aux PMOS drain forward on its n-well
 ----------------------------------------
 
@@ -355,3 +347,11 @@ is 0.51 fC a cycle at tt, 0.03 fC at ss_cold and ff_cold and 2.55 fC
 8) gave only 0.80 and 0.78 V. Moving the n-well to V2 would remove the
 forward bias but raise VG1's floor and leave CTS1 on at the CLK edge, so
 it was not made.
+
+6.7 Discharge after EN falls
+----------------------------
+
+reg9 must run on until VOUT is below 2 V, so that stress covers the chain
+draining behind VOUT. With the window ending at 110 us and the run at
+270 us, VOUT was still at 2.68 V at tt and 3.26 V at ss_cold, falling
+about 30 mV/us (extracted core). The run now ends at 340 us.

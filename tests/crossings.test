@@ -56,4 +56,8 @@ test crossings-fail-2 {a value that is no number} -body {
     crossings::judge abc 2 15
 } -returnCodes error -match glob -result {*no number*}
 
+test crossings-fail-3 {a table from a run folder that is not there} -body {
+    crossings::main [list table [file join $cases absent] benches/crossings.toml [file join [temporaryDirectory] crossings.rst]]
+} -returnCodes error -match glob -result {*no run folder*}
+
 cleanupTests
