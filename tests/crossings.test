@@ -60,4 +60,8 @@ test crossings-fail-3 {a table from a run folder that is not there} -body {
     crossings::main [list table [file join $cases absent] benches/crossings.toml [file join [temporaryDirectory] crossings.rst]]
 } -returnCodes error -match glob -result {*no run folder*}
 
+test crossings-collect-2 {a bench that a case does not run} -body {
+    crossings::collect $cases {{hot h {} {latency}}} [lrange $checks 0 0]
+} -result {{hot bb_clkgen clkgen td_rise_ns {} 2 15 n/a}}
+
 cleanupTests
