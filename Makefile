@@ -62,8 +62,10 @@ sim: stress
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 # Its table, misses included, is typed out into doc/crossings.rst.
+# CROSSINGS="ss_cold_rc ibias_low" runs only those, and the table keeps
+# the others' runs from build/crossings.
 crossings: stress layout
-	tclsh scripts/crossings.tcl run build/crossings benches/crossings.toml doc/crossings.rst
+	tclsh scripts/crossings.tcl run build/crossings benches/crossings.toml doc/crossings.rst $(CROSSINGS)
 
 # --------------------------------------------------------------------------
 # tests and sign-off

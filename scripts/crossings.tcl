@@ -223,14 +223,25 @@ proc crossings::write {path text} {
 
 proc crossings::main {argv} {
     lassign $argv mode root config output
+    set chosen [lrange $argv 4 end]
     if {$mode ni {run table} || $root eq "" || $output eq ""} {
-        error "usage: crossings.tcl run|table RUN_FOLDER CONFIG RST"
+        error "usage: crossings.tcl run|table RUN_FOLDER CONFIG RST ?CROSSING ...?"
+    }
+    set names [lmap case $crossings::cases {lindex $case 0}]
+    foreach name $chosen {
+        if {$name ni $names} {
+            error "crossings: no crossing $name"
+        }
     }
     if {$mode eq "table" && ![file isdirectory $root]} {
         error "crossings: no run folder $root"
     }
     if {$mode eq "run"} {
-        crossings::run $root $config $crossings::cases $crossings::checks 4
+        set cases $crossings::cases
+        if {$chosen ne ""} {
+            set cases [lmap case $cases {expr {[lindex $case 0] in $chosen ? $case : [continue]}}]
+        }
+        crossings::run $root $config $cases $crossings::checks 4
     }
     set rows [crossings::collect $root $crossings::cases $crossings::checks]
     set misses [llength [lsearch -all -not -regexp -index 7 $rows {^(pass|n/a)$}]]

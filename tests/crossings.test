@@ -64,4 +64,8 @@ test crossings-collect-2 {a bench that a case does not run} -body {
     crossings::collect $cases {{hot h {} {latency}}} [lrange $checks 0 0]
 } -result {{hot bb_clkgen clkgen td_rise_ns {} 2 15 n/a}}
 
+test crossings-fail-4 {a crossing that is not in the list} -body {
+    crossings::main [list run [file join [temporaryDirectory] runs] benches/crossings.toml [file join [temporaryDirectory] crossings.rst] ss_hot_low nokit_hot]
+} -returnCodes error -match glob -result {*no crossing nokit_hot*}
+
 cleanupTests
