@@ -48,9 +48,12 @@ XMC1B  VC1B  VC1B  VC1A  VC1B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 XMC1C  V2    V2    VC1B  V2    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 
-* pump cap 1.82 pF, aux cap 0.33 pF (C_u/6), single MIMs below 4 V
+* pump cap 1.82 pF, aux cap 0.50 pF (C_u/3.6), single MIMs below 4 V
+* Every aux cap is this large because at C_u/6 the drawn core's wiring left
+* the switches of stages 6 and 7 only 0.63 V and 0.34 V of gate drive at
+* ss_cold and start-up slowed.
 XCU1   V1    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA1   VAUX1 CLKEB sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCA1   VAUX1 CLKEB sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62
 
 * --------------------------------------------------------------------------
 * stage 2, sized as stage 1 but for the aux diode
@@ -75,7 +78,7 @@ XMC2C  V3    V3    VC2B  V3    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 
 XCU2   V2    CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA2   VAUX2 CLKE  sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCA2   VAUX2 CLKE  sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62
 
 * --------------------------------------------------------------------------
 * stage 3, sized as stage 1
@@ -100,9 +103,9 @@ XMC3C  V4    V4    VC3B  V4    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 
 XCU3   V3    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* aux cap stacked: VAUX3 rises above 5 V, two 0.67 pF halves give 0.33 pF
-XCA3A  VAM3  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCA3B  VAUX3 VAM3  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+* aux cap stacked: VAUX3 rises above 5 V, two 1.0 pF halves give 0.50 pF
+XCA3A  VAM3  CLKEB sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
+XCA3B  VAUX3 VAM3  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
 
 * --------------------------------------------------------------------------
 * stage 4, sized as stage 1
@@ -129,8 +132,8 @@ XCU4A1 VM4   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU4A2 VM4   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU4B1 V4    VM4   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU4B2 V4    VM4   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA4A  VAM4  CLKE  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCA4B  VAUX4 VAM4  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA4A  VAM4  CLKE  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
+XCA4B  VAUX4 VAM4  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
 
 * --------------------------------------------------------------------------
 * stage 5, sized as stage 4
@@ -156,8 +159,8 @@ XCU5A1 VM5   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU5A2 VM5   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU5B1 V5    VM5   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU5B2 V5    VM5   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA5A  VAM5  CLKEB sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCA5B  VAUX5 VAM5  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA5A  VAM5  CLKEB sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
+XCA5B  VAUX5 VAM5  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
 
 * --------------------------------------------------------------------------
 * stage 6, sized as stage 4
@@ -183,8 +186,8 @@ XCU6A1 VM6   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU6A2 VM6   CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU6B1 V6    VM6   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU6B2 V6    VM6   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCA6A  VAM6  CLKE  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
-XCA6B  VAUX6 VAM6  sky130_fd_pr__cap_mim_m3_1 W=18.1 L=18.1
+XCA6A  VAM6  CLKE  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
+XCA6B  VAUX6 VAM6  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
 
 * --------------------------------------------------------------------------
 * stage 7, sized as stage 4, aux diode fed from VBOOST
@@ -213,11 +216,11 @@ XCU7A2 VM7   CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7B1 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCU7B2 V7    VM7   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* aux cap in three 1.0 pF parts: the stack holds about 8.4 V, and no pump
+* aux cap in three 1.5 pF parts: the stack holds about 8.4 V, and no pump
 * node of its phase leaves both halves of a two-part stack under 5 V
-XCA7A  VAM7A CLKEB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCA7B  VAM7B VAM7A sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCA7C  VAUX7 VAM7B sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCA7A  VAM7A CLKEB sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
+XCA7B  VAM7B VAM7A sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
+XCA7C  VAUX7 VAM7B sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 
 * --------------------------------------------------------------------------
 * boost node and output
@@ -226,14 +229,14 @@ XCA7C  VAUX7 VAM7B sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 * VBOOST is charged from V7 and kicked on CLKB, so it swings above VPUMP
 * and feeds XMD7. Its clamp to VPUMP drains it once the clock stops, and
 * clips it near VPUMP + 1.8 V (the clamp's charge goes to the output).
-* XMB and the 0.33 pF stacked boost cap only feed XMD7 and the clamp, so
-* both stay small. The boost cap holds about 9.4 V and is three 1.0 pF
+* XMB and the 0.50 pF stacked boost cap only feed XMD7 and the clamp, so
+* both stay small. The boost cap holds about 9.4 V and is three 1.5 pF
 * parts, as stage 7's aux cap.
 XMB    V7    V7    VBOOST V7   sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 +      ad=1 as=1 pd=5 ps=5
-XCBA   VBMA  CLKB  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCBB   VBMB  VBMA  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XCBC   VBOOST VBMB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XCBA   VBMA  CLKB  sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
+XCBB   VBMB  VBMA  sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
+XCBC   VBOOST VBMB sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 XMCBA  VCBA  VCBA  VBOOST VCBA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 XMCBB  VCBB  VCBB  VCBA  VCBB  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5

@@ -38,10 +38,13 @@ set busStep     1.6
 set busWidth    1.0
 set mimRow1     70.0
 set mimRow2     105.0
-set mimRow3     132.0
+set mimRow3     137.5
 set mimSlots    {0.0 35.0 70.0}
 set pumpStack   50.0
 set auxStack    80.0
+set auxSingle   15.62
+set auxHalf     22.17
+set auxThird    27.2
 set capmGap     2.0
 set tieLanes    {52.0 55.0 58.0}
 
@@ -429,12 +432,12 @@ proc stageCaps {k} {
     }
 
     if {$k <= 2} {
-        set ca [mim XCA$k 12.75 [expr {$x + $slotC}] $::mimRow1]
+        set ca [mim XCA$k $::auxSingle [expr {$x + $slotC}] $::mimRow1]
         phaseStub $ca $auxPhase
         topPlates VAUX$k [expr {$x + $::auxStack}] [list $ca]
     } elseif {$k <= 6} {
-        set lower [mim XCA${k}A 18.1 [expr {$x + $slotC}] $::mimRow1]
-        set upper [mim XCA${k}B 18.1 [expr {$x + $slotC}] $::mimRow2]
+        set lower [mim XCA${k}A $::auxHalf [expr {$x + $slotC}] $::mimRow1]
+        set upper [mim XCA${k}B $::auxHalf [expr {$x + $slotC}] $::mimRow2]
         phaseStub $lower $auxPhase
         set strip [stackJoin $lower $upper [tapReach 1 $x]]
         topPlates VAUX$k [expr {$x + $::auxStack}] [list $upper]
@@ -448,12 +451,12 @@ proc tapReach {lane column} {
     return [expr {$column + [lindex $::tieTaps $lane] - 0.4}]
 }
 
-# Three 1.0 pF parts in the third slot, each middle plate tied.
+# Three 1.5 pF parts in the third slot, each middle plate tied.
 proc tripleStack {name x phase top tieName plate} {
     set slot [expr {$x + [lindex $::mimSlots 2]}]
-    set first  [mim ${name}A 22.21 $slot $::mimRow1]
-    set second [mim ${name}B 22.21 $slot $::mimRow2]
-    set third  [mim ${name}C 22.21 $slot $::mimRow3]
+    set first  [mim ${name}A $::auxThird $slot $::mimRow1]
+    set second [mim ${name}B $::auxThird $slot $::mimRow2]
+    set third  [mim ${name}C $::auxThird $slot $::mimRow3]
     phaseStub $first $phase
     set strip [stackJoin $first $second [tapReach 1 $x]]
     tie ${tieName}A 1 $x $strip [dict get $::ties ${plate}A]
@@ -503,7 +506,8 @@ outputColumn
 # --------------------------------------------------------------------------
 
 set layoutLeft  2.0
-set layoutRight [expr {[column 8] + $pitch}]
+# The boost stack in column 8 is the rightmost shape.
+set layoutRight [expr {[column 8] + [lindex $mimSlots 2] + $auxThird + 5.0}]
 
 # Each tie track joins its node's own track in the node's column.
 foreach net {V1 V2 V3 V4} {
