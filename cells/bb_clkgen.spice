@@ -95,32 +95,47 @@ XMPL   late     late_b   VDD    VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.18
 +      ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * CLK driver
-XMNC1  clk_1    late_b   VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 $ fan-out of 5 per stage
+* The output pair is g5v0d10v5. While one phase line is held at a rail,
+* the other phase's edge pushes charge into it through the pump's caps and
+* switches, and at start-up, with the switches on, that moved CLK 0.14 V
+* past VDD through the 1.8 V holding device. The thick-oxide pair takes
+* such an excursion within its ratings. Three 1.8 V stages in a taper of
+* about 4 drive its 0.8 pF of gate, so the line comes from late (four
+* inversions) instead of late_b.
+XMNC1  clk_1    late     VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPC1  clk_1    late_b   VDD    VDD sky130_fd_pr__pfet_01v8 W=3 L=0.18
+XMPC1  clk_1    late     VDD    VDD sky130_fd_pr__pfet_01v8 W=3 L=0.18
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNC2  clk_2    clk_1    VSS    VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC2  clk_2    clk_1    VDD    VDD sky130_fd_pr__pfet_01v8 W=14 L=0.18
-+      ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMNC3  CLK      clk_2    VSS    VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 $ 9 pF in about 1.6 ns
-+      ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPC3  CLK      clk_2    VDD    VDD sky130_fd_pr__pfet_01v8 W=76 L=0.18
-+      ad=22.04 as=22.04 pd=152.58 ps=152.58
-
-* CLKB driver
-XMNB1  clkb_1   late     VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 $ fan-out of 5 per stage
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPB1  clkb_1   late     VDD    VDD sky130_fd_pr__pfet_01v8 W=3 L=0.18
-+      ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNB2  clkb_2   clkb_1   VSS    VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15
-+      ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMPB2  clkb_2   clkb_1   VDD    VDD sky130_fd_pr__pfet_01v8 W=12 L=0.18
-+      ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNB3  CLKB     clkb_2   VSS    VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 $ 7 pF in about 1.6 ns
+XMPC2  clk_2    clk_1    VDD    VDD sky130_fd_pr__pfet_01v8 W=15 L=0.18
++      ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNC3  clk_3    clk_2    VSS    VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15
 +      ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPB3  CLKB     clkb_2   VDD    VDD sky130_fd_pr__pfet_01v8 W=60 L=0.18
+XMPC3  clk_3    clk_2    VDD    VDD sky130_fd_pr__pfet_01v8 W=60 L=0.18
 +      ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNC4  CLK      clk_3    VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 $ 9 pF in 1.0 to 2.0 ns over the corners
++      ad=29 as=29 pd=200.58 ps=200.58
+XMPC4  CLK      clk_3    VDD    VDD sky130_fd_pr__pfet_g5v0d10v5 W=480 L=0.5 $ rise of 2.0 ns at ss_cold, 1.62 V of gate drive
++      ad=139.2 as=139.2 pd=960.58 ps=960.58
+
+* CLKB driver, as the CLK driver
+XMNB1  clkb_1   late_b   VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPB1  clkb_1   late_b   VDD    VDD sky130_fd_pr__pfet_01v8 W=3 L=0.18
++      ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB2  clkb_2   clkb_1   VSS    VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.15
++      ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMPB2  clkb_2   clkb_1   VDD    VDD sky130_fd_pr__pfet_01v8 W=13.5 L=0.18
++      ad=3.915 as=3.915 pd=27.58 ps=27.58
+XMNB3  clkb_3   clkb_2   VSS    VSS sky130_fd_pr__nfet_01v8 W=13 L=0.15
++      ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMPB3  clkb_3   clkb_2   VDD    VDD sky130_fd_pr__pfet_01v8 W=48 L=0.18
++      ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMNB4  CLKB     clkb_3   VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=0.5 $ 7 pF, scaled from the CLK driver
++      ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMPB4  CLKB     clkb_3   VDD    VDD sky130_fd_pr__pfet_g5v0d10v5 W=380 L=0.5
++      ad=110.2 as=110.2 pd=760.58 ps=760.58
 
 * wire load estimates
 CW_GCLK   GCLK   VSS 5f
