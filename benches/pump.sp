@@ -11,6 +11,10 @@
 * parameters
 * ==========================================================================
 
+* The aux PMOS body-diode currents are read from device names, which the
+* extracted core renumbers, so this bench runs with signoff sim
+* --schematic. Its figures then hold the schematic core.
+
 * Light load is the microphone's 1 uA plus the divider's 0.3 uA. From
 * thold a shunt holds VOUT at vhold, the top of the 9 V range. The clock
 * runs from tstart to tstop, and after that the drain load empties VOUT as

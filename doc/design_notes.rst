@@ -332,9 +332,10 @@ of stages 6 and 7 at 0.63 V and 0.34 V of gate drive. Moving the channel
 tracks from 1 to 2 um pitch gave 86 mV back. A trial on the same
 extraction with every aux and boost cap 1.5 times larger reached 8.82 V at
 54.8 us, but the larger MIMs did not yet fit the column (DRC and LVS
-failed at the third MIM row), so the change was taken back. In the closed
-loop (reg9, extracted core) the output first reaches 8.82 V at 59.6 us at
-ss_cold, which meets row start by 0.4 us only.
+failed at the third MIM row), so the change was taken back at first. In
+the closed loop (reg9, extracted core) the output then first reached
+8.82 V at 59.6 us at ss_cold, which met row start by 0.4 us only. Section
+7.1 gives the fix.
 
 6.6 Aux PMOS drain forward on its n-well
 ----------------------------------------
@@ -355,3 +356,59 @@ reg9 must run on until VOUT is below 2 V, so that stress covers the chain
 draining behind VOUT. With the window ending at 110 us and the run at
 270 us, VOUT was still at 2.68 V at tt and 3.26 V at ss_cold, falling
 about 30 mV/us (extracted core). The run now ends at 340 us.
+
+7. Crossings, larger aux caps and row stress, third attempt
+===========================================================
+
+7.1 Aux and boost caps 1.5 times larger
+---------------------------------------
+
+The failed fit of 6.5 put the third MIM row's capm on top of the join
+from the second row to the third (via3 at 134.4 to 135.8 um). The third
+row now sits at 137.5 um, about 2 um above that join, and the column
+pitch stays at 97 um, because stage 7's 27.2 um stack only reaches into
+the empty space of column 8 above the phase buses. Every aux cap and the
+boost cap is 0.50 pF (0.33 pF before), with MIM sides of 15.62, 22.17
+and 27.2 um, and the area grew from 1.236e5 to 1.328e5 um2. No tie moved.
+With signoff sim on the extracted core, the pump bench at ss_cold reached
+8.82 V at 55.6 us (75.0 us before) with 1.01 V and 0.53 V of gate drive
+on stages 6 and 7, and reg9 started in 50.4 us at ss_cold and 28.0 us at
+tt. ripple9 rose by about 2 mV at ff_cold (101.95 mV) and the 1.8 V
+stress margin at tt fell from +0.063 to +0.031 V, both from the heavier
+early phases.
+
+7.2 Pump at slow, cold and low capacitors
+-----------------------------------------
+
+make crossings ran the pump core's bench at ss, 1.62 V, -40 C with low
+resistors and capacitors. With the 0.33 pF aux caps the output settled at
+7.79 V under the full load, far under 9.27 V. The kit's low MIM corner
+gives 1.778 fF/um2 and 0.03 fF/um of edge against 2.231 and 0.35 at the
+high corner that ss_cold uses, so each aux cap lost about a quarter
+against its fixed wiring, and the switches of the last stages no longer
+turned on. With the caps of 7.1 the same case gives 9.29 V (signoff sim
+of pump_core, extracted core), and it is kept as the corner ss_cold_lowc
+of row pump_open in the core's own sign-off. The margin there is 20 mV
+only.
+
+7.3 Phase lines pushed past the rails
+-------------------------------------
+
+In reg9 at ff_hot (extracted core) CLK went 0.144 V above VDD at 2.7 us,
+during start-up. CLKB began to rise about 0.4 ns before CLK left VDD,
+while CLK's PMOS still held the line, and with the pump's nodes close
+together and its switches on, CLKB's edge drove charge through the
+flying caps and switches into CLK. CLKB, CLKEB and CLKE were pushed past
+their rails by 29 to 59 mV the same way. Skewing the predrivers so that
+the held line lets go first only moved the excursion to the other rail
+(CLK 0.147 V under VSS), because at start-up the two lines move each
+other's edges by 0.1 to 0.4 ns from one period to the next. The CLK and
+CLKB output pairs are now g5v0d10v5 devices, which take such an excursion
+within their rating, driven by three 1.8 V stages each. In reg9 at
+ff_hot the least margin went from -0.164 V (CLK driver) to -0.075 V (the
+CLKEB driver), at ff_cold it stayed at -0.048 V (the starved node
+slow_b), and idd at ff_hot rose from 33.1 to 38.7 uA (signoff sim, before
+the caps of 7.1). The starved and fan-out nodes of bb_clkgen pass the
+rail by 48 to 65 mV from their own edges, with no pump involved, while VDD
+equals the 1.98 V rating at ff, so the row stays on the pending list.
+
