@@ -226,7 +226,8 @@ each case with its fix and the run that covers it. Figures are from
      - Estimated only (design notes 6.6), 0.03 to 2.55 fC a cycle. Not
        brought under 0.6 V, because the n-well on VAUX1 is what turns
        CTS1 off in time.
-     - The pump bench's vfwd_mp_hold_max_v and qfwd_mp1_fc.
+     - The pump bench's vfwd_mp_hold_max_v and qfwd_mp1_fc (signoff sim
+       --schematic).
    * - S5
      - Review table named rows that do not exist; comments out of date;
        unused PBIAS port; trip.sp without banner.
@@ -291,3 +292,54 @@ each case with its fix and the run that covers it. Figures are from
        the extracted core starts later at ss_cold and the discharge
        after EN falls must reach 2 V.
      - reg6 at ss_cold took 8 minutes of CPU.
+
+6. Crossings, start-up margin and the third stress attempt
+==========================================================
+
+The cases below were found by make crossings and by the runs of the
+drawn core. Figures are from signoff sim runs of the bench named, on the
+extracted core where the bench holds bb_pump.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - X1
+     - At ss, 1.62 V, -40 C with low capacitors the pump core settles at
+       7.79 V under the full load, because the aux caps lose a quarter of
+       their value against fixed wiring (design notes, section 7.2).
+     - Blocks the product at that crossing
+     - Aux and boost caps 1.5 times larger (0.50 pF), which also gives
+       row start its margin at ss_cold.
+     - Row pump_open at the core's corner ss_cold_lowc: 9.29 V against
+       9.27 V, a margin of 20 mV only. Row start at ss_cold: 50.4 us
+       (was 59.6 us).
+   * - X2
+     - The other crossings (ss and ff at 1.62 V and 125 C, ff at 1.98 V
+       and -40 C with high passives, IBIAS at 0.75 and 1.25 uA).
+     - None found
+     - No change.
+     - The crossings table (boltbias at the crossings): every block
+       figure within its bounds.
+   * - X3
+     - CLK and CLKB are pushed past a rail while held, by the other
+       phase's edge through the pump's caps and switches at start-up.
+     - Costs row stress
+     - CLK and CLKB output pairs of g5v0d10v5 devices (third attempt).
+     - Row stress at ff_hot -0.075 V (was -0.164 V); the starved nodes
+       of bb_clkgen still pass the rail by 48 to 65 mV at ff from their
+       own edges. Open after three attempts (pending list).
+   * - F1
+     - A mirror slip in the comparator (XM10 at L = 3) moves both set
+       points about 1.2% low at tt. The loop still regulates, so only the
+       set-point rows can see it.
+     - Planted fault
+     - tests/faults/comp_mirror_short_l.patch.
+     - Row reg9_setpoint_budget fails with it: 8.732 V at ff_hot sample
+       17, 33 of 120 samples outside 8.838 V.
+
