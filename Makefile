@@ -81,7 +81,11 @@ signoff: stress layout
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# The open items close the run, so that every figure still missed is
+# printed with it.
 test: tcltest signoff
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The README's results table, typed out from the last sign-off run.
 results:
