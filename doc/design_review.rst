@@ -268,7 +268,8 @@ each case with its fix and the run that covers it. Figures are from
        the ties (10.59 V and 37.8 us before). On the extracted core the
        pump bench reaches 8.82 V at 75.0 us, mostly from the wiring
        (design notes 6.5). Row start in reg9 on the extracted core:
-       59.6 us at ss_cold, a margin of 0.4 us.
+       59.6 us at ss_cold, a margin of 0.4 us, and 46.8 us with the
+       larger aux caps of X1 (CI run).
    * - DR13
      - LVS cannot see a pocket ring strapped to the wrong node.
      - Blocks the product
@@ -317,8 +318,8 @@ extracted core where the bench holds bb_pump.
      - Aux and boost caps 1.5 times larger (0.50 pF), which also gives
        row start its margin at ss_cold.
      - Row pump_open at the core's corner ss_cold_lowc: 9.29 V against
-       9.27 V, a margin of 20 mV only. Row start at ss_cold: 50.4 us
-       (was 59.6 us).
+       9.27 V, a margin of 20 mV only. Row start at ss_cold: 46.8 us
+       in the CI run (was 59.6 us).
    * - X2
      - The other crossings (ss and ff at 1.62 V and 125 C, ff at 1.98 V
        and -40 C with high passives, IBIAS at 0.75 and 1.25 uA).
@@ -331,9 +332,10 @@ extracted core where the bench holds bb_pump.
        phase's edge through the pump's caps and switches at start-up.
      - Costs row stress
      - CLK and CLKB output pairs of g5v0d10v5 devices (third attempt).
-     - Row stress at ff_hot -0.075 V (was -0.164 V); the starved nodes
-       of bb_clkgen still pass the rail by 48 to 65 mV at ff from their
-       own edges. Open after three attempts (pending list).
+     - Row stress in the CI run: +0.113 V tt, +0.153 V ss_cold,
+       -0.048 V ff_cold, -0.077 V ff_hot (was -0.164 V). The CLKEB driver
+       and the starved nodes of bb_clkgen still pass the rail at ff.
+       Open after three attempts (pending list).
    * - F1
      - A mirror slip in the comparator (XM10 at L = 3) moves both set
        points about 1.2% low at tt. The loop still regulates, so only the
