@@ -37,6 +37,7 @@ RSUPB  vdd_bias_src vdd_bias 1
 VSUPC  vdd_clk_src  0        {vdd}
 RSUPC  vdd_clk_src  vdd_clk  1
 IBIAS  vdd_bias     ibias    {ibias}
+
 * --------------------------------------------------------------------------
 * stimulus
 * --------------------------------------------------------------------------

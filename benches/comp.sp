@@ -33,6 +33,7 @@ VDD    vdd_src 0      {vdd}
 RDD    vdd_src vdd    1
 VCOMP  vdd     vddc   0
 IBIAS  vdd     ibias  {ibias}
+
 * ==========================================================================
 * stimulus
 * ==========================================================================

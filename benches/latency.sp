@@ -34,6 +34,7 @@ latency: VOUT step to PUMP falling through bb_div and bb_comp
 VDD    vdd_src 0       {vdd}
 RDD    vdd_src vdd     1
 IBIAS  vdd     ibias   {ibias}
+
 * ==========================================================================
 * stimulus
 * ==========================================================================

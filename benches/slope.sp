@@ -45,6 +45,7 @@ slope: bb_pump and bb_cout open loop, clock edges of 0.5 ns and 4 ns
 VSUPPLY  VDD_SOURCE 0 PWL(0 0 100n {vdd})
 RSUPPLY  VDD_SOURCE VDD 0.5
 IBIAS    VDD IBIAS_PIN {ibias}
+
 * --------------------------------------------------------------------------
 * t_d reference: bb_clkgen as its own bench loads it
 * --------------------------------------------------------------------------

@@ -35,6 +35,7 @@ trip: output-referred thresholds of bb_div and bb_comp on both ranges
 VDD    vdd_src 0       {vdd}
 RDD    vdd_src vdd     1
 IBIAS  vdd     ibias   {ibias}
+
 * --------------------------------------------------------------------------
 * stimulus
 * --------------------------------------------------------------------------
