@@ -85,7 +85,8 @@ signoff: stress layout
 # printed with it.
 test: tcltest signoff
 	@echo "== open items (signoff/pending)"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@test -r signoff/pending
+	@grep -v -e '^#' -e '^$$' signoff/pending || echo "none"
 
 # The README's results table, typed out from the last sign-off run.
 results:
