@@ -40,7 +40,7 @@ RRANGE   RANGE_SOURCE RANGE_PIN 1k
 * DUT
 * --------------------------------------------------------------------------
 
-XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT boltbias
+XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT READY TIMEOUT boltbias
 
 * --------------------------------------------------------------------------
 * static set point at this corner

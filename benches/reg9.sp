@@ -8,6 +8,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 * --------------------------------------------------------------------------
 
 .include cells/boltbias.spice
+.include cells/bb_ready.spice
 .include benches/closed_loop.inc
 .include build/stress/reg9_save.inc
 
@@ -29,6 +30,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 * --------------------------------------------------------------------------
 
 .save v(vout) v(xdut.gclk) v(en_pin) i(vsupply) @r.xdut.xdiv.xr20.rend1[i]
+.save v(ready) v(timeout)
 .save v(static_out) v(static_pump) v(static_vdd)
 
 * --------------------------------------------------------------------------
@@ -37,6 +39,9 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 
 .control
 set num_threads=1
+
+* bb_ready for d_cosim, built from the RTL into this run's folder
+shell iverilog -g2012 -o bb_ready.vvp -s bb_ready_cosim $ROOT/rtl/bb_ready.sv $ROOT/benches/cosim/bb_ready_cosim.sv
 
 * timing, one place for the deck and the measure
 set t_en   = 1e-6
@@ -54,7 +59,9 @@ let isupply = i(vsupply)
 let idiv    = @r.xdut.xdiv.xr20.rend1[i]
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.dat vout gclk en isupply idiv
+let ready   = v(ready)
+let timeout = v(timeout)
+wrdata regulation.dat vout gclk en isupply idiv ready timeout
 
 echo "setpoint 9.0"   > regulation.par
 echo "t_en $t_en"     >> regulation.par
@@ -67,6 +74,7 @@ meas tran static_down find v(static_out) when v(static_pump)=$&level rise=1 td=6
 let static_setpoint = (static_up + static_down) / 2
 echo "static_setpoint $&static_setpoint" >> regulation.par
 echo "settle 10e-6"  >> regulation.par
+echo "ready 1"        >> regulation.par
 echo "stress 1"      >> regulation.par
 
 source $ROOT/build/stress/reg9_stress.ctl

@@ -2,7 +2,7 @@
 * boltbias.spice   regulated MEMS microphone bias pump, top level
 * ==========================================================================
 
-.subckt boltbias VDD VSS CLK EN RANGE VREF IBIAS VOUT
+.subckt boltbias VDD VSS CLK EN RANGE VREF IBIAS VOUT READY TIMEOUT
 
 * --------------------------------------------------------------------------
 * bias and regulation loop
@@ -23,6 +23,13 @@ XPUMP  PHI PHIB PHIE PHIEB VOUT VDD VSS       bb_pump
 * VMID is the middle plate of the output stack. The divider's mid tap
 * holds its DC level, so leakage cannot walk it off VOUT/2.
 XCOUT  VOUT VMID VSS                          bb_cout
+
+* --------------------------------------------------------------------------
+* start-up watch
+* --------------------------------------------------------------------------
+
+* bb_ready is logic on the pin's CLK, so it runs while GCLK is stopped
+XREADY CLK EN PUMP READY TIMEOUT VDD VSS      bb_ready
 
 * --------------------------------------------------------------------------
 * wire load estimates

@@ -169,6 +169,45 @@ proc regulation::figures {columns settings} {
     set settled [expr {$reached ne "" && $reached <= $windowStart - $settle}]
     set toggled [expr {[llength $windowStarts] >= 3 && [llength $windowStops] >= 3}]
     dict set figures regulating [expr {$inside && $settled && $toggled ? 1 : 0}]
+
+    if {[info exists ready] && $ready} {
+        set figures [dict merge $figures [regulation::ready $columns $settings]]
+    }
+    return $figures
+}
+
+# bb_ready's outputs, at half of EN's high level: READY's first rise after
+# EN rose, TIMEOUT high at any time from EN rising to the window's end,
+# and both low from 1 us after EN fell where the run goes on that long.
+proc regulation::ready {columns settings} {
+    set times   [wave::column $columns time]
+    set en      [wave::column $columns en]
+    set ready   [wave::column $columns ready]
+    set timeout [wave::column $columns timeout]
+    set t_en [dict get $settings t_en]
+    set windowEnd [dict get $settings window_end]
+
+    set level [expr {0.5 * [lindex [wave::extremes $times $en [lindex $times 0] [lindex $times end]] 1]}]
+    if {$level <= 0} {
+        error "regulation: EN never rises, so READY has no level"
+    }
+
+    set figures [dict create]
+    foreach crossing [wave::crossings $times $ready $level rise] {
+        if {$crossing > $t_en} {
+            dict set figures t_ready_us [expr {1e6 * ($crossing - $t_en)}]
+            break
+        }
+    }
+    lassign [wave::extremes $times $timeout $t_en $windowEnd] -> timeoutHigh
+    dict set figures timeout [expr {$timeoutHigh > $level ? 1 : 0}]
+
+    set clearFrom [expr {$windowEnd + 1e-6}]
+    if {[lindex $times end] > $clearFrom} {
+        lassign [wave::extremes $times $ready $clearFrom [lindex $times end]] -> readyHigh
+        lassign [wave::extremes $times $timeout $clearFrom [lindex $times end]] -> timeoutHigh
+        dict set figures ready_cleared [expr {$readyHigh < $level && $timeoutHigh < $level ? 1 : 0}]
+    }
     return $figures
 }
 
@@ -244,10 +283,17 @@ proc regulation::main {argv} {
     set settings [regulation::settings [file join $folder regulation.par]]
     set columns [wave::read [file join $folder regulation.dat]]
     set figures [regulation::figures $columns $settings]
-    foreach name {regulating vout_mean ripple_mv t_start_us vout_peak_v drift_mv idd_ua idiv_ua cycles shift_pct} {
+    set names {regulating vout_mean ripple_mv t_start_us vout_peak_v drift_mv idd_ua idiv_ua cycles shift_pct}
+    if {[dict exists $settings ready] && [dict get $settings ready]} {
+        if {![file exists [file join $folder bb_ready.vvp]]} {
+            error "regulation: the deck co-simulates bb_ready but bb_ready.vvp was not built"
+        }
+        lappend names t_ready_us timeout ready_cleared
+    }
+    foreach name $names {
         if {[dict exists $figures $name]} {
             puts [format "%s = %.6g" $name [dict get $figures $name]]
-        } elseif {$name ne "shift_pct"} {
+        } elseif {$name ni {shift_pct ready_cleared}} {
             puts "$name: not reached in this run"
         }
     }

@@ -207,6 +207,10 @@ proc stress::flatten {subckts name nodes model prefix} {
                 # wire load estimates
                 continue
             }
+            a {
+                # XSPICE bridges and co-simulated logic, no kit device
+                continue
+            }
             x {}
             default {
                 error "stress: $path holds '$line', which is no kit device"

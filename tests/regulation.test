@@ -157,6 +157,69 @@ proc spiked {columns args} {
     return $columns
 }
 
+# Adds bb_ready's outputs: each high from its rise time (none for "") until
+# EN falls at 95 us, or to the end of the run with held = 1.
+proc withReady {columns readyRise timeoutRise {held 0}} {
+    foreach at [list $readyRise $timeoutRise 95e-6] {
+        if {$at ne ""} {
+            set columns [heldAt $columns [expr {$at - 1e-9}]]
+            set columns [heldAt $columns $at]
+        }
+    }
+    foreach name {ready timeout} rise [list $readyRise $timeoutRise] {
+        set values {}
+        foreach t [dict get $columns time] {
+            set end [expr {$held ? 1.0 : 95e-6}]
+            lappend values [expr {$rise ne "" && $t >= $rise && $t < $end ? 1.8 : 0.0}]
+        }
+        dict set columns $name $values
+    }
+    return $columns
+}
+
+# Adds a sample at a time, every column holding the value before it.
+proc heldAt {columns at} {
+    set index [lsearch -bisect -real [dict get $columns time] $at]
+    foreach name [dict keys $columns] {
+        set values [dict get $columns $name]
+        set value [expr {$name eq "time" ? $at : [lindex $values $index]}]
+        dict set columns $name [linsert $values [expr {$index + 1}] $value]
+    }
+    return $columns
+}
+
+proc readySettings {} {
+    dict merge [settings] {ready 1}
+}
+
+test regulation-ready-1 {READY 30 us after EN, no timeout, both cleared} -body {
+    set figures [regulation::figures [withReady [synthetic] 31e-6 ""] [readySettings]]
+    dict map {name value} [dict filter $figures key t_ready_us timeout ready_cleared] {format %.2f $value}
+} -result {t_ready_us 30.00 timeout 0.00 ready_cleared 1.00}
+
+test regulation-ready-2 {TIMEOUT high after EN rose is caught} -body {
+    set figures [regulation::figures [withReady [synthetic] "" 50e-6] [readySettings]]
+    list [dict exists $figures t_ready_us] [dict get $figures timeout]
+} -result {0 1}
+
+test regulation-ready-3 {READY still high after EN fell is not cleared} -body {
+    dict get [regulation::figures [withReady [synthetic] 31e-6 "" 1] [readySettings]] ready_cleared
+} -result 0
+
+test regulation-ready-4 {a READY pulse before EN rose does not count} -body {
+    set columns [withReady [synthetic] 31e-6 ""]
+    set columns [spiked $columns 0.5e-6 0.0]
+    set times [dict get $columns time]
+    set index [lsearch -exact -real $times 0.5e-6]
+    dict set columns ready [lreplace [dict get $columns ready] $index $index 1.8]
+    format %.2f [dict get [regulation::figures $columns [readySettings]] t_ready_us]
+} -result 30.00
+
+test regulation-ready-5 {no bb_ready figures unless the deck asks} -body {
+    set figures [regulation::figures [withReady [synthetic] 31e-6 ""] [settings]]
+    dict exists $figures t_ready_us
+} -result 0
+
 test regulation-drift-1 {a falling mean gives a negative drift, over whole cycles} -body {
     format %.2f [dict get [regulation::figures [sloped] [settings]] drift_mv]
 } -result {-50.00}
@@ -275,6 +338,10 @@ test fail-4 {a missing column} -body {
     dict unset columns gclk
     regulation::figures $columns [settings]
 } -returnCodes error -match glob -result {*no column 'gclk'*}
+
+test fail-12 {the deck asks for bb_ready but wrote no READY column} -body {
+    regulation::figures [synthetic] [readySettings]
+} -returnCodes error -match glob -result {*ready*}
 
 test fail-5 {settings without the end of the window} -body {
     regulation::settings $cases/regulation_noend.par

@@ -85,6 +85,11 @@ test stress-fail-1 {an ideal element inside a cell} -body {
     stress::devices $deck xdut {}
 } -returnCodes error -match glob -result {*no kit device*}
 
+test stress-flatten-3 {a co-simulated block inside a cell holds no device} -body {
+    set deck [makeFile "title\n.subckt logic a b\nAIN \[a\] \[d\] bridge\nAOUT \[d\] \[b\] back\n.ends\n.subckt holder a b\nX1 a b logic\nXMN1 a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\nXDUT p q holder\n.end" cosim.sp]
+    lmap device [stress::devices $deck xdut {}] {lindex $device 0}
+} -result {xdut.xmn1}
+
 test stress-fail-2 {a model with no rating} -body {
     set deck [makeFile "title\n.subckt odd a b\nX1 a b nokit_fet_99 W=1\n.ends\nXDUT p q odd\n.end" odd.sp]
     stress::devices $deck xdut {}

@@ -169,3 +169,5 @@ The top cell's ports are listed below.
 | VREF | input | 0.9 V reference |
 | IBIAS | input | 1.0 uA into the pin |
 | VOUT | output | microphone bias |
+| READY | output, logic | 1 once the loop has first reached its set point after EN rose (PUMP fell), held until EN falls |
+| TIMEOUT | output, logic | 1 if READY has not risen within 512 CLK periods of EN rising, held until EN falls |
