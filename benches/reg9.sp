@@ -40,7 +40,10 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 .control
 set num_threads=1
 
-* bb_ready for d_cosim, built from the RTL into this run's folder
+* bb_ready for d_cosim, built from the RTL into this run's folder. XSPICE
+* devices cut trtol to 1, which runs 1.6 times slower, so xtrtol puts back
+* ngspice's default of 7 that every other bench runs with.
+set xtrtol=7
 shell iverilog -g2012 -o bb_ready.vvp -s bb_ready_cosim $ROOT/rtl/bb_ready.sv $ROOT/benches/cosim/bb_ready_cosim.sv
 
 * timing, one place for the deck and the measure
