@@ -49,15 +49,21 @@ module bb_ready_reset_tb;
         else if (ready_at || timeout_at || ready || timeout) high_outputs++;
     end
 
-    task automatic report(input string name, input int unknown_before, input int high_before);
+    // set is the output that must be high before EN falls, if any
+    task automatic report(input string name, input int unknown_before, input int high_before,
+                          input string set = "", input bit was_set = 1'b1);
         int unknown, high;
 
         unknown = unknown_outputs - unknown_before;
         high    = high_outputs - high_before;
-        if (unknown == 0 && high == 0) $display("PASS %s", name);
+        if (unknown == 0 && high == 0 && was_set) $display("PASS %s", name);
         else begin
-            $display("FAIL %s: %0d edges with an unknown output, %0d with one high",
-                     name, unknown, high);
+            if (!was_set)
+                $display("FAIL %s: %s was not high before EN fell; %0d edges with an unknown output, %0d with one high",
+                         name, set, unknown, high);
+            else
+                $display("FAIL %s: %0d edges with an unknown output, %0d with one high",
+                         name, unknown, high);
             failures++;
         end
     endtask
@@ -67,7 +73,7 @@ module bb_ready_reset_tb;
     // ----------------------------------------------------------------------
 
     // EN low for 10 edges, then high for the first AFTER edges, all checked
-    task automatic check_reset(input string name);
+    task automatic check_reset(input string name, input string set, input bit was_set);
         int unknown_before, high_before;
 
         unknown_before = unknown_outputs;
@@ -79,7 +85,7 @@ module bb_ready_reset_tb;
         #50 en = 1'b1;
         repeat (AFTER) @(negedge clk);
         checking = 1'b0;
-        report(name, unknown_before, high_before);
+        report(name, unknown_before, high_before, set, was_set);
     endtask
 
     task automatic wait_edges(input int count);
@@ -109,18 +115,12 @@ module bb_ready_reset_tb;
         wait_edges(20);
         pump = 1'b0;
         wait_edges(10);
-        if (ready !== 1'b1) begin
-            $display("FAIL reset_after_ready: READY did not rise before EN fell");
-            failures++;
-        end else check_reset("reset_after_ready");
+        check_reset("reset_after_ready", "READY", ready === 1'b1);
 
         // TIMEOUT high, then EN falls
         pump = 1'b1;
         wait_edges(LIMIT + 10);
-        if (timeout !== 1'b1) begin
-            $display("FAIL reset_after_timeout: TIMEOUT did not rise before EN fell");
-            failures++;
-        end else check_reset("reset_after_timeout");
+        check_reset("reset_after_timeout", "TIMEOUT", timeout === 1'b1);
 
         $display("edges_checked %0d", edges_checked);
         $display("unknown_outputs %0d", unknown_outputs);
