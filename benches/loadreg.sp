@@ -1,0 +1,101 @@
+loadreg: boltbias closed loop on the 9 V range against the load current
+* ==========================================================================
+* loadreg.sp   regulated output at a set load, 9 V range
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* include
+* --------------------------------------------------------------------------
+
+.include cells/boltbias.spice
+
+* --------------------------------------------------------------------------
+* parameters
+* --------------------------------------------------------------------------
+
+* load current of the microphone model; signoff sim --at iload=0,1u,2u,3u
+.param iload       = 1u
+.param ibias       = 1u
+.param t_en        = 1u
+
+* --------------------------------------------------------------------------
+* options
+* --------------------------------------------------------------------------
+
+.options method=gear
+
+* --------------------------------------------------------------------------
+* supplies, references and stimulus as in the closed-loop benches
+* --------------------------------------------------------------------------
+
+VSUPPLY  VDD_SOURCE 0          {vdd}
+RSUPPLY  VDD_SOURCE VDD        0.5
+IBIAS    VDD        IBIAS_PIN  {ibias}
+VREFSRC  VREF_SOURCE 0         {vref}
+RREF     VREF_SOURCE VREF_PIN  10k
+VCLK     CLK_SOURCE 0   PULSE(0 {vdd} 0 1n 1n 99n 200n)
+RCLK     CLK_SOURCE CLK_PIN    100
+VEN      EN_SOURCE 0    PWL(0 0 {t_en} 0 {t_en + 1n} {vdd})
+REN      EN_SOURCE  EN_PIN     1k
+VRANGE   RANGE_SOURCE 0        {vdd}
+RRANGE   RANGE_SOURCE RANGE_PIN 1k
+
+* --------------------------------------------------------------------------
+* DUT and microphone
+* --------------------------------------------------------------------------
+
+XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT boltbias
+
+* 2 pF and the swept sink, folded back below 0.3 V as in the closed loop
+CMIC     VOUT 0 2p
+BMIC     VOUT 0 I = {iload} * tanh(max(v(vout), 0) / 0.1)
+
+* --------------------------------------------------------------------------
+* initial state
+* --------------------------------------------------------------------------
+
+* The run starts from an operating point with VOUT held at 9.0 V by .ic,
+* to save the 30 to 50 us of start-up. The supply is on from the start,
+* because a power-up from 0 V with VOUT already high kicks VFB about 0.3 V
+* low through the mux junctions, and the loop then overshoots to 9.6 V.
+.ic v(vout)=9.0
+
+* --------------------------------------------------------------------------
+* probe
+* --------------------------------------------------------------------------
+
+.save v(vout) v(xdut.gclk) v(en_pin) i(vsupply) @r.xdut.xdiv.xr20.rend1[i] @bmic[i]
+
+* --------------------------------------------------------------------------
+* control
+* --------------------------------------------------------------------------
+
+* The window is the last 20 us of a 40 us run. The drift figure of the
+* post script shows whether the mean has settled there.
+.control
+set num_threads=1
+
+set t_stop = 40e-6
+tran 1n $t_stop 0 1n
+
+let vout    = v(vout)
+let gclk    = v(xdut.gclk)
+let en      = v(en_pin)
+let isupply = i(vsupply)
+let idiv    = @r.xdut.xdiv.xr20.rend1[i]
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat vout gclk en isupply idiv
+
+meas tran iload_mean avg @bmic[i] from=20e-6 to=$t_stop
+let iload_ua = iload_mean * 1e6
+print iload_ua
+echo "setpoint 9.0"      > regulation.par
+echo "t_en 1e-6"         >> regulation.par
+echo "window_end $t_stop" >> regulation.par
+echo "window 20e-6"      >> regulation.par
+echo "period 200e-9"     >> regulation.par
+echo "settle 10e-6"      >> regulation.par
+.endc
+
+.end
