@@ -9,7 +9,7 @@ POCKETS  := $(wildcard cells/*.pockets)
 MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all stress sim layout layout-png crossings tcltest signoff test results clean
+.PHONY: all stress sim layout layout-png crossings tcltest signoff test results plots clean
 
 all: stress
 
@@ -92,6 +92,18 @@ test: tcltest signoff
 results:
 	tclsh scripts/results_table.tcl build/signoff/boltbias/spec/values.csv \
 	    signoff/boltbias.limits.toml signoff/boltbias.toml
+
+# The datasheet's plots, outside CI, from the run folders of a sign-off
+# run and of the loadreg runs (signoff sim ... loadreg --at iload=0,1u,2u,3u
+# at tt and ss_cold, one or more folders). Each label names its run in the
+# plot's title.
+PLOT_RUNS          ?= build/signoff/boltbias/spec
+PLOT_LABEL         ?= last sign-off run
+PLOT_LOADREG       ?= build/signoff/boltbias.sim.loadreg/spec/loadreg
+PLOT_LOADREG_LABEL ?= last loadreg runs
+
+plots:
+	tclsh scripts/plots.tcl $(PLOT_RUNS) "$(PLOT_LABEL)" "$(PLOT_LOADREG)" "$(PLOT_LOADREG_LABEL)" doc
 
 clean:
 	rm -rf build
