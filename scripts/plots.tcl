@@ -90,7 +90,8 @@ proc plots::window {path names from to step} {
 }
 
 # Load regulation points of folders of loadreg runs (CORNER_iload_VALUE):
-# a dict from corner to a list of {iload_ua vout_mean_v}, by load.
+# a dict from corner to a list of {iload_ua vout_mean_v}, corners by name
+# and points by load.
 proc plots::loadPoints {folders} {
     set runs {}
     foreach folder $folders {
@@ -106,10 +107,11 @@ proc plots::loadPoints {folders} {
         set mean [plots::figure [plots::figures $run/post.log] vout_mean_v $run/post.log]
         dict lappend points $corner [list $load $mean]
     }
-    dict for {corner list} $points {
-        dict set points $corner [lsort -real -index 0 $list]
+    set sorted [dict create]
+    foreach corner [lsort [dict keys $points]] {
+        dict set sorted $corner [lsort -real -index 0 [dict get $points $corner]]
     }
-    return $points
+    return $sorted
 }
 
 # --------------------------------------------------------------------------
