@@ -9,7 +9,7 @@ POCKETS  := $(wildcard cells/*.pockets)
 MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all stress sim layout layout-png crossings tcltest signoff test results plots clean
+.PHONY: all stress sim layout layout-png crossings tcltest signoff test results plots datasheet-table clean
 
 all: stress
 
@@ -104,6 +104,12 @@ PLOT_LOADREG_LABEL ?= last loadreg runs
 
 plots:
 	tclsh scripts/plots.tcl $(PLOT_RUNS) "$(PLOT_LABEL)" "$(PLOT_LOADREG)" "$(PLOT_LOADREG_LABEL)" doc
+
+# The datasheet's electrical table, typed out from a sign-off run between
+# its two marker comments.
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl doc/datasheet.rst $(PLOT_RUNS)/values.csv $(PLOT_RUNS) \
+	    signoff/boltbias.limits.toml signoff/boltbias.toml
 
 clean:
 	rm -rf build
