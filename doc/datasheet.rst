@@ -1,0 +1,546 @@
+====================================================
+boltbias: regulated MEMS microphone bias, 9 V or 6 V
+====================================================
+
+1. Description
+==============
+
+boltbias is a regulated charge pump on SKY130 that biases a capacitive
+MEMS microphone at 9.0 V or 6.0 V from a 1.8 V supply. The static RANGE
+pin selects the output, so one macro serves two microphone sensitivities.
+
+The pump is a seven-stage switched Dickson with reverse-current
+suppression, after "Improved Charge Pump with Reduced Reverse Current"
+(sections III and IV). Each stage's charge-transfer switch is a
+g5v0d10v5 NMOS in its own p-well over a deep n-well tied to that p-well.
+Its gate is driven by a small auxiliary inverter whose supply node is
+refilled by a weak diode-connected NMOS and kicked down by a small
+capacitor on an early clock phase. The switch is therefore off before the
+main clock edge moves, and the output hardly depends on the clock's edge
+time. The pump charges a 20 pF output capacitor made of two MIM halves in
+series, whose middle plate is held at VOUT/2 by the divider's mid tap.
+
+Regulation is by pulse skipping. A 30 Mohm res_xhigh_po divider with a
+capacitor ladder feeds VFB to a hysteretic comparator, which compares it
+with the 0.9 V reference. While VFB is below the reference, the comparator
+asserts PUMP, and a clock-gating latch passes whole periods of the 5 MHz
+clock to a four-phase generator. The generator delays CLK behind the early
+phase CLKE by a current-starved stage biased from IBIAS.
+
+2. Block diagram
+================
+
+The blocks and their signals are shown below.
+
+::
+
+   CLK ──►┌────────┐ GCLK ┌───────────┐ CLK CLKB CLKE CLKEB ┌─────────┐ VPUMP ┌─────────┐
+   EN  ──►│ bb_icg │─────►│ bb_clkgen │════════════════════►│ bb_pump │──────►│ bb_cout │──► VOUT
+          └────────┘      └───────────┘                     └─────────┘       └─────────┘
+              ▲ PUMP            ▲ NBIAS                                            │ VMID
+          ┌───┴─────┐     ┌─────┴───┐                       ┌──────────┐           │
+          │ bb_comp │◄────│ bb_bias │◄── IBIAS 1 uA         │  bb_div  │◄──────────┘
+          │         │◄─VFB──────────────────────────────────┤          │◄── RANGE
+          │         │◄─VREF 0.9 V                           └──────────┘
+          └────┬────┘
+               │ PUMP
+          ┌────┴─────┐
+   CLK ──►│ bb_ready │──► READY, TIMEOUT
+   EN  ──►│          │
+          └──────────┘
+
+3. Ports
+========
+
+The ports are listed below. READY and TIMEOUT come from bb_ready, the
+logic that watches the loop's start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Port
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V. VSS is the substrate.
+   * - CLK
+     - input
+     - 5 MHz clock, running whether EN is high or not.
+   * - EN
+     - input
+     - High regulates. Low holds the pump clock stopped, and VOUT then
+       decays through the divider and the load.
+   * - RANGE
+     - input, static
+     - High selects 9.0 V, low selects 6.0 V.
+   * - VREF
+     - input
+     - 0.9 V reference.
+   * - IBIAS
+     - input
+     - 1.0 uA into the pin. Every bias current inside is mirrored from it.
+   * - VOUT
+     - output
+     - Microphone bias.
+   * - READY
+     - output
+     - High once the loop first reaches its set point after EN rose (PUMP
+       falls for the first time, seen through a two-flop synchroniser).
+       Low while EN is low.
+   * - TIMEOUT
+     - output
+     - High if READY has not risen within 512 CLK periods (102.4 us at
+       5 MHz) after EN rose. Low while EN is low.
+
+4. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions below, which
+are those of the testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply VDD
+     - 1.62 to 1.98 V (1.80 V typical)
+   * - Temperature
+     - -40 to 125 C
+   * - CLK
+     - 5 MHz, 1 ns edges, through 100 ohm
+   * - VREF
+     - 0.9 V through 10 kohm
+   * - IBIAS
+     - 1.0 uA (0.75 and 1.25 uA at the crossings)
+   * - Load
+     - 2 pF and a 1 uA sink (microphone model)
+
+The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
+ff_cold (1.98 V, -40 C, low R and C) and ff_hot (1.98 V, 125 C, low R and
+C). The other crossings of the ranges are run outside CI and kept in the
+crossings table.
+
+5. Electrical characteristics
+=============================
+
+The table below is typed out by `make datasheet-table` from the figures
+of CI run C (commit 3b952fb), in which bb_pump was simulated as its
+extracted netlist (capacitance only) and every other block as its
+schematic. The View column names what each row's bench simulated.
+Mismatch gives the spread of the 30 fixed-seed samples at each of the four
+corners of the trip bench, which holds the divider, the comparator and
+their bias. Limits are the specification's, except for the rows
+reg9_shift, reg6_shift, reg9_peak, reg6_peak, cout_midplate,
+pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
+
+.. electrical table begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Mismatch
+     - View
+   * - Output voltage, 9 V range
+     - reg9
+     - >= 8.73, <= 9.27 V
+     - 8.988
+     - 8.994
+     - 8.999
+     - 8.976
+     - 8.903 to 9.045 (120 samples), schematic
+     - extracted bb_pump
+   * - Output voltage, 6 V range
+     - reg6
+     - >= 5.82, <= 6.18 V
+     - 6.008
+     - 6.007
+     - 6.012
+     - 5.996
+     - 5.933 to 6.034 (120 samples), schematic
+     - extracted bb_pump
+   * - Mean against static set point, 9 V range
+     - reg9_shift
+     - >= -1.2, <= 1.2 %
+     - 0.09602
+     - 0.08265
+     - 0.2214
+     - 0.1797
+     - none
+     - extracted bb_pump
+   * - Mean against static set point, 6 V range
+     - reg6_shift
+     - >= -1.2, <= 1.2 %
+     - 0.3312
+     - 0.2406
+     - 0.3962
+     - 0.3359
+     - none
+     - extracted bb_pump
+   * - Ripple, 9 V range
+     - ripple9
+     - <= 200 mV
+     - 81.99
+     - 57.03
+     - 104.1
+     - 106.9
+     - none
+     - extracted bb_pump
+   * - Ripple, 6 V range
+     - ripple6
+     - <= 200 mV
+     - 90.25
+     - 70.83
+     - 106.4
+     - 95.62
+     - none
+     - extracted bb_pump
+   * - Start-up peak, 9 V range
+     - reg9_peak
+     - <= 9.27 V
+     - 9.027
+     - 9.026
+     - 9.05
+     - 9.027
+     - none
+     - extracted bb_pump
+   * - Start-up peak, 6 V range
+     - reg6_peak
+     - <= 6.18 V
+     - 6.05
+     - 6.041
+     - 6.063
+     - 6.039
+     - none
+     - extracted bb_pump
+   * - Start-up time to 8.82 V
+     - start
+     - <= 60 us
+     - 27.81
+     - 46.82
+     - 23.21
+     - 21.01
+     - none
+     - extracted bb_pump
+   * - Supply current, 9 V range
+     - idd
+     - <= 80 uA
+     - 35.3
+     - not judged
+     - not judged
+     - not judged
+     - none
+     - extracted bb_pump
+   * - Divider current
+     - idiv
+     - <= 0.5 uA
+     - 0.3006
+     - 0.2617
+     - 0.354
+     - 0.3531
+     - none
+     - extracted bb_pump
+   * - Output change, 0.5 to 4 ns phase edges
+     - slope
+     - <= 3 %
+     - 0.05108
+     - 0.1774
+     - 0.0401
+     - 0.1403
+     - none
+     - extracted bb_pump
+   * - Least voltage rating margin
+     - stress
+     - >= 0 V
+     - 0.113
+     - 0.1525
+     - -0.04805
+     - -0.07747
+     - none
+     - extracted bb_pump
+   * - Output stack, largest half
+     - cout_midplate
+     - <= 5.0 V
+     - 4.641
+     - 4.641
+     - 4.641
+     - 4.641
+     - none
+     - extracted bb_pump
+   * - Pump stacks, largest part
+     - pump_midplate
+     - <= 5.0 V
+     - 4.681
+     - 4.876
+     - 4.655
+     - 4.546
+     - none
+     - extracted bb_pump
+   * - Divider step error, 9 V range
+     - ladder_step9
+     - >= -1.0, <= 1.0 %
+     - 0.4556
+     - 0.6455
+     - 0.5107
+     - 0.4126
+     - none
+     - schematic
+   * - Divider step error, 6 V range
+     - ladder_step6
+     - >= -1.0, <= 1.0 %
+     - -0.4257
+     - -0.2138
+     - -0.3612
+     - -0.4762
+     - none
+     - schematic
+
+.. electrical table end
+
+The stress row misses at ff_cold and ff_hot on 1.8 V devices of
+bb_clkgen, and stays open with its best figures (section 6). Every other
+row is met at every corner.
+
+6. Voltage ratings
+==================
+
+The ratings assumed for each device type are those of the kit's device
+documentation ("SKY130 device details"). The reg9 bench judges every
+terminal pair of every device over the whole run, EN-off discharge
+included, and the table below gives the highest voltage found against
+each rating in CI run C, over the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 16 38
+
+   * - Device
+     - Rating
+     - Highest seen
+     - Where (corner)
+   * - cap_mim_m3_1
+     - 5.0 V across the plates
+     - 4.71 V
+     - upper half of stage 6's pump cap stack (ss_cold)
+   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 5.5 V gate to body
+     - 5.45 V
+     - M_D of stage 3 (ff_cold)
+   * -
+     - 5.5 V body to source, reverse
+     - 4.23 V
+     - M_D of stage 3 (ff_cold)
+   * -
+     - 5.5 V gate to source
+     - 3.25 V
+     - aux NMOS of stage 2 (ff_cold)
+   * -
+     - 10.5 V drain to source
+     - 3.25 V
+     - switch of stage 2 (ff_cold)
+   * - res_xhigh_po
+     - 5.0 V across one segment
+     - 1.89 V
+     - middle-plate tie of stage 4 (ff_cold)
+   * - n-well and deep n-well to substrate
+     - 11 V reverse
+     - 10.29 V
+     - n-well of the boost clamp (ff_cold)
+   * - well junctions
+     - 0.3 V forward
+     - 0.15 V
+     - n-well of stage 7's aux PMOS (ss_cold)
+   * - nfet_01v8, pfet_01v8
+     - 1.98 V on every pair
+     - 2.06 V
+     - bb_clkgen CLKEB driver NMOS, drain to source (ff_hot)
+
+The 1.8 V devices are rated at 1.98 V, the supply's top, which the kit's
+model range (to 1.95 V) does not reach, so this is an assumption. At ff the
+supply equals the rating, so any overshoot of a node past a rail counts
+against it. The starved and fan-out nodes of bb_clkgen pass the rail by
+48 to 78 mV from their own edges, and row stress is open at ff_cold
+(-0.048 V) and ff_hot (-0.077 V) after three attempts. The high-voltage
+devices, MIMs, resistors and wells keep a margin of at least 0.05 V at
+every corner.
+
+7. Divider current at 125 C
+===========================
+
+ngspice drops the temperature coefficient of the res_xhigh_po body,
+because the kit models the body as a behavioural resistor. The idiv
+figure of the reg9 bench therefore reads the same at -40 and 125 C
+(0.354 and 0.353 uA at ff_cold and ff_hot, CI run C), and the current
+at 125 C is worked out by hand below.
+
+The kit's model for the body gives tc1 = -1.47e-3 - 5e-7 x rs per kelvin
+and tc2 = 2.7e-6 per kelvin squared, with tnom = 25 C, where rs is the
+sheet resistance. At the low resistance corner rs = 2000 - 300 = 1700
+ohm/sq. The contact heads (tc1 = -4.3e-4, tc2 = -1.3e-5) add about 3 kohm
+to the string and are left out. The steps are given in the table below,
+for one of the 20 segments (W = 0.69 um, L = 475.6 um) and for the string.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Step
+     - Value
+   * - Body of one segment at 25 C, 1700 x (475.6 - 0.06) / (0.69 - 0.056)
+     - 1.275 Mohm
+   * - String at 25 C, with the model's substrate term at 9 V
+     - 25.44 Mohm
+   * - String from the bench, 8.976 V / 0.3531 uA (ff_hot)
+     - 25.42 Mohm
+   * - tc1 at 1700 ohm/sq
+     - -2.32e-3 /K
+   * - Factor at 125 C, 1 - 2.32e-3 x 100 + 2.7e-6 x 100^2
+     - 0.795
+   * - String at 125 C
+     - 20.23 Mohm
+   * - Current at the bench's 8.976 V
+     - 0.444 uA
+   * - Current at 9.27 V, the top of the 9 V range
+     - 0.458 uA
+
+The current in silicon at ff_hot is therefore about 26% above the
+bench's figure, and it stays 0.042 uA under the 0.5 uA limit at the top
+of the range. At ss_cold (high resistance, -40 C) the same sum gives a string of
+about 40.8 Mohm.
+
+8. Output noise
+===============
+
+The output noise with the pump idle is given below as an estimate from
+the noise bench (signoff sim of bench noise at each corner, extracted
+bb_pump, other blocks schematic). It is an estimate for three reasons.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the pump's switching and the loop's bursts are not in it.
+The clock is stopped and VOUT is held at 9.0 V by a 10 GH feed, which is a
+short at DC and far above the output impedance in the audio band, in
+place of the output stack's charge between bursts. The body of every
+res_xhigh_po segment is a behavioural resistor that ngspice leaves silent
+in its noise analysis, so the string's thermal noise is added from an AC
+run by reciprocity (4 k T / R for each segment, through the impedance
+that a unit current into VOUT sees across that segment).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure, 20 Hz to 20 kHz
+     - tt
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Integrated output noise (uV rms)
+     - 12.94
+     -
+     -
+     -
+   * - Spot noise at 1 kHz (nV/sqrt(Hz))
+     - 157.5
+     -
+     -
+     -
+   * - Divider string alone (uV rms)
+     - 12.93
+     -
+     -
+     -
+   * - Every other device (uV rms)
+     - 0.33
+     -
+     -
+     -
+
+The divider string dominates. Its noise is close to the k T / C limit of
+the 30 Mohm string against the 22 pF at VOUT, whose corner lies near
+240 Hz. Of the other devices, the output diode of bb_pump (a g5v0d10v5
+NMOS in weak inversion while the clock is stopped) gives most of the
+rest. No device's share is negative, which the kit gives a fully-on
+g5v0d10v5 NMOS, and the post script fails if one is. The comparator's
+noise does not reach VOUT while the pump is idle. The ripple (section 5)
+is deterministic, and its cycle at tt (12 cycles in the 20 us window of
+reg9) lies far above the audio band.
+
+9. Load regulation
+==================
+
+The loadreg bench runs the closed loop on the 9 V range with the
+microphone's sink set to 0, 1, 2 and 3 uA. It starts from an operating
+point with VOUT at 9.0 V and takes the mean over whole ripple cycles in
+the last 20 us of a 40 us run. The figures below are from signoff sim of
+bench loadreg with --at iload=0,1u,2u,3u at tt and ss_cold, on commit
+5bcb12a (extracted bb_pump, other blocks schematic).
+
+.. image:: plot_loadreg.png
+
+10. Start-up
+============
+
+From EN rising with VOUT at 0 V, the output first reaches 8.82 V (2% below
+9.0 V) in 27.8 us at tt and 46.8 us at ss_cold, the slowest corner, against
+the 60 us limit (CI run C). The highest output after start-up is 9.027 V
+at tt and 9.050 V at ff_cold (row reg9_peak). READY rises once PUMP has
+first fallen and been seen low on two CLK edges. TIMEOUT rises at
+102.4 us, about twice the slowest start-up, if READY has not. bb_ready
+has not yet been simulated beside the transistors, so no READY time is
+given. The plot below shows VOUT and EN of the
+reg9 and reg6 benches at tt.
+
+.. image:: plot_startup.png
+
+The regulation window of the same runs is shown below.
+
+.. image:: plot_ripple.png
+
+11. Clock-edge insensitivity
+============================
+
+With regulation held off and a fixed load that holds the output near 9 V
+at tt, the slope bench drives the four phases into the extracted pump core
+with 0.5 and 4 ns edges. The output changes by at most 0.18% over the
+corners (row slope in section 5), against 3%. The bench has only these two
+edge times, so the plot below joins two points a corner.
+
+.. image:: plot_slope.png
+
+12. Layout
+==========
+
+The pump core bb_pump is drawn by a Magic script from the kit's device
+generators. It measures about 802 x 166 um (132,818 um2), passes DRC and
+LVS, and its extracted netlist is what the closed-loop and slope benches
+simulate. Each stage is one column with its deep n-well pocket, and every
+column is the same drawing. The other blocks are not drawn yet, so the
+area of the whole IP is not known.
+
+.. image:: bb_pump_layout.png
+
+13. Model
+=========
+
+The real-number SystemVerilog model of the whole IP is not built yet, and
+row model is open. Its start-up agreement with the transistors and its
+spectrum (model_spectrum.png) will be given here.
+
+14. Bias and stability
+======================
+
+No block is self-biased. IBIAS comes from outside the IP, and bb_bias
+only mirrors it to bb_clkgen and bb_comp, so no start-up circuit is
+needed. No amplifier closes a linear loop. The comparator is hysteretic
+and the loop regulates by passing or skipping whole clock periods, so no
+stability row applies, and the only start-up is the loop's own, given in
+section 10.
