@@ -55,9 +55,9 @@ BMIC     VOUT 0 I = {iload} * tanh(max(v(vout), 0) / 0.1)
 * --------------------------------------------------------------------------
 
 * The run starts from an operating point with VOUT held at 9.0 V by .ic,
-* to save the 30 to 50 us of start-up. The supply is on from the start,
-* because a power-up from 0 V with VOUT already high kicks VFB about 0.3 V
-* low through the mux junctions, and the loop then overshoots to 9.6 V.
+* to save the 30 to 50 us of start-up. The supply is on from the start.
+* A power-up from 0 V (uic) with VOUT and the string preset pulled VFB
+* 0.33 V low within 0.5 us, and the loop then overshot to 9.6 V.
 .ic v(vout)=9.0
 
 * --------------------------------------------------------------------------

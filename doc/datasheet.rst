@@ -351,7 +351,7 @@ each rating in CI run C, over the four corners.
    * - res_xhigh_po
      - 5.0 V across one segment
      - 1.89 V
-     - middle-plate tie of stage 4 (ff_cold)
+     - tie of stage 4's aux cap middle plate, XRT4 (ff_cold)
    * - n-well and deep n-well to substrate
      - 11 V reverse
      - 10.29 V
@@ -368,11 +368,13 @@ each rating in CI run C, over the four corners.
 The 1.8 V devices are rated at 1.98 V, the supply's top, which the kit's
 model range (to 1.95 V) does not reach, so this is an assumption. At ff the
 supply equals the rating, so any overshoot of a node past a rail counts
-against it. The starved and fan-out nodes of bb_clkgen pass the rail by
-48 to 78 mV from their own edges, and row stress is open at ff_cold
-(-0.048 V) and ff_hot (-0.077 V) after three attempts. The high-voltage
+against it. The least margins are in bb_clkgen, -0.048 V at ff_cold
+(the starved node slow_b) and -0.077 V at ff_hot (the CLKEB driver), and
+row stress stays open there after three attempts. The high-voltage
 devices, MIMs, resistors and wells keep a margin of at least 0.05 V at
-every corner.
+every corner. The MIM figure is the clocked closed loop. With the parts'
+leakage split 4 to 1, the midplate bench puts up to 4.88 V across one
+part of a pump stack (row pump_midplate).
 
 7. Divider current at 125 C
 ===========================
@@ -466,9 +468,9 @@ that a unit current into VOUT sees across that segment).
 
 The divider string dominates. Its noise is close to the k T / C limit of
 the 30 Mohm string against the 22 pF at VOUT, whose corner lies near
-240 Hz. Of the other devices, the output diode of bb_pump (a g5v0d10v5
-NMOS in weak inversion while the clock is stopped) gives most of the
-rest. No device's share is negative, which the kit gives a fully-on
+240 Hz. Of the other devices, the output diode of bb_pump (XMOUT, a
+diode-connected g5v0d10v5 NMOS, off while the clock is stopped) gives
+most of the rest. No device's share is negative, which the kit gives a fully-on
 g5v0d10v5 NMOS, and the post script fails if one is. The comparator's
 noise does not reach VOUT while the pump is idle. The ripple (section 5)
 is deterministic, and its cycle at tt (12 cycles in the 20 us window of
