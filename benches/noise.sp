@@ -100,8 +100,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let body = (v(xdut.xdiv.xr{$k}.t1) - v(xdut.xdiv.xr{$k}.t2)) / @r.xdut.xdiv.xr{$k}.rend1[i]
   let weight{$k} = 4 * 1.380649e-23 * temp_k / body
 end
-let body_mohm = body / 1e6
-print temp_k body_mohm
+let top_segment_mohm = body / 1e6
+print temp_k top_segment_mohm
 
 * string body noise at VOUT, V^2/Hz
 ac dec 40 20 20k

@@ -447,34 +447,44 @@ that a unit current into VOUT sees across that segment).
      - ff_hot
    * - Integrated output noise (uV rms)
      - 12.94
-     -
-     -
-     -
+     - 10.75
+     - no figure
+     - 19.75
    * - Spot noise at 1 kHz (nV/sqrt(Hz))
      - 157.5
-     -
-     -
-     -
+     - 117.8
+     - no figure
+     - 248.4
    * - Divider string alone (uV rms)
      - 12.93
-     -
-     -
-     -
+     - 10.74
+     - no figure
+     - 15.69
    * - Every other device (uV rms)
      - 0.33
-     -
-     -
-     -
+     - 0.12
+     - no figure
+     - 12.0
 
-The divider string dominates. Its noise is close to the k T / C limit of
-the 30 Mohm string against the 22 pF at VOUT, whose corner lies near
-240 Hz. Of the other devices, the output diode of bb_pump (XMOUT, a
-diode-connected g5v0d10v5 NMOS, off while the clock is stopped) gives
-most of the rest. No device's share is negative, which the kit gives a fully-on
-g5v0d10v5 NMOS, and the post script fails if one is. The comparator's
-noise does not reach VOUT while the pump is idle. The ripple (section 5)
-is deterministic, and its cycle at tt (12 cycles in the 20 us window of
-reg9) lies far above the audio band.
+The divider string dominates at tt and ss_cold. Its noise is close to the
+k T / C limit of the 30 Mohm string against the 22 pF at VOUT, whose corner
+lies near 240 Hz. Of the other devices, the output diode of bb_pump (XMOUT,
+a diode-connected g5v0d10v5 NMOS, off while the clock is stopped) gives
+most of the rest, and at ff_hot its leakage noise (12.0 uV) is close to the
+string's own. The comparator's noise does not reach VOUT while the pump is
+idle.
+
+The kit gives a fully-on g5v0d10v5 NMOS negative thermal noise, and the
+post script fails the run when any device's share is negative or not a
+number. At ff_cold two devices of bb_clkgen give such a share with the
+clock stopped, both fully on: XMNC4, the g5v0d10v5 NMOS of the CLK
+output pair, and XMNB3, the last 1.8 V NMOS of the CLKB predriver. That
+corner therefore has no figure. Their path to VOUT
+runs through the pump's capacitors and off switches, but the total cannot
+be trusted without them.
+
+The ripple (section 5) is deterministic, and its cycle at tt (12 cycles in
+the 20 us window of reg9) lies far above the audio band.
 
 9. Load regulation
 ==================
