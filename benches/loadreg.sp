@@ -18,6 +18,9 @@ loadreg: boltbias closed loop on the 9 V range against the load current
 .param ibias       = 1u
 .param t_en        = 1u
 
+* run length; the mean is taken over its last 20 us
+.param t_run       = 40u
+
 * --------------------------------------------------------------------------
 * options
 * --------------------------------------------------------------------------
@@ -70,13 +73,16 @@ BMIC     VOUT 0 I = {iload} * tanh(max(v(vout), 0) / 0.1)
 * control
 * --------------------------------------------------------------------------
 
-* The window is the last 20 us of a 40 us run. The drift figure of the
-* post script shows whether the mean has settled there.
+* The window is the last 20 us of the run. The drift figure of the post
+* script shows whether the mean has settled there.
+.tran 1n {t_run} 0 1n
+
 .control
 set num_threads=1
 
-set t_stop = 40e-6
-tran 1n $t_stop 0 1n
+run
+let t_end  = time[length(time) - 1]
+let t_from = t_end - 20e-6
 
 let vout    = v(vout)
 let gclk    = v(xdut.gclk)
@@ -87,12 +93,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata regulation.dat vout gclk en isupply idiv
 
-meas tran iload_mean avg @bmic[i] from=20e-6 to=$t_stop
+meas tran iload_mean avg @bmic[i] from=$&t_from to=$&t_end
 let iload_ua = iload_mean * 1e6
 print iload_ua
 echo "setpoint 9.0"      > regulation.par
 echo "t_en 1e-6"         >> regulation.par
-echo "window_end $t_stop" >> regulation.par
+echo "window_end $&t_end" >> regulation.par
 echo "window 20e-6"      >> regulation.par
 echo "period 200e-9"     >> regulation.par
 echo "settle 10e-6"      >> regulation.par
