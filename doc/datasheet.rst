@@ -492,9 +492,85 @@ the 20 us window of reg9) lies far above the audio band.
 The loadreg bench runs the closed loop on the 9 V range with the
 microphone's sink set to 0, 1, 2 and 3 uA. It starts from an operating
 point with VOUT at 9.0 V and takes the mean over whole ripple cycles in
-the last 20 us of a 40 us run. The figures below are from signoff sim of
-bench loadreg with --at iload=0,1u,2u,3u at tt and ss_cold, on commit
-5bcb12a (extracted bb_pump, other blocks schematic).
+the last 20 us of a 40 us run. The figures in the table below come from
+`signoff sim signoff/boltbias.toml loadreg --corner CORNER --at
+iload=0,1u,2u,3u` at tt and ss_cold on commit 5bcb12a (extracted bb_pump,
+other blocks schematic). Drift is the mean of the window's second half
+less that of its first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Load (uA)
+     - Mean VOUT (V)
+     - Ripple (mV pp)
+     - Drift (mV)
+     - Cycles
+     - IDD (uA)
+   * - tt
+     - 0
+     - 8.988
+     - 75.3
+     - +1.7
+     - 2
+     - 17.2
+   * - tt
+     - 1
+     - 8.976
+     - 82.1
+     - +4.7
+     - 12
+     - 35.3
+   * - tt
+     - 2
+     - 8.972
+     - 103.8
+     - -0.7
+     - 14
+     - 54.4
+   * - tt
+     - 3
+     - 8.963
+     - 107.8
+     - -0.3
+     - 13
+     - 73.2
+   * - ss_cold
+     - 0
+     - 8.988
+     - 60.1
+     - -6.3
+     - 3
+     - 16.7
+   * - ss_cold
+     - 1
+     - 8.983
+     - 70.2
+     - -2.2
+     - 11
+     - 40.4
+   * - ss_cold
+     - 2
+     - 8.978
+     - 70.6
+     - 0.0
+     - 8
+     - 64.5
+
+The output falls by about 8 mV per uA of load at tt and 5 mV per uA at
+ss_cold, so every load up to 3 uA at tt stays far inside the 9 V range's
+3%. With no load the ripple cycle is 5 to 6 us long and the window holds
+only two or three whole cycles. At 1 uA the mean lies 12 mV under the
+reg9 bench's at tt, which starts from 0 V, and the window's drift shows
+that neither run has fully settled to the millivolt.
+
+At ss_cold with 3 uA the 40 us run ends with no whole ripple cycle in its
+window, so the post script fails it. The output fell to 8.11 V in the
+first 8 us, while the pump's own nodes rose from their idle operating
+point, and was still rising through 8.82 V at 40 us with the clock on
+continuously.
 
 .. image:: plot_loadreg.png
 
