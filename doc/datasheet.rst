@@ -52,8 +52,9 @@ The blocks and their signals are shown below.
 3. Ports
 ========
 
-The ports are listed below. READY and TIMEOUT come from bb_ready, the
-logic that watches the loop's start-up.
+The ports are listed below. The analog top cell boltbias has the first
+eight, and READY and TIMEOUT come from bb_ready, the logic that watches
+the loop's start-up beside it.
 
 .. list-table::
    :header-rows: 1
@@ -332,19 +333,19 @@ each rating in CI run C, over the four corners.
      - 5.0 V across the plates
      - 4.71 V
      - upper half of stage 6's pump cap stack (ss_cold)
-   * - nfet_g5v0d10v5, pfet_g5v0d10v5
+   * - g5v0d10v5 NMOS and PMOS
      - 5.5 V gate to body
      - 5.45 V
      - M_D of stage 3 (ff_cold)
-   * -
+   * - g5v0d10v5 NMOS and PMOS
      - 5.5 V body to source, reverse
      - 4.23 V
      - M_D of stage 3 (ff_cold)
-   * -
+   * - g5v0d10v5 NMOS and PMOS
      - 5.5 V gate to source
      - 3.25 V
      - aux NMOS of stage 2 (ff_cold)
-   * -
+   * - g5v0d10v5 NMOS and PMOS
      - 10.5 V drain to source
      - 3.25 V
      - switch of stage 2 (ff_cold)
@@ -584,8 +585,8 @@ at tt and 9.050 V at ff_cold (row reg9_peak). READY rises once PUMP has
 first fallen and been seen low on two CLK edges. TIMEOUT rises at
 102.4 us, about twice the slowest start-up, if READY has not. bb_ready
 has not yet been simulated beside the transistors, so no READY time is
-given. The plot below shows VOUT and EN of the
-reg9 and reg6 benches at tt.
+given. The plot below shows VOUT and EN of the reg9 and reg6 benches at
+tt.
 
 .. image:: plot_startup.png
 
@@ -608,9 +609,11 @@ edge times, so the plot below joins two points a corner.
 ==========
 
 The pump core bb_pump is drawn by a Magic script from the kit's device
-generators. It measures about 802 x 166 um (132,818 um2), passes DRC and
-LVS, and its extracted netlist is what the closed-loop and slope benches
-simulate. Each stage is one column with its deep n-well pocket, and every
+generators. It measures about 802 x 166 um (132,818 um2) and passed DRC
+and LVS in CI run C. Its extracted netlist is what the closed-loop and
+slope benches simulate, and its own open-loop output under 1.4 uA was
+9.29 V at the slow, cold, low-capacitor corner against 9.27 V (row
+pump_open of the core's configuration). Each stage is one column with its deep n-well pocket, and every
 column is the same drawing. The other blocks are not drawn yet, so the
 area of the whole IP is not known.
 
