@@ -567,11 +567,16 @@ only two or three whole cycles. At 1 uA the mean lies 12 mV under the
 reg9 bench's at tt, which starts from 0 V, and the window's drift shows
 that neither run has fully settled to the millivolt.
 
-At ss_cold with 3 uA the 40 us run ends with no whole ripple cycle in its
-window, so the post script fails it. The output fell to 8.11 V in the
-first 8 us, while the pump's own nodes rose from their idle operating
-point, and was still rising through 8.82 V at 40 us with the clock on
-continuously.
+At ss_cold with 3 uA the output does not regulate within the run, and
+the post script fails it. The output fell to 8.11 V in the first 8 us,
+while the pump's own nodes rose from their idle operating point, and then
+rose with the clock on almost continuously. In an 80 us run (--at
+iload=3u --at t_run=80u, commit bd585a7) it passed 8.96 V at 64 us and
+peaked at 9.002 V in the last 20 us, with fewer than two whole ripple
+cycles there. At ss_cold the pump's output under 3 uA is therefore about
+the 9 V set point itself, and about 3 uA is the most that the 9 V range
+can carry at that corner. The plot below holds the runs of the table, so
+its ss_cold curve stops at 2 uA.
 
 .. image:: plot_loadreg.png
 
