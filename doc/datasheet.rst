@@ -418,15 +418,15 @@ for one of the 20 segments (W = 0.69 um, L = 475.6 um) and for the string.
 
 The current in silicon at ff_hot is therefore about 26% above the
 bench's figure, and it stays 0.042 uA under the 0.5 uA limit at the top
-of the range. At ss_cold (high resistance, -40 C) the same sum gives a string of
-about 40.8 Mohm.
+of the range. At ss_cold (rs = 2300 ohm/sq, -40 C) the same sum gives a
+string of about 40.7 Mohm and 0.22 uA at 9.0 V.
 
 8. Output noise
 ===============
 
 The output noise with the pump idle is given below as an estimate from
-the noise bench (signoff sim of bench noise at each corner, extracted
-bb_pump, other blocks schematic). It is an estimate for three reasons.
+the noise bench (`signoff sim signoff/boltbias.toml noise --corner
+CORNER` on commit e7c531b, extracted bb_pump, other blocks schematic). It is an estimate for three reasons.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the pump's switching and the loop's bursts are not in it.
 The clock is stopped and VOUT is held at 9.0 V by a 10 GH feed, which is a
