@@ -412,3 +412,46 @@ the caps of 7.1). The starved and fan-out nodes of bb_clkgen pass the
 rail by 48 to 65 mV from their own edges, with no pump involved, while VDD
 equals the 1.98 V rating at ff, so the row stays on the pending list.
 
+
+8. Start-up watch, datasheet benches
+====================================
+
+8.1 d_cosim cut the time step tolerance
+---------------------------------------
+
+With bb_ready co-simulated in reg9, ngspice printed "Reducing trtol to 1
+for xspice 'A' devices", and the first 15 us of reg9 at tt took 317 s of
+CPU against 196 s without bb_ready. The decks set the control variable
+xtrtol to 7, ngspice's default that every other bench runs with, and the
+same 15 us then took 169 s. reg9 at tt with bb_ready (signoff sim,
+extracted core) gave READY at 29.8 us after EN, 2.0 us after VOUT first
+reached 8.82 V, with TIMEOUT low and both outputs low again after EN fell.
+
+8.2 Reset with no event on EN
+-----------------------------
+
+In the reset test, EN given 0 at its declaration left READY and TIMEOUT
+unknown until the first CLK edge, because bb_ready's reset is edge
+triggered and a constant 0 makes no edge. The reset test drives EN from
+time 0 as a pin does, and in reg9 both outputs read 0 V from the start of
+the run through the bridges.
+
+8.3 The divider made no noise in .noise
+---------------------------------------
+
+The kit models each res_xhigh_po segment's body as a behavioural
+resistor, which ngspice leaves silent in .noise. The first estimate gave
+0.33 uV from the contact heads and devices alone. The noise bench adds
+each segment's thermal noise by reciprocity from an AC run (4kT/R times
+the squared transfer from that segment to VOUT), which gives 12.9 uV at
+tt, close to the kT/C limit of the output capacitor. At ff_cold two fully
+on g5v0d10v5 clock drivers return a nan noise share, so that corner has
+no figure.
+
+8.4 Load-regulation runs from a preset state overshot
+-----------------------------------------------------
+
+Starting the load-regulation bench with only VOUT preset and every other
+node at 0 V pulled VFB 0.33 V low within 0.5 us, and the loop overshot to
+9.6 V. The bench now starts from an operating point with the supply on
+and presets VOUT only, and VFB then tracks within 1 mV.
