@@ -67,7 +67,7 @@ proc model::simulate {deck} {
 proc model::figures {text} {
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+([eE][-+]?[0-9]+)?)\s*$} $line -> name value]
             && [string is double -strict $value]} {
             dict set found $name $value
         }
@@ -217,6 +217,14 @@ proc model::startTime {times vout tEn setpoint} {
         }
     }
     error "model: VOUT never reaches $target V after EN rises"
+}
+
+# Error of the model's start-up time against the transistors, either way.
+proc model::errorPct {model spice} {
+    if {$spice <= 0} {
+        error "model: no transistor start-up time to compare with ($spice s)"
+    }
+    return [expr {100.0 * abs($model - $spice) / $spice}]
 }
 
 # Parameter file of the model, one "name value" line each, in a fixed order.
@@ -418,7 +426,7 @@ proc model::main {} {
     puts [format "tstart_spice_us = %.6g" [expr {1e6 * $tSpice}]]
     puts [format "tstart_model_us = %.6g" [expr {1e6 * $tModel}]]
     puts [format "tstart_diff_pct = %.6g" [expr {100.0 * ($tModel - $tSpice) / $tSpice}]]
-    puts [format "tstart_err_pct = %.6g" [expr {100.0 * abs($tModel - $tSpice) / $tSpice}]]
+    puts [format "tstart_err_pct = %.6g" [model::errorPct $tModel $tSpice]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
