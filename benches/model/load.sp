@@ -19,7 +19,7 @@ model load: capacitance on VOUT with the microphone
 * supplies and stimulus
 * --------------------------------------------------------------------------
 
-* 50 uA charges the node from 2 V to 8 V in about 3 us. The divider's own
+* 50 uA charges the node from 2 V to 8 V in 3 to 4 us. The divider's own
 * current, under 0.3 uA, is taken off in the control block from the
 * string's resistance that the loop deck measures.
 VDD    vdd_src   0      {vdd}
@@ -47,7 +47,7 @@ CMIC   vout 0 2p
 
 .control
 set num_threads=1
-tran 2n 4u 0 2n uic
+tran 2n 8u 0 2n uic
 meas tran t_low  when v(vout)=2 rise=1
 meas tran t_high when v(vout)=8 rise=1
 let c_load = (50e-6 - 5 / @RDIV@) * (t_high - t_low) / 6
