@@ -182,6 +182,28 @@ proc model::ladderLoss {params period} {
     return [expr {$loss + 1.0 / ($node * $share)}]
 }
 
+# Switch resistance at which the ladder has the given output resistance.
+# Slower switches only raise it, so a target under the settled ladder's
+# own is an error.
+proc model::fitSwitch {params period target} {
+    set low 1.0
+    set high 1e9
+    set settled [expr {$period * [model::ladderLoss [dict merge $params [dict create r_switch $low]] $period]}]
+    if {$target < $settled} {
+        error "model: output resistance $target Ohm is under the settled ladder's $settled Ohm"
+    }
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        set resistance [expr {$period * [model::ladderLoss [dict merge $params [dict create r_switch $middle]] $period]}]
+        if {$resistance > $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
 # Output device drop that gives the ladder the measured current into a
 # held output: vhold = VDD + swing * sum(share) - drop - I * period * loss.
 proc model::outputDrop {params period vhold current} {
@@ -325,7 +347,7 @@ proc model::extract {folder header netlist vdd vref} {
         set found [model::figures [model::simulate [model::fill $decks/pump.sp $folder \
             [dict merge $files [dict create VHOLD $vhold]] pump_$name.sp]]]
         lassign [model::need $found {i_held i_held_early} pump_$name.sp] current early
-        if {$current <= 0 || abs($current - $early) > 0.05 * $current} {
+        if {$current <= 0 || abs($current - $early) > 0.02 * $current} {
             error "model: pump_$name.sp current $current A has not settled (before: $early A)"
         }
         lappend held $vhold $current
@@ -352,7 +374,20 @@ proc model::extract {folder header netlist vdd vref} {
             dict set params r_switch [expr {[tcl::mathop::+ {*}$resistance] / $stages}]
         }
     }
+    # The switches' effective resistance is the settling one, or larger
+    # where the pump's output resistance between the two held outputs asks
+    # for more (slow, cold and low supply, where a switch near its
+    # threshold leaves part of each transfer undone).
     lassign $held vhigh ihigh vlow ilow
+    if {$ilow <= $ihigh} {
+        error "model: the pump gives $ilow A at $vlow V, no more than $ihigh A at $vhigh V"
+    }
+    set resistance [expr {($vhigh - $vlow) / ($ilow - $ihigh)}]
+    dict set shown r_settle_kohm [expr {1e-3 * [dict get $params r_switch]}]
+    dict set shown r_pump_kohm [expr {1e-3 * $resistance}]
+    if {$resistance > $period * [model::ladderLoss $params $period]} {
+        dict set params r_switch [model::fitSwitch $params $period $resistance]
+    }
     dict set params v_drop [model::outputDrop $params $period $vhigh $ihigh]
     set predicted [model::ladderCurrent $params $period $vlow]
     dict set shown r_switch_kohm [expr {1e-3 * [dict get $params r_switch]}]

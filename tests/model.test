@@ -122,6 +122,19 @@ test loss-2 {a slow switch loses more than a settled one} -body {
     expr {[model::ladderLoss [dict merge [ladder] {r_switch 100e3}] 200e-9] > 4e12}
 } -result 1
 
+test fit-1 {the fitted switch gives the asked output resistance} -body {
+    set resistance [model::fitSwitch [ladder] 200e-9 800e3]
+    format %.4g [expr {200e-9 * [model::ladderLoss [dict merge [ladder] [dict create r_switch $resistance]] 200e-9]}]
+} -result 8e+05
+
+test fit-2 {twice the excess asks for a slower switch} -body {
+    expr {[model::fitSwitch [ladder] 200e-9 900e3] > [model::fitSwitch [ladder] 200e-9 800e3]}
+} -result 1
+
+test fit-3 {a target under the settled ladder (700 kOhm) fails} -body {
+    model::fitSwitch [ladder] 200e-9 650e3
+} -returnCodes error -match glob -result {*under the settled ladder's*}
+
 # --------------------------------------------------------------------------
 # start-up time
 # --------------------------------------------------------------------------

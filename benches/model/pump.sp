@@ -21,8 +21,8 @@ model pump: extracted pump core clocked by bb_clkgen, output held at @VHOLD@ V
 * --------------------------------------------------------------------------
 
 * The stage nodes start on a straight line from VDD to the held output
-* plus a guessed output drop, half a kick apart by phase, so that the
-* chain settles within the first microseconds. Tie plates start on their
+* plus a guessed output drop, half a kick apart by phase. The chain
+* still takes about 8 us to settle at ss_cold. Tie plates start on their
 * tie nodes and aux nodes one stage up less a threshold.
 .param vhold = @VHOLD@
 .param step  = {(vhold + 1 - vdd) / 7}
@@ -79,12 +79,12 @@ CW_PHIEB phieb 0 30f
 
 .control
 set num_threads=1
-tran 0.5n 8.2u 0 1n uic
+tran 0.5n 12.2u 0 1n uic
 
 * current into the held output over ten periods, and over the ten before
 * as a check that the chain has settled
-meas tran held avg i(VHOLD) from=6.2u to=8.2u
-meas tran held_early avg i(VHOLD) from=4.2u to=6.2u
+meas tran held avg i(VHOLD) from=10.2u to=12.2u
+meas tran held_early avg i(VHOLD) from=8.2u to=10.2u
 let i_held = held
 let i_held_early = held_early
 print i_held i_held_early
@@ -92,12 +92,12 @@ print i_held i_held_early
 * phase delays at the pump's own load, and the swing of CLK halfway
 * through each half period, past its edge's overshoot
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
-meas tran buf_rise trig v(gclk) val=$&half rise=1 td=7.1u  targ v(phie) val=$&half rise=1 td=7.1u
-meas tran buf_fall trig v(gclk) val=$&half fall=1 td=7.15u targ v(phie) val=$&half fall=1 td=7.15u
-meas tran d_rise   trig v(phie) val=$&half rise=1 td=7.1u  targ v(phi)  val=$&half rise=1 td=7.1u
-meas tran d_fall   trig v(phie) val=$&half fall=1 td=7.15u targ v(phi)  val=$&half fall=1 td=7.15u
-meas tran phi_top find v(phi) at=7.255u
-meas tran phi_low find v(phi) at=7.355u
+meas tran buf_rise trig v(gclk) val=$&half rise=1 td=11.1u  targ v(phie) val=$&half rise=1 td=11.1u
+meas tran buf_fall trig v(gclk) val=$&half fall=1 td=11.15u targ v(phie) val=$&half fall=1 td=11.15u
+meas tran d_rise   trig v(phie) val=$&half rise=1 td=11.1u  targ v(phi)  val=$&half rise=1 td=11.1u
+meas tran d_fall   trig v(phie) val=$&half fall=1 td=11.15u targ v(phi)  val=$&half fall=1 td=11.15u
+meas tran phi_top find v(phi) at=11.255u
+meas tran phi_low find v(phi) at=11.355u
 let t_buf_rise = buf_rise
 let t_buf_fall = buf_fall
 let t_d_rise = d_rise
@@ -108,8 +108,8 @@ print t_buf_rise t_buf_fall t_d_rise t_d_fall swing
 * Each stage node settles after its switch turns on. Three samples 3 ns
 * apart from 3 ns after the CLK edge give its time constant: even nodes
 * fill while CLK is high, odd nodes while it is low.
-meas tran phi_up when v(phi)=$&half rise=1 td=7.1u
-meas tran phi_down when v(phi)=$&half fall=1 td=7.15u
+meas tran phi_up when v(phi)=$&half rise=1 td=11.1u
+meas tran phi_down when v(phi)=$&half fall=1 td=11.15u
 foreach k 1 2 3 4 5 6 7
   if $k % 2 = 0
     let t1 = phi_up + 3e-9
