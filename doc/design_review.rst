@@ -345,3 +345,72 @@ extracted core where the bench holds bb_pump.
      - Row reg9_setpoint_budget fails with it: 8.732 V at ff_hot sample
        17, 33 of 120 samples outside 8.838 V.
 
+
+7. Start-up watch, model and last faults
+========================================
+
+The cases below came up while bb_ready, the real-number model and the
+datasheet benches were built. Figures are from signoff sim runs of the
+bench named, on the extracted core where the bench holds bb_pump, and
+from the CI run where it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - L1
+     - A PUMP glitch as EN rises, or PUMP low when EN rises, could set
+       READY before the loop has arrived.
+     - Would give a false READY
+     - READY needs PUMP seen high (armed) and then low on two CLK edges
+       in a row. The synchroniser stays in reset through the second edge
+       after EN rose.
+     - The logic bench's unit cases: a one-sample low at power-up and at
+       EN's rise is ignored, and PUMP low at EN's rise is never armed, so
+       TIMEOUT rises on exactly the 512th edge.
+   * - L2
+     - d_cosim cuts ngspice's trtol to 1, which made reg9 1.6 times
+       slower (design notes, section 8.1).
+     - Costs CI time
+     - The closed-loop decks set xtrtol to 7.
+     - reg9 at tt with bb_ready: READY 29.8 us after EN, TIMEOUT low,
+       both low after EN fell (rows reg9_ready, reg9_timeout and
+       reg9_ready_cleared).
+   * - F2
+     - TIMEOUT compared one edge late (the count before the edge loads
+       it).
+     - Planted fault
+     - tests/faults/ready_timeout_one_late.patch.
+     - Row logic_bench fails with it: 4 failed checks (unit_never_armed,
+       unit_stuck_high, unit_count_after_short_en,
+       model_overload_timeout).
+   * - F3
+     - Stage 3's pump cap drawn 25 x 25 um instead of 30 x 30 um in both
+       schematic and layout, so LVS still matches.
+     - Planted fault
+     - tests/faults/pump_cap_small.patch.
+     - Row pump_open of the core's sign-off fails with it at
+       ss_cold_lowc: 9.175 V against 9.27 V. The model bench at tt reads
+       c_u3 = 1.374 pF (1.949 pF clean) and start-up moves from 27.81 to
+       29.81 us (transistors) and 28.10 to 30.30 us (model).
+   * - D1
+     - The divider's res_xhigh_po bodies make no noise in ngspice's
+       .noise (design notes, section 8.3).
+     - Would understate the noise estimate
+     - The noise bench adds each segment's thermal noise by reciprocity.
+     - Noise bench: 12.94 uV at tt from 20 Hz to 20 kHz. No figure at
+       ff_cold, where two fully on g5v0d10v5 clock drivers give a nan
+       noise share.
+   * - D2
+     - At ss_cold the 9 V range does not regulate with 3 uA of load
+       within 40 us.
+     - Limit of the design, outside the specification's 1 uA
+     - None. The datasheet gives about 3 uA as the most that the 9 V
+       range carries at ss_cold.
+     - Load-regulation bench at ss_cold: 8.983 V at 1 uA, 8.978 V at
+       2 uA, and at 3 uA a peak of 9.002 V after 80 us.
