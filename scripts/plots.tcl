@@ -140,7 +140,7 @@ proc plots::terminal {png} {
 # --------------------------------------------------------------------------
 
 proc plots::startup {spec label work png} {
-    set reg9 [plots::window $spec/reg9/tt/regulation.dat {vout en} 0 100e-6 50e-9]
+    set reg9 [plots::window $spec/reg9/tt/regulation.dat {vout en ready} 0 100e-6 50e-9]
     set reg6 [plots::window $spec/reg6/tt/regulation.dat {vout} 0 90e-6 50e-9]
     plots::writeRows $work/startup_reg9.txt $reg9
     plots::writeRows $work/startup_reg6.txt $reg6
@@ -148,14 +148,15 @@ proc plots::startup {spec label work png} {
 set title \"Start-up at tt\\nextracted bb_pump, other blocks schematic, $label\"
 set xlabel 'time (us)'
 set ylabel 'VOUT (V)'
-set y2label 'EN (V)'
+set y2label 'EN, READY (V)'
 set yrange \[0:10\]
 set y2range \[0:10\]
-set y2tics 0, 1.8, 1.8
+set y2tics ('0' 0, '1.8' 1.8, '0' 2.2, '1.8' 4.0)
 set key bottom right
 plot '$work/startup_reg9.txt' using (\$1*1e6):2 with lines lw 1.5 title 'VOUT, 9 V range (reg9)', \\
      '$work/startup_reg6.txt' using (\$1*1e6):2 with lines lw 1.5 title 'VOUT, 6 V range (reg6)', \\
-     '$work/startup_reg9.txt' using (\$1*1e6):3 axes x1y2 with lines dt 2 title 'EN'
+     '$work/startup_reg9.txt' using (\$1*1e6):3 axes x1y2 with lines dt 2 title 'EN', \\
+     '$work/startup_reg9.txt' using (\$1*1e6):(\$4 + 2.2) axes x1y2 with lines dt 3 title 'READY, reg9 (2.2 V up)'
 "
 }
 
