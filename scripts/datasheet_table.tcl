@@ -18,6 +18,8 @@ set datasheet::rows {
     reg9_peak     {}            {Start-up peak, 9 V range}
     reg6_peak     {}            {Start-up peak, 6 V range}
     start         {}            {Start-up time to 8.82 V}
+    reg9_ready    {}            {READY after EN, 9 V range}
+    reg9_timeout  {}            {TIMEOUT during start-up, 9 V range (1 = high)}
     idd           {}            {Supply current, 9 V range}
     idiv          {}            {Divider current}
     slope         {}            {Output change, 0.5 to 4 ns phase edges}
