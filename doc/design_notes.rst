@@ -455,3 +455,27 @@ Starting the load-regulation bench with only VOUT preset and every other
 node at 0 V pulled VFB 0.33 V low within 0.5 us, and the loop overshot to
 9.6 V. The bench now starts from an operating point with the supply on
 and presets VOUT only, and VFB then tracks within 1 mV.
+
+8.5 The model starts up early at ss_cold
+----------------------------------------
+
+The model bench's first cut started 20.8% early at ss_cold. Its switch
+resistance came from the nodes' settling, but the pump's output
+resistance between its two held outputs was 694 kohm at ss_cold against
+599 kohm for the ladder with fully settled switches. The switch
+resistance is now raised to the measured output resistance where that is
+the larger, and the model then meets the pump's current at 6.5 V. The
+error fell to 14.8% (model 39.91 us, transistors 46.82 us), and tt,
+ff_cold and ff_hot are within 4.3%. A comparison one volt at a time shows
+the model exact up to 2 V and the transistors 1.1 to 1.4 times slower per
+volt from there on. With the output rising at 0.2 V/us and averaged from
+4.5 to 5.5 V, the extracted pump core gives 5.71 uA at ss_cold against
+7.69 uA from the model's ladder, while at tt the two agree (9.59 and
+9.49 uA). The switches of stages 2, 3 and 7 have 0.9 to 1.0 V of gate
+drive at ss_cold, near threshold, and the aux nodes, refilled by weak
+diodes, fall about 0.12 V behind while the output rises, so the switches
+slow from 4.5 to 8 ns to as much as 59 ns. A switch resistance fitted to
+the rising current needed 56 kohm with a -0.63 V output drop and broke
+the held current, so it was not adopted. The row stays open at ss_cold.
+A model that carries each stage's aux level and a switch resistance that
+depends on gate drive would be the next step.

@@ -381,6 +381,16 @@ from the CI run where it says so.
      - reg9 at tt with bb_ready: READY 29.8 us after EN, TIMEOUT low,
        both low after EN fell (rows reg9_ready, reg9_timeout and
        reg9_ready_cleared).
+   * - M1
+     - The model starts up early at ss_cold, because its fixed switch
+       resistance cannot follow switches near threshold whose aux nodes
+       lag while the output rises (design notes, section 8.5).
+     - Costs row model at ss_cold
+     - Three attempts: first cut (-20.8%), switch resistance raised to
+       the measured output resistance (-14.8%), switch resistance fitted
+       to the rising-output current (not physical, not adopted).
+     - Row model: 14.76% at ss_cold against 10%, met at tt, ff_cold and
+       ff_hot (signoff sim of the model bench). Open (pending list).
    * - F2
      - TIMEOUT compared one edge late (the count before the edge loads
        it).
