@@ -14,6 +14,7 @@ model startup: boltbias from EN with VOUT discharged, to 2% under 9 V
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/boltbias.spice
+.include @ROOT@/cells/bb_ready.spice
 
 * Gear integration, as in the closed-loop benches
 .options method=gear
@@ -40,7 +41,7 @@ RRANGE   RANGE_SOURCE RANGE_PIN  1k
 * DUT and microphone
 * --------------------------------------------------------------------------
 
-XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT boltbias
+XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT READY TIMEOUT boltbias
 
 * 2 pF and a 1 uA sink that folds back below 0.3 V, as in reg9
 CMIC     VOUT 0 2p
@@ -54,6 +55,12 @@ BMIC     VOUT 0 I = {1u} * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
+
+* bb_ready for d_cosim, built from the RTL into this folder, with
+* ngspice's default trtol kept as in reg9
+set xtrtol=7
+shell iverilog -g2012 -o bb_ready.vvp -s bb_ready_cosim @ROOT@/rtl/bb_ready.sv @ROOT@/benches/cosim/bb_ready_cosim.sv
+
 stop when v(vout) > @STOP@
 tran 1n @TSTOP@ 0 1n uic
 let vout = v(vout)
