@@ -52,9 +52,8 @@ The blocks and their signals are shown below.
 3. Ports
 ========
 
-The ports are listed below. The analog top cell boltbias has the first
-eight, and READY and TIMEOUT come from bb_ready, the logic that watches
-the loop's start-up beside it.
+The ports of the top cell boltbias are listed below. READY and TIMEOUT
+come from bb_ready, the logic inside it that watches the loop's start-up.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +128,7 @@ crossings table.
 =============================
 
 The table below is typed out by `make datasheet-table` from the figures
-of CI run C (commit 3b952fb), in which bb_pump was simulated as its
+of @RUN@, in which bb_pump was simulated as its
 extracted netlist (capacitance only) and every other block as its
 schematic. The View column names what each row's bench simulated.
 Mismatch gives the spread of the 30 fixed-seed samples at each of the four
@@ -309,8 +308,9 @@ pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
 .. electrical table end
 
 The stress row misses at ff_cold and ff_hot on 1.8 V devices of
-bb_clkgen, and stays open with its best figures (section 6). Every other
-row is met at every corner.
+bb_clkgen, and stays open with its best figures (section 6). Row model
+misses at ss_cold (section 14). Every other row is met at every corner,
+the rows of bb_ready included (section 11).
 
 6. Voltage ratings
 ==================
@@ -584,14 +584,12 @@ its ss_cold curve stops at 2 uA.
 ============
 
 From EN rising with VOUT at 0 V, the output first reaches 8.82 V (2% below
-9.0 V) in 27.8 us at tt and 46.8 us at ss_cold, the slowest corner, against
-the 60 us limit (CI run C). The highest output after start-up is 9.027 V
-at tt and 9.050 V at ff_cold (row reg9_peak). READY rises once PUMP has
-first fallen and been seen low on two CLK edges. TIMEOUT rises at
-102.4 us, about twice the slowest start-up, if READY has not. bb_ready
-has not yet been simulated beside the transistors, so no READY time is
-given. The plot below shows VOUT and EN of the reg9 and reg6 benches at
-tt.
+9.0 V) in @START_TT@ us at tt and @START_SS@ us at ss_cold, the slowest
+corner, against the 60 us limit (@RUN@). The highest output after start-up
+is @PEAK_TT@ V at tt and @PEAK_MAX@ V at most over the corners (row
+reg9_peak). The plot below shows VOUT and EN of the reg9 and reg6 benches
+at tt, and READY from bb_ready, which runs beside the transistors in the
+same reg9 run.
 
 .. image:: plot_startup.png
 
@@ -599,7 +597,78 @@ The regulation window of the same runs is shown below.
 
 .. image:: plot_ripple.png
 
-11. Clock-edge insensitivity
+11. Start-up watch
+==================
+
+bb_ready is synthesisable logic clocked by CLK, which runs whether EN is
+high or not. EN low holds it in reset (asserted at once, released on the
+second CLK edge after EN rose), and PUMP reaches it through a two-flop
+synchroniser. READY rises once PUMP has been seen high and then low on
+two CLK edges in a row, which is the loop's first arrival at its set
+point. TIMEOUT rises instead on the 512th CLK edge after EN rose
+(102.4 us at 5 MHz) if READY has not. Each output holds once set, each
+excludes the other, and both fall with EN without waiting for a clock.
+
+In reg9 and reg6, bb_ready runs in Icarus through ngspice's d_cosim, with
+bridges that switch at VDD/2 and drive the corner's rails. The figures in
+the table below come from @RUN@ (extracted bb_pump, other blocks
+schematic, bb_ready as RTL).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - READY after EN, 9 V range (us, limit 60)
+     - @READY9@
+   * - Start-up to 8.82 V, 9 V range (us)
+     - @START9@
+   * - READY after EN, 6 V range (us)
+     - @READY6@
+   * - TIMEOUT during start-up, 9 V range
+     - @TIMEOUT9@
+
+READY follows the start-up by about 2 us, the time VOUT takes from 98% of
+the set point to the comparator's upper threshold plus the synchroniser's
+edges. The logic bench (Icarus, around the real-number model at its tt
+parameters) shows the cases below, with 30 of 30 checks passed and no
+unknown output after reset in @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Case
+     - Behaviour
+   * - PUMP glitch at power-up or as EN rises
+     - A one-sample low is ignored. PUMP is first sampled on the third
+       edge after EN rose, and READY comes on the fourth edge after the
+       real fall.
+   * - PUMP low when EN rises
+     - Not armed. If PUMP stays low, TIMEOUT rises on exactly the 512th
+       edge. If it rises later and falls, READY comes four edges after the
+       fall.
+   * - PUMP never falls
+     - TIMEOUT on the 512th edge, held. READY stays low even if PUMP falls
+       afterwards.
+   * - EN toggles
+     - Both outputs fall within 2 ns of EN falling, and the count starts
+       again. EN high across a single edge does nothing.
+   * - 6 V range
+     - The same as the 9 V range. The start is shorter, so READY comes
+       earlier.
+
+bb_ready is placed and routed on sky130hd by the stock OpenROAD flow
+(flow/), with the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries
+and a 5% derate. In @RUN@ the worst setup slack was @SETUP@ ns, the worst
+hold slack @HOLD@ ns and the routed layout had @VIOL@ violations, on a die
+of 4353 um2.
+
+12. Clock-edge insensitivity
 ============================
 
 With regulation held off and a fixed load that holds the output near 9 V
@@ -610,28 +679,74 @@ edge times, so the plot below joins two points a corner.
 
 .. image:: plot_slope.png
 
-12. Layout
+13. Layout
 ==========
 
 The pump core bb_pump is drawn by a Magic script from the kit's device
 generators. It measures about 802 x 166 um (132,818 um2) and passed DRC
-and LVS in CI run C. Its extracted netlist is what the closed-loop and
-slope benches simulate, and its own open-loop output under 1.4 uA was
-9.29 V at the slow, cold, low-capacitor corner against 9.27 V (row
-pump_open of the core's configuration). Each stage is one column with its deep n-well pocket, and every
-column is the same drawing. The other blocks are not drawn yet, so the
-area of the whole IP is not known.
+and LVS in @RUN@. Its extracted netlist is what the closed-loop, slope and
+model benches simulate, and its own open-loop output under 1.4 uA was
+@POPEN@ V at the slow, cold, low-capacitor corner against 9.27 V (row
+pump_open of the core's configuration). Each stage is one column with its
+deep n-well pocket, and every column is the same drawing, shown below.
+bb_ready is placed and routed by the stock flow on a die of 4353 um2,
+828 um2 of it cells (section 11). The other analog blocks are not drawn yet, so the area of
+the whole IP is not known.
 
 .. image:: bb_pump_layout.png
 
-13. Model
+14. Model
 =========
 
-The real-number SystemVerilog model of the whole IP is not built yet, and
-row model is open. Its start-up agreement with the transistors and its
-spectrum (model_spectrum.png) will be given here.
+model/boltbias_model.sv is a timed real-number SystemVerilog model of the
+whole IP, run in Icarus. The pump is a ladder of seven stage nodes, each
+with its pump capacitance and parasitic, joined by switches of one
+effective resistance and followed by the output device into the output
+capacitance, the divider and the load. The divider has its ratio and its
+ladder's step ratio on each range, the comparator two thresholds and a
+delay on each edge, the latch passes whole CLK periods, and the clock
+generator adds its t_d. The model bench (`model` in the sign-off) runs
+short block decks at each corner through the same netlists as the
+benches, with the pump core extracted, to give every parameter, runs a
+transistor start-up of the whole IP from EN to 8.82 V, and compares the
+two start-up times. The table below gives @RUN@.
 
-14. Bias and stability
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Start-up, model (us)
+     - @TMODEL@
+   * - Start-up, transistors (us)
+     - @TSPICE@
+   * - Error (%, limit 10)
+     - @TERR@
+
+At ss_cold the model starts up early and row model misses, open with
+its best figure after three attempts. The pump's switches sit near
+threshold there and their aux nodes lag while the output rises, which one
+fixed switch resistance fitted with the output held cannot follow. The
+model is therefore good for the loop's behaviour and for logic around it,
+and its start-up time is optimistic by about 15% at the slow, cold corner.
+
+The model also gives what transistor runs cannot reach: a 50 ms record at
+tt on each range (`make model-record`). Its output and burst pattern are
+shown below, and then the spectrum of the ripple from 20 Hz to 20 kHz,
+both from the model.
+
+.. image:: model_record.png
+
+.. image:: model_spectrum.png
+
+bb_ready's self-checking testbench (tb/) runs around the model with its tt
+parameters (tb/model_params_tt.txt, written by `make model-params`).
+
+15. Bias and stability
 ======================
 
 No block is self-biased. IBIAS comes from outside the IP, and bb_bias
