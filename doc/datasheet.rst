@@ -128,7 +128,7 @@ crossings table.
 =============================
 
 The table below is typed out by `make datasheet-table` from the figures
-of @RUN@, in which bb_pump was simulated as its
+of the final CI run on commit b465194, in which bb_pump was simulated as its
 extracted netlist (capacitance only) and every other block as its
 schematic. The View column names what each row's bench simulated.
 Mismatch gives the spread of the 30 fixed-seed samples at each of the four
@@ -154,17 +154,17 @@ pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
    * - Output voltage, 9 V range
      - reg9
      - >= 8.73, <= 9.27 V
-     - 8.988
-     - 8.994
+     - 8.987
+     - 8.995
      - 8.999
-     - 8.976
+     - 8.977
      - 8.903 to 9.045 (120 samples), schematic
      - extracted bb_pump
    * - Output voltage, 6 V range
      - reg6
      - >= 5.82, <= 6.18 V
      - 6.008
-     - 6.007
+     - 6.008
      - 6.012
      - 5.996
      - 5.933 to 6.034 (120 samples), schematic
@@ -172,44 +172,44 @@ pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
    * - Mean against static set point, 9 V range
      - reg9_shift
      - >= -1.2, <= 1.2 %
-     - 0.09602
-     - 0.08265
-     - 0.2214
-     - 0.1797
+     - 0.08939
+     - 0.09065
+     - 0.2204
+     - 0.1851
      - none
      - extracted bb_pump
    * - Mean against static set point, 6 V range
      - reg6_shift
      - >= -1.2, <= 1.2 %
-     - 0.3312
-     - 0.2406
-     - 0.3962
-     - 0.3359
+     - 0.3302
+     - 0.2476
+     - 0.3956
+     - 0.3373
      - none
      - extracted bb_pump
    * - Ripple, 9 V range
      - ripple9
      - <= 200 mV
-     - 81.99
-     - 57.03
+     - 82.61
+     - 57.19
      - 104.1
-     - 106.9
+     - 107.2
      - none
      - extracted bb_pump
    * - Ripple, 6 V range
      - ripple6
      - <= 200 mV
-     - 90.25
-     - 70.83
+     - 90.42
+     - 70.74
      - 106.4
-     - 95.62
+     - 95.61
      - none
      - extracted bb_pump
    * - Start-up peak, 9 V range
      - reg9_peak
      - <= 9.27 V
      - 9.027
-     - 9.026
+     - 9.029
      - 9.05
      - 9.027
      - none
@@ -217,7 +217,7 @@ pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
    * - Start-up peak, 6 V range
      - reg6_peak
      - <= 6.18 V
-     - 6.05
+     - 6.051
      - 6.041
      - 6.063
      - 6.039
@@ -232,10 +232,28 @@ pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
      - 21.01
      - none
      - extracted bb_pump
+   * - READY after EN, 9 V range
+     - reg9_ready
+     - <= 60 us
+     - 29.8
+     - 50.4
+     - 24.8
+     - 22.4
+     - none
+     - extracted bb_pump
+   * - TIMEOUT during start-up, 9 V range (1 = high)
+     - reg9_timeout
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - none
+     - extracted bb_pump
    * - Supply current, 9 V range
      - idd
      - <= 80 uA
-     - 35.3
+     - 35.4
      - not judged
      - not judged
      - not judged
@@ -262,10 +280,10 @@ pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
    * - Least voltage rating margin
      - stress
      - >= 0 V
-     - 0.113
+     - 0.1088
      - 0.1525
      - -0.04805
-     - -0.07747
+     - -0.07748
      - none
      - extracted bb_pump
    * - Output stack, largest half
@@ -584,9 +602,9 @@ its ss_cold curve stops at 2 uA.
 ============
 
 From EN rising with VOUT at 0 V, the output first reaches 8.82 V (2% below
-9.0 V) in @START_TT@ us at tt and @START_SS@ us at ss_cold, the slowest
-corner, against the 60 us limit (@RUN@). The highest output after start-up
-is @PEAK_TT@ V at tt and @PEAK_MAX@ V at most over the corners (row
+9.0 V) in 27.8 us at tt and 46.8 us at ss_cold, the slowest
+corner, against the 60 us limit, in the final CI run on commit b465194. The highest output after start-up
+is 9.027 V at tt and 9.050 V at most over the corners (row
 reg9_peak). The plot below shows VOUT and EN of the reg9 and reg6 benches
 at tt, and READY from bb_ready, which runs beside the transistors in the
 same reg9 run.
@@ -611,8 +629,8 @@ excludes the other, and both fall with EN without waiting for a clock.
 
 In reg9 and reg6, bb_ready runs in Icarus through ngspice's d_cosim, with
 bridges that switch at VDD/2 and drive the corner's rails. The figures in
-the table below come from @RUN@ (extracted bb_pump, other blocks
-schematic, bb_ready as RTL).
+the table below come from the final CI run on commit b465194 (extracted
+bb_pump, other blocks schematic, bb_ready as RTL).
 
 .. list-table::
    :header-rows: 1
@@ -624,19 +642,31 @@ schematic, bb_ready as RTL).
      - ff_cold
      - ff_hot
    * - READY after EN, 9 V range (us, limit 60)
-     - @READY9@
+     - 29.8
+     - 50.4
+     - 24.8
+     - 22.4
    * - Start-up to 8.82 V, 9 V range (us)
-     - @START9@
+     - 27.8
+     - 46.8
+     - 23.2
+     - 21.0
    * - READY after EN, 6 V range (us)
-     - @READY6@
+     - 14.4
+     - 23.2
+     - 12.6
+     - 11.0
    * - TIMEOUT during start-up, 9 V range
-     - @TIMEOUT9@
+     - 0
+     - 0
+     - 0
+     - 0
 
-READY follows the start-up by about 2 us, the time VOUT takes from 98% of
-the set point to the comparator's upper threshold plus the synchroniser's
-edges. The logic bench (Icarus, around the real-number model at its tt
+READY follows the start-up by 1.4 to 3.6 us, the time VOUT takes from 98%
+of the set point to the comparator's upper threshold plus the
+synchroniser's edges. The logic bench (Icarus, around the real-number model at its tt
 parameters) shows the cases below, with 30 of 30 checks passed and no
-unknown output after reset in @RUN@.
+unknown output after reset in the final CI run on commit b465194.
 
 .. list-table::
    :header-rows: 1
@@ -664,8 +694,8 @@ unknown output after reset in @RUN@.
 
 bb_ready is placed and routed on sky130hd by the stock OpenROAD flow
 (flow/), with the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries
-and a 5% derate. In @RUN@ the worst setup slack was @SETUP@ ns, the worst
-hold slack @HOLD@ ns and the routed layout had @VIOL@ violations, on a die
+and a 5% derate. In the final CI run on commit b465194 the worst setup slack was 157.7 ns, the worst
+hold slack 0.102 ns and the routed layout had 0 violations, on a die
 of 4353 um2.
 
 12. Clock-edge insensitivity
@@ -684,9 +714,9 @@ edge times, so the plot below joins two points a corner.
 
 The pump core bb_pump is drawn by a Magic script from the kit's device
 generators. It measures about 802 x 166 um (132,818 um2) and passed DRC
-and LVS in @RUN@. Its extracted netlist is what the closed-loop, slope and
+and LVS in the final CI run on commit b465194. Its extracted netlist is what the closed-loop, slope and
 model benches simulate, and its own open-loop output under 1.4 uA was
-@POPEN@ V at the slow, cold, low-capacitor corner against 9.27 V (row
+9.29 V at the slow, cold, low-capacitor corner against 9.27 V (row
 pump_open of the core's configuration). Each stage is one column with its
 deep n-well pocket, and every column is the same drawing, shown below.
 bb_ready is placed and routed by the stock flow on a die of 4353 um2,
@@ -709,7 +739,7 @@ generator adds its t_d. The model bench (`model` in the sign-off) runs
 short block decks at each corner through the same netlists as the
 benches, with the pump core extracted, to give every parameter, runs a
 transistor start-up of the whole IP from EN to 8.82 V, and compares the
-two start-up times. The table below gives @RUN@.
+two start-up times. The table below gives the final CI run on commit b465194.
 
 .. list-table::
    :header-rows: 1
@@ -721,11 +751,20 @@ two start-up times. The table below gives @RUN@.
      - ff_cold
      - ff_hot
    * - Start-up, model (us)
-     - @TMODEL@
+     - 28.10
+     - 39.91
+     - 23.10
+     - 21.90
    * - Start-up, transistors (us)
-     - @TSPICE@
+     - 27.81
+     - 46.82
+     - 23.21
+     - 21.01
    * - Error (%, limit 10)
-     - @TERR@
+     - 1.04
+     - 14.76
+     - 0.47
+     - 4.24
 
 At ss_cold the model starts up early and row model misses, open with
 its best figure after three attempts. The pump's switches sit near

@@ -378,9 +378,10 @@ from the CI run where it says so.
        slower (design notes, section 8.1).
      - Costs CI time
      - The closed-loop decks set xtrtol to 7.
-     - reg9 at tt with bb_ready: READY 29.8 us after EN, TIMEOUT low,
-       both low after EN fell (rows reg9_ready, reg9_timeout and
-       reg9_ready_cleared).
+     - Final CI run (commit b465194): READY 29.8, 50.4, 24.8 and 22.4 us
+       after EN at tt, ss_cold, ff_cold and ff_hot, TIMEOUT low and both
+       outputs low after EN fell (rows reg9_ready, reg9_timeout and
+       reg9_ready_cleared). make test took 3175 s.
    * - M1
      - The model starts up early at ss_cold, because its fixed switch
        resistance cannot follow switches near threshold whose aux nodes
@@ -389,23 +390,24 @@ from the CI run where it says so.
      - Three attempts: first cut (-20.8%), switch resistance raised to
        the measured output resistance (-14.8%), switch resistance fitted
        to the rising-output current (not physical, not adopted).
-     - Row model: 14.76% at ss_cold against 10%, met at tt, ff_cold and
-       ff_hot (signoff sim of the model bench). Open (pending list).
+     - Row model in the final CI run: 14.76% at ss_cold against 10%,
+       met at tt (1.04%), ff_cold (0.47%) and ff_hot (4.24%). Open
+       (pending list).
    * - F2
      - TIMEOUT compared one edge late (the count before the edge loads
        it).
      - Planted fault
      - tests/faults/ready_timeout_one_late.patch.
-     - Row logic_bench fails with it: 4 failed checks (unit_never_armed,
-       unit_stuck_high, unit_count_after_short_en,
-       model_overload_timeout).
+     - Row logic_bench fails with it in the final CI run: 4 failed
+       checks (by hand: unit_never_armed, unit_stuck_high,
+       unit_count_after_short_en, model_overload_timeout).
    * - F3
      - Stage 3's pump cap drawn 25 x 25 um instead of 30 x 30 um in both
        schematic and layout, so LVS still matches.
      - Planted fault
      - tests/faults/pump_cap_small.patch.
-     - Row pump_open of the core's sign-off fails with it at
-       ss_cold_lowc: 9.175 V against 9.27 V. The model bench at tt reads
+     - Row pump_open of the core's sign-off fails with it in the final
+       CI run: 9.175 V at ss_cold_lowc against 9.27 V. The model bench at tt reads
        c_u3 = 1.374 pF (1.949 pF clean) and start-up moves from 27.81 to
        29.81 us (transistors) and 28.10 to 30.30 us (model).
    * - D1

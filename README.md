@@ -31,51 +31,56 @@ capacitor's series MIM stack is held at VOUT/2 by the divider's mid tap.
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a fresh clone (the
-CI command, `make test`, 2584 s on 8 cores), which ran `signoff run` on
-signoff/bb_pump.toml (SIGNOFF PASS) and signoff/boltbias.toml (SIGNOFF
-OPEN). bb_pump is drawn, and every bench that holds it simulates its
-extracted netlist (capacitance only), marked "extracted bb_pump" below.
-The other blocks are schematics. Each row is judged at every corner named
-in its limit, and samples are mismatch runs with fixed seeds. The pending
-list (signoff/pending) names every row that misses and every part not
-built yet. The table is typed out by `make results` from the run's
-spec/values.csv, with the netlist column set by hand for the benches that
-hold the pump core.
+The figures below come from one run of `.ci/run` on a fresh clone of
+commit b465194 (the CI command, `make test`, 3175 s on 8 cores), which
+ran `signoff run` on signoff/bb_pump.toml (SIGNOFF PASS) and
+signoff/boltbias.toml (SIGNOFF OPEN). bb_pump is drawn, and every bench
+that holds it simulates its extracted netlist (capacitance only), marked
+"extracted bb_pump" below. The other analog blocks are schematics, and
+bb_ready runs as RTL beside them. Each row is judged at every corner
+named in its limit, and samples are mismatch runs with fixed seeds. The
+pending list (signoff/pending) names every row that misses. The table is
+typed out by `make results` from the run's spec/values.csv, with the
+netlist column set by hand for the benches that hold the pump core, the
+model and the logic. The datasheet (doc/datasheet.rst) describes the IP
+as built.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
 | main_tt | >= 1 | 1 | not judged | not judged | not judged | extracted bb_pump |
 | main | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
-| reg9 | >= 8.73, <= 9.27 V | 8.988 | 8.994 | 8.999 | 8.976 | extracted bb_pump |
-| reg6 | >= 5.82, <= 6.18 V | 6.008 | 6.007 | 6.012 | 5.996 | extracted bb_pump |
+| reg9 | >= 8.73, <= 9.27 V | 8.987 | 8.995 | 8.999 | 8.977 | extracted bb_pump |
+| reg6 | >= 5.82, <= 6.18 V | 6.008 | 6.008 | 6.012 | 5.996 | extracted bb_pump |
 | reg9_mismatch | >= 8.73, <= 9.27 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
 | reg6_mismatch | >= 5.82, <= 6.18 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
-| ripple9 | <= 200 mV | 81.99 | 57.03 | 104.1 | 106.9 | extracted bb_pump |
-| ripple6 | <= 200 mV | 90.25 | 70.83 | 106.4 | 95.62 | extracted bb_pump |
+| ripple9 | <= 200 mV | 82.61 | 57.19 | 104.1 | 107.2 | extracted bb_pump |
+| ripple6 | <= 200 mV | 90.42 | 70.74 | 106.4 | 95.61 | extracted bb_pump |
 | start | <= 60 us | 27.81 | 46.82 | 23.21 | 21.01 | extracted bb_pump |
-| idd | <= 80 uA | 35.3 | not judged | not judged | not judged | extracted bb_pump |
+| idd | <= 80 uA | 35.4 | not judged | not judged | not judged | extracted bb_pump |
 | idiv | <= 0.5 uA | 0.3006 | 0.2617 | 0.354 | 0.3531 | extracted bb_pump |
-| stress | >= 0 V | 0.113 | 0.1525 | -0.04805 | -0.07747 | extracted bb_pump |
+| stress | >= 0 V | 0.1088 | 0.1525 | -0.04805 | -0.07748 | extracted bb_pump |
 | slope | <= 3 % | 0.05108 | 0.1774 | 0.0401 | 0.1403 | extracted bb_pump |
-| model | <= 10 % | not run | not run | not run | not run | |
-| logic_bench | <= 0 | not run | not run | not run | not run | |
-| logic_reset | <= 0 | not run | not run | not run | not run | |
-| flow_setup | >= 0 ns | not run | not run | not run | not run | |
-| flow_hold | >= 0 ns | not run | not run | not run | not run | |
-| flow_routed | <= 0 | not run | not run | not run | not run | |
-| idd_stretch | <= 40 uA (stretch) | 35.3 | not judged | not judged | not judged | extracted bb_pump |
-| ripple9_stretch | <= 100 mV (stretch) | 81.99 | 57.03 | 104.1 | 106.9 | extracted bb_pump |
+| model | <= 10 % | 1.04 | 14.76 | 0.4704 | 4.244 | model against transistors, extracted bb_pump |
+| logic_bench | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
+| logic_reset | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
+| flow_setup | >= 0 ns | 157.7 | not judged | not judged | not judged | routed bb_ready |
+| flow_hold | >= 0 ns | 0.1016 | not judged | not judged | not judged | routed bb_ready |
+| flow_routed | <= 0 | 0 | not judged | not judged | not judged | routed bb_ready |
+| idd_stretch | <= 40 uA (stretch) | 35.4 | not judged | not judged | not judged | extracted bb_pump |
+| ripple9_stretch | <= 100 mV (stretch) | 82.61 | 57.19 | 104.1 | 107.2 | extracted bb_pump |
 | reg9_setpoint_budget | >= 8.838, <= 9.162 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
-| reg9_shift | >= -1.2, <= 1.2 % | 0.09602 | 0.08265 | 0.2214 | 0.1797 | extracted bb_pump |
+| reg9_shift | >= -1.2, <= 1.2 % | 0.08939 | 0.09065 | 0.2204 | 0.1851 | extracted bb_pump |
 | reg6_setpoint_budget | >= 5.892, <= 6.108 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
-| reg6_shift | >= -1.2, <= 1.2 % | 0.3312 | 0.2406 | 0.3962 | 0.3359 | extracted bb_pump |
+| reg6_shift | >= -1.2, <= 1.2 % | 0.3302 | 0.2476 | 0.3956 | 0.3373 | extracted bb_pump |
 | cout_midplate | <= 5.0 V | 4.641 | 4.641 | 4.641 | 4.641 | extracted bb_pump |
 | pump_midplate | <= 5.0 V | 4.681 | 4.876 | 4.655 | 4.546 | extracted bb_pump |
 | ladder_step9 | >= -1.0, <= 1.0 % | 0.4556 | 0.6455 | 0.5107 | 0.4126 | schematic |
 | ladder_step6 | >= -1.0, <= 1.0 % | -0.4257 | -0.2138 | -0.3612 | -0.4762 | schematic |
-| reg9_peak | <= 9.27 V | 9.027 | 9.026 | 9.05 | 9.027 | extracted bb_pump |
-| reg6_peak | <= 6.18 V | 6.05 | 6.041 | 6.063 | 6.039 | extracted bb_pump |
+| reg9_peak | <= 9.27 V | 9.027 | 9.029 | 9.05 | 9.027 | extracted bb_pump |
+| reg6_peak | <= 6.18 V | 6.051 | 6.041 | 6.063 | 6.039 | extracted bb_pump |
+| reg9_ready | <= 60 us | 29.8 | 50.4 | 24.8 | 22.4 | extracted bb_pump |
+| reg9_timeout | <= 0 | 0 | 0 | 0 | 0 | extracted bb_pump |
+| reg9_ready_cleared | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
 
 The stress row's figure is the least margin over every device. The reg9
 post script also prints it apart for the high-voltage devices, MIMs,
@@ -84,7 +89,7 @@ resistors and wells (stress_hv_margin_v) and for the 1.8 V devices
 
 | Corner | stress_hv_margin_v | where | stress_lv_margin_v | where |
 |---|---|---|---|---|
-| tt | +0.216 V | M_D of stage 3, gate to body | +0.113 V | bb_clkgen XMNE2 (CLKE driver), drain to source |
+| tt | +0.216 V | M_D of stage 3, gate to body | +0.109 V | bb_clkgen XMNE2 (CLKE driver), drain to source |
 | ss_cold | +0.153 V | XMP7 well, forward | +0.279 V | bb_clkgen XMNB2, drain to source |
 | ff_cold | +0.051 V | M_D of stage 3, gate to body | -0.048 V | bb_clkgen XMP2 (starved node slow_b), gate to drain |
 | ff_hot | +0.256 V | stage 6 aux clamp XMC6C well, forward | -0.077 V | bb_clkgen XMNEB2 (CLKEB driver), drain to source |
@@ -93,7 +98,10 @@ The 1.8 V devices are rated at 1.98 V, the supply's top. At ff the supply
 equals the rating, so any overshoot of a node past a rail counts. CLK and
 CLKB are driven by g5v0d10v5 output pairs, because the pump pushed them
 past the rail while held (design notes, section 7.3). Row stress stays on
-the pending list after three attempts, with these figures. The drawn pump
+the pending list after three attempts, with these figures. Row model
+misses at ss_cold, where the real-number model starts up 14.76% early
+against 10%, and stays on the pending list after three attempts (design
+notes, section 8.5). The drawn pump
 core (bb_pump.area_um2 = 1.328e+05, about 802 x 166 um) passes DRC in both
 decks and LVS in the same run. Its own row, the open-loop output under
 1.4 uA, is judged on the extracted netlist at four corners, one of them
@@ -109,10 +117,15 @@ the crossing of slow, cold and low capacitors that make crossings found
 
 The crossings of the ranges that the CI corners leave out are run by
 `make crossings` and typed out in doc/crossings.rst, misses included.
-Two faults are planted in copies of the tree and caught in the same run:
-stage 3's pocket ring strapped to V3 (the pocket check of `make layout`
-fails) and the comparator mirror XM10 drawn at L = 3 (row
-reg9_setpoint_budget fails, 8.732 V at ff_hot, 33 of 120 samples out).
+Four faults are planted in copies of the tree and caught in the same
+run, as the table below gives.
+| Fault | Planted | Caught by |
+|---|---|---|
+| pocket3_ring_on_v3 | stage 3's pocket ring strapped to V3 | the pocket check of `make layout` |
+| pump_cap_small | stage 3's pump cap 25 x 25 um in schematic and layout | row pump_open, 9.175 V at ss_cold_lowc |
+| comp_mirror_short_l | the comparator mirror XM10 drawn at L = 3 | row reg9_setpoint_budget, 8.732 V at ff_hot, 33 of 120 samples out |
+| ready_timeout_one_late | bb_ready's TIMEOUT one CLK edge late | row logic_bench, 4 failed checks |
+
 The picture below is made by `make layout-png`.
 
 ![bb_pump layout](doc/bb_pump_layout.png)
