@@ -8,6 +8,7 @@ loadreg: boltbias closed loop on the 9 V range against the load current
 * --------------------------------------------------------------------------
 
 .include cells/boltbias.spice
+.include cells/bb_ready.spice
 
 * --------------------------------------------------------------------------
 * parameters
@@ -47,7 +48,7 @@ RRANGE   RANGE_SOURCE RANGE_PIN 1k
 * DUT and microphone
 * --------------------------------------------------------------------------
 
-XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT boltbias
+XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT READY TIMEOUT boltbias
 
 * 2 pF and the swept sink, folded back below 0.3 V as in the closed loop
 CMIC     VOUT 0 2p
@@ -79,6 +80,11 @@ BMIC     VOUT 0 I = {iload} * tanh(max(v(vout), 0) / 0.1)
 
 .control
 set num_threads=1
+
+* bb_ready for d_cosim, built from the RTL into this run's folder, with
+* ngspice's default trtol kept as in reg9
+set xtrtol=7
+shell iverilog -g2012 -o bb_ready.vvp -s bb_ready_cosim $ROOT/rtl/bb_ready.sv $ROOT/benches/cosim/bb_ready_cosim.sv
 
 run
 let t_end  = time[length(time) - 1]

@@ -479,3 +479,18 @@ the rising current needed 56 kohm with a -0.63 V output drop and broke
 the held current, so it was not adopted. The row stays open at ss_cold.
 A model that carries each stage's aux level and a switch resistance that
 depends on gate drive would be the next step.
+
+8.6 Benches left on the old top-cell ports
+------------------------------------------
+
+READY and TIMEOUT were added to the top cell while the model, load
+regulation and noise benches were written in parallel against the old
+eight ports. The model bench's start-up deck failed on the port count in
+a CI run and was mended before the final one. loadreg.sp and noise.sp
+run in no row, so CI did not see them fail. loadreg.sp now holds
+bb_ready as reg9 does, and signoff sim of loadreg at tt with 1 uA gave
+8.9755 V (8.9761 V before the new ports, extracted core). noise.sp is
+not mended: with bb_ready on the ports, its .noise run reports a
+co-simulator with no ports (d_cosim "mismatched input counts 3/0") and
+prints no figure, so the noise figures of the datasheet come from runs
+made before the port change (commit e7c531b).
