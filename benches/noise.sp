@@ -48,10 +48,25 @@ RRANGE   RANGE_SOURCE RANGE_PIN 1k
 * DUT and microphone
 * --------------------------------------------------------------------------
 
-XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT boltbias
+XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT READY TIMEOUT boltbias
 
 CMIC     VOUT 0 2p
 BMIC     VOUT 0 I = {1u} * tanh(max(v(vout), 0) / 0.1)
+
+* --------------------------------------------------------------------------
+* start-up watch held in reset
+* --------------------------------------------------------------------------
+
+* bb_ready is logic and takes no part in the small-signal path. Its
+* co-simulation cannot serve this deck, because a d_cosim instance runs
+* once and refuses the op, ac and noise analyses that follow it ("can not
+* be reused"). This stand-in loads PUMP, EN and CLK as the bridges do (not
+* at all) and holds READY and TIMEOUT low, which is what bb_ready drives
+* with the clock stopped before the loop's first arrival.
+.subckt bb_ready CLK EN PUMP READY TIMEOUT VDD VSS
+RREADY   READY   VSS 1meg
+RTIMEOUT TIMEOUT VSS 1meg
+.ends bb_ready
 
 * --------------------------------------------------------------------------
 * operating point of the held output

@@ -444,8 +444,11 @@ string of about 40.7 Mohm and 0.22 uA at 9.0 V.
 
 The output noise with the pump idle is given below as an estimate from
 the noise bench (`signoff sim signoff/boltbias.toml noise --corner
-CORNER` on commit e7c531b, extracted bb_pump, other blocks schematic). The bench has not run since READY and TIMEOUT joined the top cell
-(design notes, section 8.6). It is an estimate for three reasons.
+CORNER` on commit e7c531b, extracted bb_pump, other blocks schematic).
+Row noise9 holds the integrated figure under 25 uV at tt, ss_cold and
+ff_hot. bb_ready is held in reset in this bench, because its
+co-simulation cannot serve several analyses in one run. It is an
+estimate for three reasons.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the pump's switching and the loop's bursts are not in it.
 The clock is stopped and VOUT is held at 9.0 V by a 10 GH feed, which is a

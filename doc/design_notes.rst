@@ -489,8 +489,18 @@ eight ports. The model bench's start-up deck failed on the port count in
 a CI run and was mended before the final one. loadreg.sp and noise.sp
 run in no row, so CI did not see them fail. loadreg.sp now holds
 bb_ready as reg9 does, and signoff sim of loadreg at tt with 1 uA gave
-8.9755 V (8.9761 V before the new ports, extracted core). noise.sp is
-not mended: with bb_ready on the ports, its .noise run reports a
-co-simulator with no ports (d_cosim "mismatched input counts 3/0") and
-prints no figure, so the noise figures of the datasheet come from runs
-made before the port change (commit e7c531b).
+8.9755 V (8.9761 V before the new ports, extracted core).
+
+With bb_ready on the ports, noise.sp printed no figure. A d_cosim
+instance runs its vvp once, and the bench's op, ac and noise analyses
+found it spent ("This VVP simulation has already run and can not be
+reused", then "mismatched input counts 3/0"). bb_ready takes no part in
+the small-signal path, so the noise bench now defines its own bb_ready
+that holds READY and TIMEOUT low through 1 Mohm, as the logic does with
+the clock stopped before the first arrival. signoff sim of noise at tt,
+ss_cold and ff_hot then gave 12.94, 10.75 and 19.75 uV, the figures of
+commit e7c531b to four digits (extracted core).
+
+Both benches now have rows (loadreg9_2ua and noise9), so that CI runs
+them and a change of ports or a broken measure fails the run. A bench
+that no row uses is never run by the sign-off.
