@@ -28,6 +28,8 @@ set datasheet::rows {
     pump_midplate {}            {Pump stacks, largest part}
     ladder_step9  {}            {Divider step error, 9 V range}
     ladder_step6  {}            {Divider step error, 6 V range}
+    loadreg9_2ua  {}            {Output voltage with a 2 uA sink, 9 V range}
+    noise9        {}            {Output noise, 20 Hz to 20 kHz, pump idle (estimate)}
 }
 
 set datasheet::corners {tt ss_cold ff_cold ff_hot}
