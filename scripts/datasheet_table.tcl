@@ -113,11 +113,12 @@ proc datasheet::table {rows values spec selection corners} {
     return [join $lines \n]
 }
 
-# Puts the table between the two marker comments of a document, which must
-# each stand once on a line of their own, in order.
-proc datasheet::splice {text table} {
-    set begin ".. electrical table begin"
-    set end ".. electrical table end"
+# Puts the table between the two marker comments of a document
+# (".. NAME table begin" and ".. NAME table end"), which must each stand
+# once on a line of their own, in order.
+proc datasheet::splice {text table {name electrical}} {
+    set begin ".. $name table begin"
+    set end ".. $name table end"
     set lines [split $text \n]
     set first [lsearch -all -exact $lines $begin]
     set last [lsearch -all -exact $lines $end]

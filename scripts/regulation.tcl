@@ -38,48 +38,52 @@ proc regulation::settings {path} {
 }
 
 # Stress lines written by the deck: "stress CLASS DEVICE PAIR MARGIN",
-# after a line "pairs N". Every pair must carry a number. Returns a dict
-# from each class (lv, hv) and "all" to {margin device pair}, the least.
-proc regulation::stress {path} {
+# after a line "pairs N". Every pair must carry a finite number, since a
+# NaN compares false and would never be the least. Returns each line's
+# {class device pair margin}, in file order.
+proc regulation::stressPairs {path} {
     if {![file readable $path]} {
         error "regulation: cannot read $path"
     }
     set channel [open $path r]
     set expected {}
-    set worst [dict create]
-    set count 0
+    set entries {}
     while {[gets $channel line] >= 0} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
             continue
         }
-        switch -- [lindex $fields 0] {
-            pairs {
-                set expected [lindex $fields 1]
-            }
-            stress {
-                if {[llength $fields] != 5 || [lindex $fields 1] ni {lv hv}
-                    || ![string is double -strict [lindex $fields 4]]} {
-                    close $channel
-                    error "regulation: unparsed stress line '$line'"
-                }
-                incr count
-                lassign $fields - class device pair margin
-                foreach key [list $class all] {
-                    if {![dict exists $worst $key] || $margin < [lindex [dict get $worst $key] 0]} {
-                        dict set worst $key [list $margin $device $pair]
-                    }
-                }
-            }
-            default {
-                close $channel
-                error "regulation: unparsed stress line '$line'"
-            }
+        set margin [lindex $fields 4]
+        if {[lindex $fields 0] eq "pairs" && [llength $fields] == 2 && $expected eq ""
+                && [string is integer -strict [lindex $fields 1]]} {
+            set expected [lindex $fields 1]
+        } elseif {[lindex $fields 0] eq "stress" && [llength $fields] == 5 && [lindex $fields 1] in {lv hv}
+                  && [string is double -strict $margin] && ![regexp -nocase {nan|inf} $margin]} {
+            lappend entries [lrange $fields 1 end]
+        } else {
+            close $channel
+            error "regulation: unparsed stress line in $path: '$line'"
         }
     }
     close $channel
+    set count [llength $entries]
     if {$expected eq "" || $count != $expected || $count == 0} {
         error "regulation: $path holds $count stress pairs, expected '$expected'"
+    }
+    return $entries
+}
+
+# The least margin of each class (lv, hv) and of all, as a dict from lv,
+# hv and "all" to {margin device pair}.
+proc regulation::stress {path} {
+    set worst [dict create]
+    foreach entry [regulation::stressPairs $path] {
+        lassign $entry class device pair margin
+        foreach key [list $class all] {
+            if {![dict exists $worst $key] || $margin < [lindex [dict get $worst $key] 0]} {
+                dict set worst $key [list $margin $device $pair]
+            }
+        }
     }
     return $worst
 }

@@ -345,6 +345,18 @@ proc stress::saves {pairs} {
     return $lines
 }
 
+# Terms of one pair as {label expression limit}, the pair's label and the
+# highest voltage it may see. A junction gets two, forward to 0.3 V.
+proc stress::terms {name mode rating a b} {
+    switch -- $mode {
+        abs      {return [list [list $name "vecmax(abs($a - $b))" $rating]]}
+        reverse  {return [list [list $name "vecmax($b - $a)" $rating]]}
+        junction {return [list [list ${name}_reverse "vecmax($b - $a)" $rating] \
+                               [list ${name}_forward "vecmax($a - $b)" 0.3]]}
+    }
+    error "stress: pair $name has the mode '$mode'"
+}
+
 # ngspice control lines that write each pair's margin to a file. Each pair
 # gets its own vector, so a failed let leaves a blank that the reader
 # refuses instead of an old value.
@@ -353,19 +365,9 @@ proc stress::control {pairs output} {
     set count 0
     foreach pair $pairs {
         lassign $pair path name mode rating nodeA nodeB class
-        set a [stress::vector $nodeA]
-        set b [stress::vector $nodeB]
-        switch -- $mode {
-            abs      {set terms [list [list $name "vecmax(abs($a - $b))"]]}
-            reverse  {set terms [list [list $name "vecmax($b - $a)"]]}
-            junction {set terms [list [list ${name}_reverse "vecmax($b - $a)"] \
-                                      [list ${name}_forward "vecmax($a - $b)" 0.3]]}
-        }
+        set terms [stress::terms $name $mode $rating [stress::vector $nodeA] [stress::vector $nodeB]]
         foreach term $terms {
             lassign $term label expression limit
-            if {$limit eq ""} {
-                set limit $rating
-            }
             incr count
             lappend lines "let stress_$count = $limit - $expression"
             lappend lines "echo \"stress $class $path $label \$&stress_$count\" >> $output"
