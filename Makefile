@@ -9,7 +9,7 @@ POCKETS  := $(wildcard cells/*.pockets)
 MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all stress sim layout layout-png crossings model-params model-record tcltest signoff test results plots datasheet-table clean
+.PHONY: all stress sim layout layout-png crossings model-params model-record tcltest signoff test results plots datasheet-table datasheet-ratings clean
 
 all: stress
 
@@ -133,6 +133,12 @@ plots:
 datasheet-table:
 	tclsh scripts/datasheet_table.tcl doc/datasheet.rst $(PLOT_RUNS)/values.csv $(PLOT_RUNS) \
 	    signoff/boltbias.limits.toml signoff/boltbias.toml
+
+# The datasheet's voltage ratings table, the least margin of each rating
+# over the four corners of a sign-off run's reg9 folders. Its devices are
+# looked up in the same netlists that make stress reads.
+datasheet-ratings:
+	tclsh scripts/ratings.tcl doc/datasheet.rst $(PLOT_RUNS)/reg9 benches/reg9.sp xdut $(CELLS) $(POCKETS)
 
 clean:
 	rm -rf build

@@ -145,6 +145,7 @@ The commands below run the design and its checks.
 | `make model-record` | runs the real-number model for 50 ms on each range at tt, outside CI, and plots its output and ripple spectrum into doc/ |
 | `make plots` | the datasheet's start-up, ripple, slope and load-regulation plots from given run folders, outside CI |
 | `make datasheet-table` | the datasheet's electrical table, typed out from a run's figures |
+| `make datasheet-ratings` | the datasheet's voltage ratings table, typed out from a run's reg9 folders |
 
 `make test` fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it
 uses, checks that every tool is present and runs `make test`.
