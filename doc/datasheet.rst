@@ -336,8 +336,11 @@ the rows of bb_ready included (section 11).
 The ratings assumed for each device type are those of the kit's device
 documentation ("SKY130 device details"). The reg9 bench judges every
 terminal pair of every device over the whole run, EN-off discharge
-included, and the table below gives the highest voltage found against
-each rating in CI run C, over the four corners.
+included. The table below gives the highest voltage found against each
+rating over the four corners of CI run C. It is typed out by
+`make datasheet-ratings` from the reg9 runs of a sign-off run.
+
+.. ratings table begin
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +386,8 @@ each rating in CI run C, over the four corners.
      - 1.98 V on every pair
      - 2.06 V
      - bb_clkgen CLKEB driver NMOS, drain to source (ff_hot)
+
+.. ratings table end
 
 The 1.8 V devices are rated at 1.98 V, the supply's top, which the kit's
 model range (to 1.95 V) does not reach, so this is an assumption. At ff the
