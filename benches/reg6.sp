@@ -10,6 +10,7 @@ reg6: boltbias closed loop on the 6 V range
 .include cells/boltbias.spice
 .include cells/bb_ready.spice
 .include benches/closed_loop.inc
+.include benches/static_setpoint.inc
 
 * --------------------------------------------------------------------------
 * parameters

@@ -10,6 +10,7 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 .include cells/boltbias.spice
 .include cells/bb_ready.spice
 .include benches/closed_loop.inc
+.include benches/static_setpoint.inc
 .include build/stress/reg9_save.inc
 
 * --------------------------------------------------------------------------

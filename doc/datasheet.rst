@@ -135,7 +135,8 @@ Mismatch gives the spread of the 30 fixed-seed samples at each of the four
 corners of the trip bench, which holds the divider, the comparator and
 their bias. Limits are the specification's, except for the rows
 reg9_shift, reg6_shift, reg9_peak, reg6_peak, cout_midplate,
-pump_midplate, ladder_step9 and ladder_step6, which are the project's own.
+pump_midplate, ladder_step9, ladder_step6, loadreg9_2ua and noise9,
+which are the project's own. Row noise9 is an estimate (section 8).
 
 .. electrical table begin
 

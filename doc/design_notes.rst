@@ -504,3 +504,15 @@ commit e7c531b to four digits (extracted core).
 Both benches now have rows (loadreg9_2ua and noise9), so that CI runs
 them and a change of ports or a broken measure fails the run. A bench
 that no row uses is never run by the sign-off.
+
+The start-up deck of the model bench had a copy of the closed-loop
+stimulus, which is how it missed the port change at first. The static
+set-point copy now has its own file, and the start-up deck includes the
+closed-loop stimulus itself. Since that split, the microphone's lines
+come before the set-point copy in reg9 and reg6. reg6 at tt (signoff sim)
+gave ripple 88.94 mV, mean 6.0080 V and idd 26.51 uA, against 90.42 mV,
+6.0079 V and 26.68 uA from the same bench on the commit before, which
+repeats the earlier CI run to the last digit. The circuit is the same,
+so about 1.5 mV of ripple is the spread that the order of the netlist
+alone gives the loop's burst phasing. The model bench at tt gave the
+same start-up times as before (27.81 us transistors, 28.10 us model).

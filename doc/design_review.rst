@@ -426,3 +426,16 @@ from the CI run where it says so.
        range carries at ss_cold.
      - Load-regulation bench at ss_cold: 8.983 V at 1 uA, 8.978 V at
        2 uA, and at 3 uA a peak of 9.002 V after 80 us.
+   * - D3
+     - The noise and load-regulation benches kept the top cell's old
+       ports when READY and TIMEOUT were added, and no CI run saw it,
+       because the sign-off runs no bench that no row uses (design
+       notes, section 8.6).
+     - Would leave datasheet figures with no bench behind them
+     - Both benches mended. The noise bench holds bb_ready in reset,
+       since a d_cosim instance cannot serve its op, ac and noise
+       analyses. Rows loadreg9_2ua (2 uA sink, every corner) and noise9
+       (at most 25 uV, tt, ss_cold and ff_hot) make CI run both. The
+       start-up deck of the model bench now includes the closed-loop
+       stimulus instead of a copy of it.
+     - Rows loadreg9_2ua and noise9 in the final CI run.

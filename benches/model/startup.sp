@@ -15,37 +15,20 @@ model startup: boltbias from EN with VOUT discharged, to 2% under 9 V
 .include @NETLIST@
 .include @ROOT@/cells/boltbias.spice
 .include @ROOT@/cells/bb_ready.spice
-
-* Gear integration, as in the closed-loop benches
-.options method=gear
+.include @ROOT@/benches/closed_loop.inc
 
 * --------------------------------------------------------------------------
-* supplies and stimulus
+* parameters
 * --------------------------------------------------------------------------
 
-.param t_en = @TEN@
-
-VSUPPLY  VDD_SOURCE   0          PWL(0 0 100n {vdd})
-RSUPPLY  VDD_SOURCE   VDD        0.5
-IBIAS    VDD          IBIAS_PIN  1u
-VREFSRC  VREF_SOURCE  0          {vref}
-RREF     VREF_SOURCE  VREF_PIN   10k
-VCLK     CLK_SOURCE   0          PULSE(0 {vdd} 0 1n 1n 99n 200n)
-RCLK     CLK_SOURCE   CLK_PIN    100
-VEN      EN_SOURCE    0          PWL(0 0 {t_en} 0 {t_en + 1n} {vdd})
-REN      EN_SOURCE    EN_PIN     1k
-VRANGE   RANGE_SOURCE 0          {vdd}
-RRANGE   RANGE_SOURCE RANGE_PIN  1k
+* EN stays high to the end of the run
+.param range_level = 1
+.param t_en        = @TEN@
+.param t_off       = 1
 
 * --------------------------------------------------------------------------
-* DUT and microphone
+* probe
 * --------------------------------------------------------------------------
-
-XDUT VDD 0 CLK_PIN EN_PIN RANGE_PIN VREF_PIN IBIAS_PIN VOUT READY TIMEOUT boltbias
-
-* 2 pF and a 1 uA sink that folds back below 0.3 V, as in reg9
-CMIC     VOUT 0 2p
-BMIC     VOUT 0 I = {1u} * tanh(max(v(vout), 0) / 0.1)
 
 .save v(vout) v(xdut.gclk) v(en_pin)
 
