@@ -9,7 +9,7 @@ POCKETS  := $(wildcard cells/*.pockets)
 MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all stress sim layout layout-png crossings model-params model-record tcltest signoff test results plots datasheet-table datasheet-ratings clean
+.PHONY: all stress sim layout layout-png crossings model-params model-record tcltest signoff test results plots datasheet-table datasheet-ratings gnuplot clean
 
 all: stress
 
@@ -87,7 +87,7 @@ model-params: $(MODEL_PARAMS)
 	  cat $(MODEL_PARAMS); } > tb/model_params_tt.txt
 
 # 50 ms of the model on each range, its plot and its ripple spectrum.
-model-record: $(MODEL_PARAMS)
+model-record: $(MODEL_PARAMS) gnuplot
 	tclsh scripts/model_record.tcl $(MODEL_PARAMS) build/model_record doc/model_record.png doc/model_spectrum.png
 
 # --------------------------------------------------------------------------
@@ -125,7 +125,7 @@ PLOT_LABEL         ?= last sign-off run
 PLOT_LOADREG       ?= build/signoff/boltbias.sim.loadreg/spec/loadreg
 PLOT_LOADREG_LABEL ?= last loadreg runs
 
-plots:
+plots: gnuplot
 	tclsh scripts/plots.tcl $(PLOT_RUNS) "$(PLOT_LABEL)" "$(PLOT_LOADREG)" "$(PLOT_LOADREG_LABEL)" doc
 
 # The datasheet's electrical table, typed out from a sign-off run between
@@ -139,6 +139,12 @@ datasheet-table:
 # looked up in the same netlists that make stress reads.
 datasheet-ratings:
 	tclsh scripts/ratings.tcl doc/datasheet.rst $(PLOT_RUNS)/reg9 benches/reg9.sp xdut $(CELLS) $(POCKETS)
+
+# gnuplot and the font of the plots, from Debian's packages when missing
+gnuplot:
+	@command -v gnuplot >/dev/null && test -r /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf || { \
+	    apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends \
+	    gnuplot-nox fonts-dejavu-core; }
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] plots.tcl]
 
 namespace eval record {}
 
@@ -94,22 +95,6 @@ proc record::logFrequencies {low high perDecade} {
 # main
 # --------------------------------------------------------------------------
 
-# Plots with gnuplot, which reads its commands from stdin.
-proc record::plot {commands} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "record: gnuplot is not installed"
-    }
-    exec gnuplot << $commands 2>@1
-}
-
-proc record::writeColumns {path rows} {
-    set channel [open $path w]
-    foreach row $rows {
-        puts $channel [join $row " "]
-    }
-    close $channel
-}
-
 # model_record.tcl PARAMS FOLDER RECORD_PNG SPECTRUM_PNG
 proc record::main {argv} {
     if {[llength $argv] != 4} {
@@ -130,7 +115,7 @@ proc record::main {argv} {
 
         # whole run in 10 us means for the overview
         lassign [record::bins $times $vout 0 10e-6] binTimes means
-        record::writeColumns [file join $folder overview$range.txt] \
+        plots::writeRows [file join $folder overview$range.txt] \
             [lmap t $binTimes v $means {list [expr {1e3 * $t}] $v}]
 
         # 20 us of regulation with the gated clock, at every sample
@@ -140,19 +125,19 @@ proc record::main {argv} {
                 lappend rows [list [expr {1e6 * ($t - 9.98e-3)}] $v $g]
             }
         }
-        record::writeColumns [file join $folder zoom$range.txt] $rows
+        plots::writeRows [file join $folder zoom$range.txt] $rows
 
         # ripple spectrum from 20 Hz to 20 kHz over 5 us means after settling
         lassign [record::bins $times $vout [expr {$settle_ms * 1e-3}] 5e-6] - means
         set frequencies [record::logFrequencies 20 20e3 30]
         set amplitudes [record::spectrum $means 5e-6 $frequencies]
-        record::writeColumns [file join $folder spectrum$range.txt] \
+        plots::writeRows [file join $folder spectrum$range.txt] \
             [lmap f $frequencies a $amplitudes {list $f [expr {20 * log10(max($a, 1e-12))}]}]
         set peak [tcl::mathfunc::max {*}$amplitudes]
         puts [format "range %s V: largest ripple line from 20 Hz to 20 kHz %.3g mV" $range [expr {1e3 * $peak}]]
     }
 
-    record::plot [join [list \
+    plots::gnuplot [join [list \
         "set terminal pngcairo size 720,540 font ',9'" \
         "set output '$recordPng'" \
         "set multiplot layout 2,1 title 'boltbias model (real-number SystemVerilog, tt parameters)'" \
@@ -173,7 +158,7 @@ proc record::main {argv} {
         "plot '$folder/zoom9.txt' using 1:2 with lines title 'model VOUT', '$folder/zoom9.txt' using 1:3 axes x1y2 with steps title 'model GCLK'" \
         "unset multiplot"] \n]
 
-    record::plot [join [list \
+    plots::gnuplot [join [list \
         "set terminal pngcairo size 720,400 font ',9'" \
         "set output '$spectrumPng'" \
         "set title 'boltbias model: VOUT ripple spectrum, tt parameters, 5 to 50 ms'" \

@@ -126,9 +126,13 @@ proc plots::writeRows {path rows} {
     close $channel
 }
 
+# gnuplot reads its commands from stdin
 proc plots::gnuplot {script} {
     set gnuplot [expr {[info exists ::env(GNUPLOT)] ? $::env(GNUPLOT) : "/usr/bin/gnuplot"}]
-    exec $gnuplot << $script
+    if {[auto_execok $gnuplot] eq ""} {
+        error "plots: $gnuplot is not installed"
+    }
+    exec $gnuplot << $script 2>@1
 }
 
 proc plots::terminal {png} {
