@@ -162,7 +162,8 @@ its picture needs KLayout's Python module ($PYTHON_EXE). The model, the
 logic benches and the co-simulation of bb_ready in reg9 and reg6 need
 Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng bridge). bb_ready's
 flow needs the stock OpenROAD flow scripts under `$FLOW_HOME` with Yosys,
-OpenROAD and KLayout. The plots outside CI need gnuplot.
+OpenROAD and KLayout. The plots outside CI need gnuplot, which `make plots`
+and `make model-record` install from Debian's packages when it is missing.
 
 ## 4. Files
 
