@@ -113,7 +113,7 @@ test: tcltest signoff
 
 # The README's results table, typed out from the last sign-off run.
 results:
-	tclsh scripts/results_table.tcl build/signoff/boltbias/spec/values.csv \
+	tclsh scripts/results_table.tcl $(PLOT_RUNS)/values.csv $(PLOT_RUNS) \
 	    signoff/boltbias.limits.toml signoff/boltbias.toml
 
 # The datasheet's plots, outside CI, from the run folders of a sign-off

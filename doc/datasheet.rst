@@ -128,7 +128,7 @@ crossings table.
 =============================
 
 The table below is typed out by `make datasheet-table` from the figures
-of the final CI run on commit b465194, in which bb_pump was simulated as its
+of the final CI run on commit e74b5ff, in which bb_pump was simulated as its
 extracted netlist (capacitance only) and every other block as its
 schematic. The View column names what each row's bench simulated.
 Mismatch gives the spread of the 30 fixed-seed samples at each of the four
@@ -155,7 +155,7 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Output voltage, 9 V range
      - reg9
      - >= 8.73, <= 9.27 V
-     - 8.987
+     - 8.988
      - 8.995
      - 8.999
      - 8.977
@@ -173,44 +173,44 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Mean against static set point, 9 V range
      - reg9_shift
      - >= -1.2, <= 1.2 %
-     - 0.08939
-     - 0.09065
-     - 0.2204
-     - 0.1851
+     - 0.09525
+     - 0.09014
+     - 0.2238
+     - 0.1863
      - none
      - extracted bb_pump
    * - Mean against static set point, 6 V range
      - reg6_shift
      - >= -1.2, <= 1.2 %
-     - 0.3302
-     - 0.2476
-     - 0.3956
-     - 0.3373
+     - 0.3323
+     - 0.2513
+     - 0.399
+     - 0.3374
      - none
      - extracted bb_pump
    * - Ripple, 9 V range
      - ripple9
      - <= 200 mV
-     - 82.61
-     - 57.19
+     - 82.71
+     - 57.52
      - 104.1
-     - 107.2
+     - 105.7
      - none
      - extracted bb_pump
    * - Ripple, 6 V range
      - ripple6
      - <= 200 mV
-     - 90.42
-     - 70.74
-     - 106.4
-     - 95.61
+     - 88.94
+     - 70.5
+     - 106.3
+     - 96.23
      - none
      - extracted bb_pump
    * - Start-up peak, 9 V range
      - reg9_peak
      - <= 9.27 V
      - 9.027
-     - 9.029
+     - 9.03
      - 9.05
      - 9.027
      - none
@@ -218,7 +218,7 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Start-up peak, 6 V range
      - reg6_peak
      - <= 6.18 V
-     - 6.051
+     - 6.05
      - 6.041
      - 6.063
      - 6.039
@@ -254,7 +254,7 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Supply current, 9 V range
      - idd
      - <= 80 uA
-     - 35.4
+     - 35.44
      - not judged
      - not judged
      - not judged
@@ -266,7 +266,7 @@ which are the project's own. Row noise9 is an estimate (section 8).
      - 0.3006
      - 0.2617
      - 0.354
-     - 0.3531
+     - 0.3532
      - none
      - extracted bb_pump
    * - Output change, 0.5 to 4 ns phase edges
@@ -281,7 +281,7 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Least voltage rating margin
      - stress
      - >= 0 V
-     - 0.1088
+     - 0.1056
      - 0.1525
      - -0.04805
      - -0.07748
@@ -323,6 +323,24 @@ which are the project's own. Row noise9 is an estimate (section 8).
      - -0.4762
      - none
      - schematic
+   * - Output voltage with a 2 uA sink, 9 V range
+     - loadreg9_2ua
+     - >= 8.73, <= 9.27 V
+     - 8.972
+     - 8.978
+     - 8.972
+     - 8.95
+     - none
+     - extracted bb_pump
+   * - Output noise, 20 Hz to 20 kHz, pump idle (estimate)
+     - noise9
+     - <= 25 uV
+     - 12.94
+     - 10.75
+     - not judged
+     - 19.75
+     - none
+     - extracted bb_pump
 
 .. electrical table end
 
@@ -338,10 +356,13 @@ The ratings assumed for each device type are those of the kit's device
 documentation ("SKY130 device details"). The reg9 bench judges every
 terminal pair of every device over the whole run, EN-off discharge
 included. The table below gives the highest voltage found against each
-rating over the four corners of CI run C. It is typed out by
+rating over the four corners of the final CI run on commit e74b5ff
+(extracted bb_pump, other blocks schematic). It is typed out by
 `make datasheet-ratings` from the reg9 runs of a sign-off run.
 
 .. ratings table begin
+
+.. typed out by make datasheet-ratings (scripts/ratings.tcl)
 
 .. list-table::
    :header-rows: 1
@@ -354,39 +375,47 @@ rating over the four corners of CI run C. It is typed out by
    * - cap_mim_m3_1
      - 5.0 V across the plates
      - 4.71 V
-     - upper half of stage 6's pump cap stack (ss_cold)
-   * - g5v0d10v5 NMOS and PMOS
-     - 5.5 V gate to body
-     - 5.45 V
-     - M_D of stage 3 (ff_cold)
-   * - g5v0d10v5 NMOS and PMOS
-     - 5.5 V body to source, reverse
-     - 4.23 V
-     - M_D of stage 3 (ff_cold)
+     - xdut.xpump.xcu6b1 plates (ss_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 5.5 V gate to source
      - 3.25 V
-     - aux NMOS of stage 2 (ff_cold)
+     - xdut.xpump.xmn2 gs (ff_cold)
+   * - g5v0d10v5 NMOS and PMOS
+     - 5.5 V gate to body
+     - 5.45 V
+     - xdut.xpump.xmd3 gb (ff_cold)
+   * - g5v0d10v5 NMOS and PMOS
+     - 5.5 V body to source, reverse
+     - 4.23 V
+     - xdut.xpump.xmd3 bs (ff_cold)
+   * - g5v0d10v5 NMOS and PMOS
+     - 10.5 V gate to drain
+     - 3.25 V
+     - xdut.xpump.xmcts2 gd (ff_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 10.5 V drain to source
      - 3.25 V
-     - switch of stage 2 (ff_cold)
+     - xdut.xpump.xmcts2 ds (ff_cold)
+   * - g5v0d10v5 NMOS and PMOS
+     - 10.5 V body to drain, reverse
+     - 5.45 V
+     - xdut.xpump.xmd3 bd (ff_cold)
    * - res_xhigh_po
      - 5.0 V across one segment
      - 1.89 V
-     - tie of stage 4's aux cap middle plate, XRT4 (ff_cold)
+     - xdut.xpump.xrt4 body (ff_cold)
    * - n-well and deep n-well to substrate
      - 11 V reverse
      - 10.29 V
-     - n-well of the boost clamp (ff_cold)
+     - xdut.xpump.xmcba well_reverse (ff_cold)
    * - well junctions
      - 0.3 V forward
      - 0.15 V
-     - n-well of stage 7's aux PMOS (ss_cold)
+     - xdut.xpump.xmp7 well_forward (ss_cold)
    * - nfet_01v8, pfet_01v8
      - 1.98 V on every pair
      - 2.06 V
-     - bb_clkgen CLKEB driver NMOS, drain to source (ff_hot)
+     - xdut.xclk.xmneb2 ds (ff_hot)
 
 .. ratings table end
 
@@ -407,7 +436,7 @@ part of a pump stack (row pump_midplate).
 ngspice drops the temperature coefficient of the res_xhigh_po body,
 because the kit models the body as a behavioural resistor. The idiv
 figure of the reg9 bench therefore reads the same at -40 and 125 C
-(0.354 and 0.353 uA at ff_cold and ff_hot, CI run C), and the current
+(0.354 and 0.353 uA at ff_cold and ff_hot, final CI run), and the current
 at 125 C is worked out by hand below.
 
 The kit's model for the body gives tc1 = -1.47e-3 - 5e-7 x rs per kelvin
@@ -449,8 +478,9 @@ string of about 40.7 Mohm and 0.22 uA at 9.0 V.
 ===============
 
 The output noise with the pump idle is given below as an estimate from
-the noise bench (`signoff sim signoff/boltbias.toml noise --corner
-CORNER` on commit e7c531b, extracted bb_pump, other blocks schematic).
+the noise bench in the final CI run on commit e74b5ff (extracted
+bb_pump, other blocks schematic), which gave the figures of commit
+e7c531b to four digits.
 Row noise9 holds the integrated figure under 25 uV at tt, ss_cold and
 ff_hot. bb_ready is held in reset in this bench, because its
 co-simulation cannot serve several analyses in one run. It is an
@@ -521,11 +551,14 @@ the 20 us window of reg9) lies far above the audio band.
 The loadreg bench runs the closed loop on the 9 V range with the
 microphone's sink set to 0, 1, 2 and 3 uA. It starts from an operating
 point with VOUT at 9.0 V and takes the mean over whole ripple cycles in
-the last 20 us of a 40 us run. The figures in the table below come from
-`signoff sim signoff/boltbias.toml loadreg --corner CORNER --at
-iload=0,1u,2u,3u` at tt and ss_cold on commit 5bcb12a (extracted bb_pump,
-other blocks schematic). Drift is the mean of the window's second half
-less that of its first.
+the last 20 us of a 40 us run. The figures come from `signoff sim
+signoff/boltbias.toml loadreg --corner CORNER --at iload=0,1u,2u,3u` at
+tt and ss_cold on commit c747c07 (extracted bb_pump, other blocks
+schematic, bb_ready as RTL). Drift is the mean of the window's second
+half less that of its first. Row loadreg9_2ua holds the mean with a
+2 uA sink within the 9 V range's 3% at every corner in CI (section 5).
+
+The table below gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -540,71 +573,72 @@ less that of its first.
      - IDD (uA)
    * - tt
      - 0
-     - 8.988
-     - 75.3
-     - +1.7
+     - 8.989
+     - 75.8
+     - +6.3
      - 2
-     - 17.2
+     - 17.1
    * - tt
      - 1
      - 8.976
-     - 82.1
-     - +4.7
+     - 81.5
+     - -2.6
      - 12
-     - 35.3
+     - 35.4
    * - tt
      - 2
-     - 8.972
-     - 103.8
-     - -0.7
+     - 8.973
+     - 102.7
+     - +1.8
      - 14
-     - 54.4
+     - 54.1
    * - tt
      - 3
-     - 8.963
-     - 107.8
-     - -0.3
+     - 8.965
+     - 110.1
+     - +0.3
      - 13
-     - 73.2
+     - 72.7
    * - ss_cold
      - 0
-     - 8.988
-     - 60.1
-     - -6.3
-     - 3
-     - 16.7
+     - 8.990
+     - 63.3
+     - -10.4
+     - 2
+     - 16.6
    * - ss_cold
      - 1
      - 8.983
-     - 70.2
-     - -2.2
+     - 70.5
+     - -2.1
      - 11
      - 40.4
    * - ss_cold
      - 2
      - 8.978
-     - 70.6
-     - 0.0
+     - 71.5
+     - -0.3
      - 8
      - 64.5
 
-The output falls by about 8 mV per uA of load at tt and 5 mV per uA at
+The output falls by about 8 mV per uA of load at tt and 6 mV per uA at
 ss_cold, so every load up to 3 uA at tt stays far inside the 9 V range's
 3%. With no load the ripple cycle is 5 to 6 us long and the window holds
-only two or three whole cycles. At 1 uA the mean lies 12 mV under the
-reg9 bench's at tt, which starts from 0 V, and the window's drift shows
-that neither run has fully settled to the millivolt.
+only two whole cycles, so its drift is the largest. At 1 uA the mean
+lies 12 mV under the reg9 bench's at tt, which starts from 0 V, and the
+window's drift shows that neither run has settled to the millivolt.
 
 At ss_cold with 3 uA the output does not regulate within the run, and
-the post script fails it. The output fell to 8.11 V in the first 8 us,
+the post script fails it. The output fell to 8.10 V in the first 8 us,
 while the pump's own nodes rose from their idle operating point, and then
 rose with the clock on almost continuously. In an 80 us run (--at
-iload=3u --at t_run=80u, commit bd585a7) it passed 8.96 V at 64 us and
-peaked at 9.002 V in the last 20 us, with fewer than two whole ripple
-cycles there. At ss_cold the pump's output under 3 uA is therefore about
-the 9 V set point itself, and about 3 uA is the most that the 9 V range
-can carry at that corner. The plot below holds the runs of the table, so
-its ss_cold curve stops at 2 uA.
+iload=3u --at t_run=80u, same commit) it passed 8.96 V at 59.4 us and
+peaked at 9.002 V at 75.2 us, with fewer than two whole ripple cycles in
+the last 20 us, so the post script fails that run too. At ss_cold the
+pump's output under 3 uA is therefore about the 9 V set point itself,
+and about 3 uA is the most that the 9 V range can carry at that corner.
+The plot below holds the runs of the table, so its ss_cold curve stops
+at 2 uA.
 
 .. image:: plot_loadreg.png
 
@@ -613,7 +647,7 @@ its ss_cold curve stops at 2 uA.
 
 From EN rising with VOUT at 0 V, the output first reaches 8.82 V (2% below
 9.0 V) in 27.8 us at tt and 46.8 us at ss_cold, the slowest
-corner, against the 60 us limit, in the final CI run on commit b465194. The highest output after start-up
+corner, against the 60 us limit, in the final CI run on commit e74b5ff. The highest output after start-up
 is 9.027 V at tt and 9.050 V at most over the corners (row
 reg9_peak). The plot below shows VOUT and EN of the reg9 and reg6 benches
 at tt, and READY from bb_ready, which runs beside the transistors in the
@@ -639,7 +673,7 @@ excludes the other, and both fall with EN without waiting for a clock.
 
 In reg9 and reg6, bb_ready runs in Icarus through ngspice's d_cosim, with
 bridges that switch at VDD/2 and drive the corner's rails. The figures in
-the table below come from the final CI run on commit b465194 (extracted
+the table below come from the final CI run on commit e74b5ff (extracted
 bb_pump, other blocks schematic, bb_ready as RTL).
 
 .. list-table::
@@ -676,7 +710,7 @@ READY follows the start-up by 1.4 to 3.6 us, the time VOUT takes from 98%
 of the set point to the comparator's upper threshold plus the
 synchroniser's edges. The logic bench (Icarus, around the real-number model at its tt
 parameters) shows the cases below, with 30 of 30 checks passed and no
-unknown output after reset in the final CI run on commit b465194.
+unknown output after reset in the final CI run on commit e74b5ff.
 
 .. list-table::
    :header-rows: 1
@@ -704,7 +738,7 @@ unknown output after reset in the final CI run on commit b465194.
 
 bb_ready is placed and routed on sky130hd by the stock OpenROAD flow
 (flow/), with the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries
-and a 5% derate. In the final CI run on commit b465194 the worst setup slack was 157.7 ns, the worst
+and a 5% derate. In the final CI run on commit e74b5ff the worst setup slack was 157.7 ns, the worst
 hold slack 0.102 ns and the routed layout had 0 violations, on a die
 of 4353 um2.
 
@@ -724,13 +758,13 @@ edge times, so the plot below joins two points a corner.
 
 The pump core bb_pump is drawn by a Magic script from the kit's device
 generators. It measures about 802 x 166 um (132,818 um2) and passed DRC
-and LVS in the final CI run on commit b465194. Its extracted netlist is what the closed-loop, slope and
+and LVS in the final CI run on commit e74b5ff. Its extracted netlist is what the closed-loop, slope and
 model benches simulate, and its own open-loop output under 1.4 uA was
 9.29 V at the slow, cold, low-capacitor corner against 9.27 V (row
 pump_open of the core's configuration). Each stage is one column with its
 deep n-well pocket, and every column is the same drawing, shown below.
 bb_ready is placed and routed by the stock flow on a die of 4353 um2,
-828 um2 of it cells (section 11). The other analog blocks are not drawn yet, so the area of
+1069 um2 of it standard cells other than fill (section 11). The other analog blocks are not drawn yet, so the area of
 the whole IP is not known.
 
 .. image:: bb_pump_layout.png
@@ -749,7 +783,7 @@ generator adds its t_d. The model bench (`model` in the sign-off) runs
 short block decks at each corner through the same netlists as the
 benches, with the pump core extracted, to give every parameter, runs a
 transistor start-up of the whole IP from EN to 8.82 V, and compares the
-two start-up times. The table below gives the final CI run on commit b465194.
+two start-up times. The table below gives the final CI run on commit e74b5ff.
 
 .. list-table::
    :header-rows: 1

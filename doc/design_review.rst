@@ -352,7 +352,7 @@ extracted core where the bench holds bb_pump.
 The cases below came up while bb_ready, the real-number model and the
 datasheet benches were built. Figures are from signoff sim runs of the
 bench named, on the extracted core where the bench holds bb_pump, and
-from the CI run where it says so.
+from the final CI run (`.ci/run` on commit e74b5ff) where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -378,10 +378,10 @@ from the CI run where it says so.
        slower (design notes, section 8.1).
      - Costs CI time
      - The closed-loop decks set xtrtol to 7.
-     - Final CI run (commit b465194): READY 29.8, 50.4, 24.8 and 22.4 us
+     - Final CI run (commit e74b5ff): READY 29.8, 50.4, 24.8 and 22.4 us
        after EN at tt, ss_cold, ff_cold and ff_hot, TIMEOUT low and both
        outputs low after EN fell (rows reg9_ready, reg9_timeout and
-       reg9_ready_cleared). make test took 3175 s.
+       reg9_ready_cleared). make test took 2403 s.
    * - M1
      - The model starts up early at ss_cold, because its fixed switch
        resistance cannot follow switches near threshold whose aux nodes
@@ -415,17 +415,18 @@ from the CI run where it says so.
        .noise (design notes, section 8.3).
      - Would understate the noise estimate
      - The noise bench adds each segment's thermal noise by reciprocity.
-     - Noise bench: 12.94 uV at tt from 20 Hz to 20 kHz. No figure at
-       ff_cold, where two fully on g5v0d10v5 clock drivers give a nan
-       noise share.
+     - Row noise9 in the final CI run: 12.94, 10.75 and 19.75 uV from
+       20 Hz to 20 kHz at tt, ss_cold and ff_hot. No figure at ff_cold,
+       where two fully on clock drivers give a nan noise share.
    * - D2
      - At ss_cold the 9 V range does not regulate with 3 uA of load
        within 40 us.
      - Limit of the design, outside the specification's 1 uA
      - None. The datasheet gives about 3 uA as the most that the 9 V
        range carries at ss_cold.
-     - Load-regulation bench at ss_cold: 8.983 V at 1 uA, 8.978 V at
-       2 uA, and at 3 uA a peak of 9.002 V after 80 us.
+     - Load-regulation bench at ss_cold on commit c747c07: 8.983 V at
+       1 uA, 8.978 V at 2 uA, and at 3 uA a peak of 9.002 V at 75 us of
+       an 80 us run. Row loadreg9_2ua holds 2 uA at every corner.
    * - D3
      - The noise and load-regulation benches kept the top cell's old
        ports when READY and TIMEOUT were added, and no CI run saw it,
@@ -438,4 +439,6 @@ from the CI run where it says so.
        (at most 25 uV, tt, ss_cold and ff_hot) make CI run both. The
        start-up deck of the model bench now includes the closed-loop
        stimulus instead of a copy of it.
-     - Rows loadreg9_2ua and noise9 in the final CI run.
+     - Rows loadreg9_2ua and noise9 in the final CI run: 8.972, 8.978,
+       8.972 and 8.950 V with 2 uA at tt, ss_cold, ff_cold and ff_hot,
+       and the noise of D1.

@@ -35,27 +35,6 @@ set datasheet::rows {
 set datasheet::corners {tt ss_cold ff_cold ff_hot}
 
 # --------------------------------------------------------------------------
-# view of a bench's runs
-# --------------------------------------------------------------------------
-
-# "extracted bb_pump" when the bench's first run folder simulated the
-# pump core's extracted netlist, "schematic" when it holds no extracted
-# cell. A bench with no run folder is an error.
-proc datasheet::view {spec bench} {
-    set runs [lsort [glob -nocomplain -directory [file join $spec $bench] -type d *]]
-    if {[llength $runs] == 0 || ![file readable [lindex $runs 0]/cells.spice]} {
-        error "datasheet: no run of $bench with its cells.spice under $spec"
-    }
-    set channel [open [lindex $runs 0]/cells.spice r]
-    set text [read $channel]
-    close $channel
-    if {[regexp {\*\s*bb_pump, extracted by Magic} $text]} {
-        return "extracted bb_pump"
-    }
-    return "schematic"
-}
-
-# --------------------------------------------------------------------------
 # table
 # --------------------------------------------------------------------------
 
@@ -97,13 +76,13 @@ proc datasheet::table {rows values spec selection corners} {
             }
         }
         set bench [lindex [split [dict get $row figure] .] 0]
-        set view [datasheet::view $spec $bench]
+        set view [results::view $spec $bench]
         if {$mismatch eq ""} {
             set spread "none"
         } elseif {[dict exists $values $mismatch]} {
             set mismatchRow [dict get $rows $mismatch]
             set mismatchBench [lindex [split [dict get $mismatchRow figure] .] 0]
-            set spread "[datasheet::spread $values $mismatch], [datasheet::view $spec $mismatchBench]"
+            set spread "[datasheet::spread $values $mismatch], [results::view $spec $mismatchBench]"
         } else {
             set spread "not run"
         }

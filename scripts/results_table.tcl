@@ -78,6 +78,37 @@ proc results::values {path} {
 }
 
 # --------------------------------------------------------------------------
+# view of a bench's runs
+# --------------------------------------------------------------------------
+
+# Benches whose figures do not come from the transistor netlists alone
+set results::views {
+    logic {RTL in Icarus}
+    flow  {routed bb_ready}
+    model {model against transistors}
+}
+
+# "extracted bb_pump" when the bench's first run folder simulated the
+# pump core's extracted netlist, "schematic" when it holds no extracted
+# cell, behind the bench's own words where results::views has them. A
+# bench with no run folder is an error.
+proc results::view {spec bench} {
+    set runs [lsort [glob -nocomplain -directory [file join $spec $bench] -type d *]]
+    if {[llength $runs] == 0 || ![file readable [lindex $runs 0]/cells.spice]} {
+        error "results: no run of $bench with its cells.spice under $spec"
+    }
+    set channel [open [lindex $runs 0]/cells.spice r]
+    set text [read $channel]
+    close $channel
+    set view [expr {[regexp {\*\s*bb_pump, extracted by Magic} $text] ? "extracted bb_pump" : "schematic"}]
+    if {[dict exists $results::views $bench]} {
+        set words [dict get $results::views $bench]
+        return [expr {$bench eq "model" ? "$words, $view" : $words}]
+    }
+    return $view
+}
+
+# --------------------------------------------------------------------------
 # table
 # --------------------------------------------------------------------------
 
@@ -111,7 +142,9 @@ proc results::cell {list} {
     return [format "%.4g to %.4g (%d samples)" [lindex $sorted 0] [lindex $sorted end] [llength $sorted]]
 }
 
-proc results::table {rows values corners} {
+# The netlist column is the one that the values file gives, or the view of
+# each row's bench in the run folders under spec where spec is given.
+proc results::table {rows values corners {spec ""}} {
     set lines [list "| Row | Limit | [join $corners { | }] | Netlist |"]
     lappend lines "|[string repeat ---| [expr {[llength $corners] + 3}]]"
     dict for {name row} $rows {
@@ -128,7 +161,12 @@ proc results::table {rows values corners} {
             set list [expr {[dict exists $values $name $corner] ? [dict get $values $name $corner] : {}}]
             lappend cells [results::cell $list]
         }
-        lappend lines "| $name | [results::limit $row] | [join $cells { | }] | [dict get $values $name netlist] |"
+        if {$spec eq ""} {
+            set netlist [dict get $values $name netlist]
+        } else {
+            set netlist [results::view $spec [lindex [split [dict get $row figure] .] 0]]
+        }
+        lappend lines "| $name | [results::limit $row] | [join $cells { | }] | $netlist |"
     }
     return [join $lines \n]
 }
@@ -138,11 +176,11 @@ proc results::table {rows values corners} {
 # --------------------------------------------------------------------------
 
 proc results::main {argv} {
-    if {[llength $argv] < 2} {
-        error "usage: results_table.tcl VALUES_CSV CONFIG_TOML ..."
+    if {[llength $argv] < 3} {
+        error "usage: results_table.tcl VALUES_CSV SPEC_FOLDER CONFIG_TOML ..."
     }
-    set paths [lassign $argv csv]
-    puts [results::table [results::rows $paths] [results::values $csv] {tt ss_cold ff_cold ff_hot}]
+    set paths [lassign $argv csv spec]
+    puts [results::table [results::rows $paths] [results::values $csv] {tt ss_cold ff_cold ff_hot} $spec]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "results_table.tcl"} {

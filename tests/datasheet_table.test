@@ -83,7 +83,7 @@ test datasheet-spread-2 {the same, higher first} -body {
 test datasheet-fail-1 {a bench with no run folder} -setup {
     set spec [makeDirectory datasheet_empty]
 } -body {
-    datasheet::view $spec reg9
+    results::view $spec reg9
 } -cleanup {
     removeDirectory datasheet_empty
 } -returnCodes error -match glob -result {*no run of reg9*}

@@ -32,7 +32,7 @@ capacitor's series MIM stack is held at VOUT/2 by the divider's mid tap.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of
-commit b465194 (the CI command, `make test`, 3175 s on 8 cores), which
+commit e74b5ff (the CI command, `make test`, 2403 s on 8 cores), which
 ran `signoff run` on signoff/bb_pump.toml (SIGNOFF PASS) and
 signoff/boltbias.toml (SIGNOFF OPEN). bb_pump is drawn, and every bench
 that holds it simulates its extracted netlist (capacitance only), marked
@@ -40,25 +40,25 @@ that holds it simulates its extracted netlist (capacitance only), marked
 bb_ready runs as RTL beside them. Each row is judged at every corner
 named in its limit, and samples are mismatch runs with fixed seeds. The
 pending list (signoff/pending) names every row that misses. The table is
-typed out by `make results` from the run's spec/values.csv, with the
-netlist column set by hand for the benches that hold the pump core, the
-model and the logic. The datasheet (doc/datasheet.rst) describes the IP
+typed out by `make results` from the run's spec/values.csv, and its
+netlist column from the cells that each row's bench simulated in the
+same run. The datasheet (doc/datasheet.rst) describes the IP
 as built.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
 | main_tt | >= 1 | 1 | not judged | not judged | not judged | extracted bb_pump |
 | main | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
-| reg9 | >= 8.73, <= 9.27 V | 8.987 | 8.995 | 8.999 | 8.977 | extracted bb_pump |
+| reg9 | >= 8.73, <= 9.27 V | 8.988 | 8.995 | 8.999 | 8.977 | extracted bb_pump |
 | reg6 | >= 5.82, <= 6.18 V | 6.008 | 6.008 | 6.012 | 5.996 | extracted bb_pump |
 | reg9_mismatch | >= 8.73, <= 9.27 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
 | reg6_mismatch | >= 5.82, <= 6.18 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
-| ripple9 | <= 200 mV | 82.61 | 57.19 | 104.1 | 107.2 | extracted bb_pump |
-| ripple6 | <= 200 mV | 90.42 | 70.74 | 106.4 | 95.61 | extracted bb_pump |
+| ripple9 | <= 200 mV | 82.71 | 57.52 | 104.1 | 105.7 | extracted bb_pump |
+| ripple6 | <= 200 mV | 88.94 | 70.5 | 106.3 | 96.23 | extracted bb_pump |
 | start | <= 60 us | 27.81 | 46.82 | 23.21 | 21.01 | extracted bb_pump |
-| idd | <= 80 uA | 35.4 | not judged | not judged | not judged | extracted bb_pump |
-| idiv | <= 0.5 uA | 0.3006 | 0.2617 | 0.354 | 0.3531 | extracted bb_pump |
-| stress | >= 0 V | 0.1088 | 0.1525 | -0.04805 | -0.07748 | extracted bb_pump |
+| idd | <= 80 uA | 35.44 | not judged | not judged | not judged | extracted bb_pump |
+| idiv | <= 0.5 uA | 0.3006 | 0.2617 | 0.354 | 0.3532 | extracted bb_pump |
+| stress | >= 0 V | 0.1056 | 0.1525 | -0.04805 | -0.07748 | extracted bb_pump |
 | slope | <= 3 % | 0.05108 | 0.1774 | 0.0401 | 0.1403 | extracted bb_pump |
 | model | <= 10 % | 1.04 | 14.76 | 0.4704 | 4.244 | model against transistors, extracted bb_pump |
 | logic_bench | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
@@ -66,21 +66,23 @@ as built.
 | flow_setup | >= 0 ns | 157.7 | not judged | not judged | not judged | routed bb_ready |
 | flow_hold | >= 0 ns | 0.1016 | not judged | not judged | not judged | routed bb_ready |
 | flow_routed | <= 0 | 0 | not judged | not judged | not judged | routed bb_ready |
-| idd_stretch | <= 40 uA (stretch) | 35.4 | not judged | not judged | not judged | extracted bb_pump |
-| ripple9_stretch | <= 100 mV (stretch) | 82.61 | 57.19 | 104.1 | 107.2 | extracted bb_pump |
+| idd_stretch | <= 40 uA (stretch) | 35.44 | not judged | not judged | not judged | extracted bb_pump |
+| ripple9_stretch | <= 100 mV (stretch) | 82.71 | 57.52 | 104.1 | 105.7 | extracted bb_pump |
 | reg9_setpoint_budget | >= 8.838, <= 9.162 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
-| reg9_shift | >= -1.2, <= 1.2 % | 0.08939 | 0.09065 | 0.2204 | 0.1851 | extracted bb_pump |
+| reg9_shift | >= -1.2, <= 1.2 % | 0.09525 | 0.09014 | 0.2238 | 0.1863 | extracted bb_pump |
 | reg6_setpoint_budget | >= 5.892, <= 6.108 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
-| reg6_shift | >= -1.2, <= 1.2 % | 0.3302 | 0.2476 | 0.3956 | 0.3373 | extracted bb_pump |
+| reg6_shift | >= -1.2, <= 1.2 % | 0.3323 | 0.2513 | 0.399 | 0.3374 | extracted bb_pump |
 | cout_midplate | <= 5.0 V | 4.641 | 4.641 | 4.641 | 4.641 | extracted bb_pump |
 | pump_midplate | <= 5.0 V | 4.681 | 4.876 | 4.655 | 4.546 | extracted bb_pump |
 | ladder_step9 | >= -1.0, <= 1.0 % | 0.4556 | 0.6455 | 0.5107 | 0.4126 | schematic |
 | ladder_step6 | >= -1.0, <= 1.0 % | -0.4257 | -0.2138 | -0.3612 | -0.4762 | schematic |
-| reg9_peak | <= 9.27 V | 9.027 | 9.029 | 9.05 | 9.027 | extracted bb_pump |
-| reg6_peak | <= 6.18 V | 6.051 | 6.041 | 6.063 | 6.039 | extracted bb_pump |
+| reg9_peak | <= 9.27 V | 9.027 | 9.03 | 9.05 | 9.027 | extracted bb_pump |
+| reg6_peak | <= 6.18 V | 6.05 | 6.041 | 6.063 | 6.039 | extracted bb_pump |
 | reg9_ready | <= 60 us | 29.8 | 50.4 | 24.8 | 22.4 | extracted bb_pump |
 | reg9_timeout | <= 0 | 0 | 0 | 0 | 0 | extracted bb_pump |
 | reg9_ready_cleared | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
+| loadreg9_2ua | >= 8.73, <= 9.27 V | 8.972 | 8.978 | 8.972 | 8.95 | extracted bb_pump |
+| noise9 | <= 25 uV | 12.94 | 10.75 | not judged | 19.75 | extracted bb_pump |
 
 The stress row's figure is the least margin over every device. The reg9
 post script also prints it apart for the high-voltage devices, MIMs,
@@ -89,7 +91,7 @@ resistors and wells (stress_hv_margin_v) and for the 1.8 V devices
 
 | Corner | stress_hv_margin_v | where | stress_lv_margin_v | where |
 |---|---|---|---|---|
-| tt | +0.216 V | M_D of stage 3, gate to body | +0.109 V | bb_clkgen XMNE2 (CLKE driver), drain to source |
+| tt | +0.215 V | M_D of stage 3, gate to body | +0.106 V | bb_clkgen XMNE2 (CLKE driver), drain to source |
 | ss_cold | +0.153 V | XMP7 well, forward | +0.279 V | bb_clkgen XMNB2, drain to source |
 | ff_cold | +0.051 V | M_D of stage 3, gate to body | -0.048 V | bb_clkgen XMP2 (starved node slow_b), gate to drain |
 | ff_hot | +0.256 V | stage 6 aux clamp XMC6C well, forward | -0.077 V | bb_clkgen XMNEB2 (CLKEB driver), drain to source |
