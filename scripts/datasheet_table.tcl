@@ -109,6 +109,17 @@ proc datasheet::splice {text table {name electrical}} {
     return [join [list {*}[lrange $lines 0 $first] "" $table "" {*}[lrange $lines $last end]] \n]
 }
 
+# The same in a document's file, rewritten in place.
+proc datasheet::spliceFile {document table {name electrical}} {
+    set channel [open $document r]
+    set text [read -nonewline $channel]
+    close $channel
+    set text [datasheet::splice $text $table $name]
+    set channel [open $document w]
+    puts $channel $text
+    close $channel
+}
+
 # --------------------------------------------------------------------------
 # main
 # --------------------------------------------------------------------------
@@ -118,15 +129,8 @@ proc datasheet::main {argv} {
         error "usage: datasheet_table.tcl DOCUMENT VALUES_CSV SPEC_FOLDER CONFIG_TOML ..."
     }
     set paths [lassign $argv document csv spec]
-    set table [datasheet::table [results::rows $paths] [results::values $csv] $spec \
-        $datasheet::rows $datasheet::corners]
-    set channel [open $document r]
-    set text [read -nonewline $channel]
-    close $channel
-    set text [datasheet::splice $text $table]
-    set channel [open $document w]
-    puts $channel $text
-    close $channel
+    datasheet::spliceFile $document [datasheet::table [results::rows $paths] [results::values $csv] \
+        $spec $datasheet::rows $datasheet::corners]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "datasheet_table.tcl"} {

@@ -151,15 +151,8 @@ proc ratings::main {argv} {
         dict set kinds [lindex $device 0] [lindex $device 1]
     }
 
-    set table [ratings::table $ratings::rows \
-        [ratings::worst $ratings::rows $kinds $runs $datasheet::corners]]
-    set channel [open $document r]
-    set text [read -nonewline $channel]
-    close $channel
-    set text [datasheet::splice $text $table ratings]
-    set channel [open $document w]
-    puts $channel $text
-    close $channel
+    datasheet::spliceFile $document [ratings::table $ratings::rows \
+        [ratings::worst $ratings::rows $kinds $runs $datasheet::corners]] ratings
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "ratings.tcl"} {
