@@ -103,7 +103,10 @@ past the rail while held (design notes, section 7.3). Row stress stays on
 the pending list after three attempts, with these figures. Row model
 misses at ss_cold, where the real-number model starts up 14.76% early
 against 10%, and stays on the pending list after three attempts (design
-notes, section 8.5). The drawn pump
+notes, section 8.5). A release run, `signoff run signoff/boltbias.toml
+--release` on a fresh clone of commit e74b5ff, ends "SIGNOFF FAIL
+boltbias (not signed off)" on these two rows alone, because the locked
+limits do not mark them out of reach. The drawn pump
 core (bb_pump.area_um2 = 1.328e+05, about 802 x 166 um) passes DRC in both
 decks and LVS in the same run. Its own row, the open-loop output under
 1.4 uA, is judged on the extracted netlist at four corners, one of them
