@@ -81,16 +81,17 @@ proc results::values {path} {
 # view of a bench's runs
 # --------------------------------------------------------------------------
 
-# Benches whose figures do not come from the transistor netlists alone
+# Benches whose figures do not come from the transistor netlists alone,
+# with %view% where the netlist's own view belongs
 set results::views {
     logic {RTL in Icarus}
     flow  {routed bb_ready}
-    model {model against transistors}
+    model {model against transistors, %view%}
 }
 
 # "extracted bb_pump" when the bench's first run folder simulated the
 # pump core's extracted netlist, "schematic" when it holds no extracted
-# cell, behind the bench's own words where results::views has them. A
+# cell, inside the bench's own words where results::views has them. A
 # bench with no run folder is an error.
 proc results::view {spec bench} {
     set runs [lsort [glob -nocomplain -directory [file join $spec $bench] -type d *]]
@@ -102,8 +103,7 @@ proc results::view {spec bench} {
     close $channel
     set view [expr {[regexp {\*\s*bb_pump, extracted by Magic} $text] ? "extracted bb_pump" : "schematic"}]
     if {[dict exists $results::views $bench]} {
-        set words [dict get $results::views $bench]
-        return [expr {$bench eq "model" ? "$words, $view" : $words}]
+        return [string map [list %view% $view] [dict get $results::views $bench]]
     }
     return $view
 }
