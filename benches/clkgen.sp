@@ -47,7 +47,7 @@ RGCLK  gclk_src gclk 500
 * --------------------------------------------------------------------------
 * DUT
 * --------------------------------------------------------------------------
-XBIAS  ibias nbias pbias vdd_bias 0 bb_bias
+XBIAS  ibias nbias pbias nbiash vdd_bias 0 bb_bias
 XCLK   gclk nbias clk clkb clke clkeb vdd_clk 0 bb_clkgen
 
 * --------------------------------------------------------------------------

@@ -49,7 +49,7 @@ RSTEP  step_src vfbs  10k
 * ==========================================================================
 * DUT
 * ==========================================================================
-XBIAS  ibias nbias pbias vdd 0 bb_bias
+XBIAS  ibias nbias pbias nbiash vdd 0 bb_bias
 XCOMP  vfb vref nbias pbias pump vddc 0 bb_comp
 XSTEP  vfbs vref nbias pbias pumps vdd 0 bb_comp
 

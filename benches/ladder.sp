@@ -57,7 +57,7 @@ ROUT6    vout6_source vout6 100
 * DUT, 9 V range
 * --------------------------------------------------------------------------
 
-XBIAS9   ibias9 nbias9 pbias9 vdd 0 bb_bias
+XBIAS9   ibias9 nbias9 pbias9 nbiash9 vdd 0 bb_bias
 XDIV9    vout9 vmid9 range9 vfb9 vdd 0 bb_div
 XCOMP9   vfb9 vref9 nbias9 pbias9 pump9 vdd 0 bb_comp
 XCOUT9   vout9 vmid9 0 bb_cout
@@ -67,7 +67,7 @@ CPUMP9   pump9 0 5f
 * DUT, 6 V range
 * --------------------------------------------------------------------------
 
-XBIAS6   ibias6 nbias6 pbias6 vdd 0 bb_bias
+XBIAS6   ibias6 nbias6 pbias6 nbiash6 vdd 0 bb_bias
 XDIV6    vout6 vmid6 range6 vfb6 vdd 0 bb_div
 XCOMP6   vfb6 vref6 nbias6 pbias6 pump6 vdd 0 bb_comp
 XCOUT6   vout6 vmid6 0 bb_cout

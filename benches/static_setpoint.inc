@@ -43,7 +43,7 @@ RSTATICOUT   STATIC_OUT_SOURCE STATIC_OUT 1k
 +   v(xstaticdiv.s18)={0.985 * setpoint * 18 / 20}
 +   v(xstaticdiv.s19)={0.985 * setpoint * 19 / 20}
 +   v(static_fb)={0.985 * 0.9}
-XSTATICBIAS  STATIC_IBIAS STATIC_NBIAS STATIC_PBIAS STATIC_VDD 0 bb_bias
+XSTATICBIAS  STATIC_IBIAS STATIC_NBIAS STATIC_PBIAS STATIC_NBIASH STATIC_VDD 0 bb_bias
 XSTATICDIV   STATIC_OUT STATIC_MID RANGE_PIN STATIC_FB STATIC_VDD 0 bb_div
 XSTATICCOMP  STATIC_FB STATIC_VREF STATIC_NBIAS STATIC_PBIAS STATIC_PUMP STATIC_VDD 0 bb_comp
 XSTATICCOUT  STATIC_OUT STATIC_MID 0 bb_cout

@@ -51,7 +51,7 @@ ROUT   vout_src  vout  1k
 * DUT
 * --------------------------------------------------------------------------
 
-XBIAS  ibias nbias pbias vdd 0 bb_bias
+XBIAS  ibias nbias pbias nbiash vdd 0 bb_bias
 XDIV   vout vmid range vfb vdd 0 bb_div
 XCOMP  vfb vref nbias pbias pump vdd 0 bb_comp
 

@@ -8,7 +8,7 @@
 * bias and regulation loop
 * --------------------------------------------------------------------------
 
-XBIAS  IBIAS NBIAS PBIAS VDD VSS              bb_bias
+XBIAS  IBIAS NBIAS PBIAS NBIASH VDD VSS       bb_bias
 XDIV   VOUT VMID RANGE VFB VDD VSS            bb_div
 XCOMP  VFB VREF NBIAS PBIAS PUMP VDD VSS      bb_comp
 XICG   CLK EN PUMP GCLK VDD VSS               bb_icg
