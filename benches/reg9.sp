@@ -25,6 +25,17 @@ reg9: boltbias closed loop on the 9 V range, EN on then off
 .param range_level = 1
 .param t_en        = 1u
 .param t_off       = 110u
+.param i_drain     = 10u
+
+* --------------------------------------------------------------------------
+* discharge sink
+* --------------------------------------------------------------------------
+
+* A sink of ten times the microphone's ramps in over 1 us after EN falls.
+* VOUT then falls in about 20 us instead of 200 us, and the aux nodes lag
+* further behind the draining chain, so the clamps' case is harder than
+* with the microphone alone. It folds back below 0.3 V as BMIC does.
+BDRAIN   VOUT 0 I = {i_drain} * min(max((time - {t_off}) / 1u, 0), 1) * tanh(max(v(vout), 0) / 0.1)
 
 * --------------------------------------------------------------------------
 * probe
@@ -50,7 +61,7 @@ shell iverilog -g2012 -o bb_ready.vvp -s bb_ready_cosim $ROOT/rtl/bb_ready.sv $R
 * timing, one place for the deck and the measure
 set t_en   = 1e-6
 set t_off  = 110e-6
-set t_stop = 340e-6
+set t_stop = 140e-6
 alterparam t_en = $t_en
 alterparam t_off = $t_off
 reset
