@@ -40,12 +40,17 @@ set mimRow1     70.0
 set mimRow2     105.0
 set mimRow3     137.5
 set mimSlots    {0.0 35.0 70.0}
-set pumpStack   50.0
-set auxStack    80.0
 set auxSingle   15.62
 set auxHalf     22.17
 set auxThird    27.2
 set capmGap     2.0
+
+# Metal 4 over a capm extracts as plate to plate capacitance (the MIM has a
+# plane of its own in Magic), so each top plate is contacted by one column
+# of via 3 down its centre. The generator widens 1% to its 0.32 um minimum.
+set strapCover  1
+set strapEnd    2.2
+set riserShift  1.0
 set tieLanes    {52.0 55.0 58.0}
 
 # Two legs of 67.335 um extract as one resistor of L = 136.175 um, against
@@ -193,10 +198,28 @@ proc diodeBody {device net} {
 
 proc mim {name size x y} {
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
-    return [dict create size $size x $x y $y \
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size ccov $::strapCover
+    set cap [dict create size $size x $x y $y \
         cx [expr {$x + 0.2 + $size / 2.0}] cy [expr {$y + 0.2 + $size / 2.0}] \
         top [expr {$y + 0.2 + $size}]]
+    trimStrap $name $cap
+    return $cap
+}
+
+# The generated strap runs the capm's full length, and its edges alone put
+# 141 aF/um across the plates. Only its ends are kept, where the via 4
+# below or the stack join above meets it. Every unit of one size shares
+# the generated cell, so the cut is made in that cell.
+proc trimStrap {name cap} {
+    set cx [dict get $cap cx]
+    set low [expr {[dict get $cap y] + 0.2 + $::strapEnd}]
+    set high [expr {[dict get $cap top] - $::strapEnd}]
+    select cell $name
+    edit
+    box values [um [expr {$cx - 0.5}]] [um $low] [um [expr {$cx + 0.5}]] [um $high]
+    erase metal4
+    select top cell
+    edit
 }
 
 # --------------------------------------------------------------------------
@@ -323,7 +346,7 @@ proc clamp {k x from a b to} {
 # Bottom plate onto its phase: a metal 3 stub down across all four buses,
 # with vias onto its own, so that every phase sees the same crossings.
 proc phaseStub {cap phase} {
-    set x1 [expr {[dict get $cap x] + 6.0}]
+    set x1 [expr {[dict get $cap x] + 2.0}]
     set x2 [expr {$x1 + 4.0}]
     set y1 [expr {$::busBase - $::busWidth / 2.0}]
     rect metal3 $x1 $y1 $x2 [expr {[dict get $cap y] + 1.0}]
@@ -333,9 +356,9 @@ proc phaseStub {cap phase} {
 }
 
 # Lower unit's top plate onto the upper unit's bottom plate: the upper
-# plate reaches down to 2 um above the lower capm, where metal 4 from the
-# lower top plate meets it through via 3.
-proc stackJoin {lower upper {reach {}}} {
+# plate reaches down to 2 um above the lower capm, where the lower unit's
+# strap runs on in metal 4 and meets it through a column of via 3.
+proc stackJoin {lower upper plate {reach {}}} {
     set strip [expr {[dict get $lower top] + $::capmGap}]
     set x1 [expr {[dict get $upper x] + 2.0}]
     if {$reach ne ""} {
@@ -343,10 +366,14 @@ proc stackJoin {lower upper {reach {}}} {
     }
     set x2 [expr {[dict get $upper x] + [dict get $upper size] - 2.0}]
     rect metal3 $x1 $strip $x2 [expr {[dict get $upper y] + 1.0}]
-    set x1 [expr {[dict get $lower x] + 4.0}]
-    set x2 [expr {[dict get $lower x] + [dict get $lower size] - 4.0}]
-    rect metal4 $x1 [expr {[dict get $lower top] - 1.0}] $x2 [expr {$strip + 1.4}]
-    rect via3 [expr {$x1 + 0.2}] [expr {$strip + 0.4}] [expr {$x2 - 0.2}] [expr {$strip + 1.2}]
+    set cx [dict get $lower cx]
+    rect metal4 [expr {$cx - 0.25}] [expr {[dict get $lower top] - 1.0}] [expr {$cx + 0.25}] [expr {$strip + 1.2}]
+    rect metal4 [expr {$cx - 1.5}] [expr {$strip + 0.2}] [expr {$cx + 1.5}] [expr {$strip + 1.2}]
+    foreach dx {-1.0 0.0 1.0} {
+        square via3 [expr {$cx + $dx}] [expr {$strip + 0.7}] 0.32
+    }
+    box [um [expr {$cx + 3.0}]] [um [expr {$strip + 0.2}]] [um [expr {$cx + 3.4}]] [um [expr {$strip + 0.6}]]
+    label $plate c metal3
     return $strip
 }
 
@@ -386,21 +413,22 @@ proc tie {name lane column plateStrip node} {
     pin $node $tapX $lower li [tieRow $node]
 }
 
-# Top plates onto a net: metal 5 from the net's track up to each plate.
-proc topPlates {net x caps} {
+# Top plates onto a net: metal 5 up from the net's track beside each unit's
+# centre line (the aux diode's drop sits on it in slot A) to a via 4 on the
+# strap's lower end, at the capm's edge. The metal 5 then crosses no plate
+# of its own unit.
+proc topPlates {net caps} {
     set y [trackY $net]
-    stack $x $y m2 m5
-    lappend ::pins [list $net $x $y [trackRow $net]]
-    set high 0
-    foreach cap $caps {
-        set high [expr {max($high, [dict get $cap cy])}]
-    }
-    rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] [expr {$high + 0.8}]
     foreach cap $caps {
         set cx [dict get $cap cx]
-        set cy [dict get $cap cy]
-        rect metal5 [expr {min($x, $cx) - 0.8}] [expr {$cy - 0.8}] [expr {max($x, $cx) + 0.8}] [expr {$cy + 0.8}]
-        square via4 $cx $cy 1.18
+        set riser [expr {$cx + $::riserShift}]
+        set pad [expr {[dict get $cap y] + 0.6}]
+        stack $riser $y m2 m5
+        lappend ::pins [list $net $riser $y [trackRow $net]]
+        rect metal5 [expr {$riser - 0.8}] $y [expr {$riser + 0.8}] [expr {$pad + 0.8}]
+        rect metal5 [expr {$cx - 0.8}] [expr {$pad - 0.8}] [expr {$riser + 0.8}] [expr {$pad + 0.8}]
+        square metal4 $cx $pad 1.6
+        square via4 $cx $pad 1.18
     }
 }
 
@@ -416,7 +444,7 @@ proc stageCaps {k} {
     if {$k <= 3} {
         set cu [mim XCU$k 30 [expr {$x + $slotA}] $::mimRow1]
         phaseStub $cu $pumpPhase
-        topPlates V$k [expr {$x + $::pumpStack}] [list $cu]
+        topPlates V$k [list $cu]
     } else {
         set a1 [mim XCU${k}A1 30 [expr {$x + $slotA}] $::mimRow1]
         set a2 [mim XCU${k}A2 30 [expr {$x + $slotB}] $::mimRow1]
@@ -424,23 +452,23 @@ proc stageCaps {k} {
         set b2 [mim XCU${k}B2 30 [expr {$x + $slotB}] $::mimRow2]
         phaseStub $a1 $pumpPhase
         phaseStub $a2 $pumpPhase
-        set strip [stackJoin $a1 $b1]
-        stackJoin $a2 $b2
+        set strip [stackJoin $a1 $b1 VM$k]
+        stackJoin $a2 $b2 VM$k
         rect metal3 [expr {$x + $slotA + 2.0}] $strip [expr {$x + $slotB + 28.0}] [expr {$::mimRow2 + 1.0}]
-        topPlates V$k [expr {$x + $::pumpStack}] [list $b1 $b2]
+        topPlates V$k [list $b1 $b2]
         tie XRU$k 0 $x $strip [dict get $::ties VM$k]
     }
 
     if {$k <= 2} {
         set ca [mim XCA$k $::auxSingle [expr {$x + $slotC}] $::mimRow1]
         phaseStub $ca $auxPhase
-        topPlates VAUX$k [expr {$x + $::auxStack}] [list $ca]
+        topPlates VAUX$k [list $ca]
     } elseif {$k <= 6} {
         set lower [mim XCA${k}A $::auxHalf [expr {$x + $slotC}] $::mimRow1]
         set upper [mim XCA${k}B $::auxHalf [expr {$x + $slotC}] $::mimRow2]
         phaseStub $lower $auxPhase
-        set strip [stackJoin $lower $upper [tapReach 1 $x]]
-        topPlates VAUX$k [expr {$x + $::auxStack}] [list $upper]
+        set strip [stackJoin $lower $upper VAM$k [tapReach 1 $x]]
+        topPlates VAUX$k [list $upper]
         tie XRT$k 1 $x $strip [dict get $::ties VAM$k]
     } else {
         tripleStack XCA$k $x $auxPhase VAUX$k XRT$k VAM$k
@@ -458,11 +486,11 @@ proc tripleStack {name x phase top tieName plate} {
     set second [mim ${name}B $::auxThird $slot $::mimRow2]
     set third  [mim ${name}C $::auxThird $slot $::mimRow3]
     phaseStub $first $phase
-    set strip [stackJoin $first $second [tapReach 1 $x]]
+    set strip [stackJoin $first $second ${plate}A [tapReach 1 $x]]
     tie ${tieName}A 1 $x $strip [dict get $::ties ${plate}A]
-    set strip [stackJoin $second $third [tapReach 2 $x]]
+    set strip [stackJoin $second $third ${plate}B [tapReach 2 $x]]
     tie ${tieName}B 2 $x $strip [dict get $::ties ${plate}B]
-    topPlates $top [expr {$x + $::auxStack}] [list $third]
+    topPlates $top [list $third]
 }
 
 # --------------------------------------------------------------------------
@@ -620,7 +648,15 @@ gds write bb_pump.gds
 # labels of each pocket from it.
 flatten bb_pump_flat
 load bb_pump_flat
-extract no all
+# Capacitance came out about 270 times too large after `extract no all`
+# with capacitance and coupling turned back on, so only resistance is off.
+extract no resistance
 extract all
+
+# The same extraction as a netlist with every coupling capacitance, for the
+# strap check across each MIM.
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice -o bb_pump_flat.spice
 puts "bb_pump: [llength $pins] pins, written to $out"
 quit -noprompt

@@ -66,7 +66,7 @@ proc pockets::nets {path} {
                 incr header
             }
             node {
-                if {![regexp {^node\s+"([^"]+)"(\s+-?\d+){4}\s+\S+} $line -> name]} {
+                if {![regexp {^node\s+"([^"]+)"\s+[-+.\deE]+\s+[-+.\deE]+(\s+-?\d+){2}\s+\S+} $line -> name]} {
                     error "pockets: $path:$number: unparsed node line"
                 }
                 if {![dict exists $parents $name]} {
