@@ -534,6 +534,10 @@ outputColumn
 # --------------------------------------------------------------------------
 
 set layoutLeft  2.0
+set ringGap     1.5
+set pocketClear 6.4
+set columnTap   70.0
+set columnTapTop 19.0
 # The boost stack in column 8 is the rightmost shape.
 set layoutRight [expr {[column 8] + [lindex $mimSlots 2] + $auxThird + 5.0}]
 
@@ -635,6 +639,61 @@ foreach {net x} [list VPUMP [expr {$layoutRight - 1.0}] VDD $layoutLeft VSS $lay
     label $net c metal2
     port make [incr index]
 }
+
+# --------------------------------------------------------------------------
+# substrate ring and taps
+# --------------------------------------------------------------------------
+
+# A p+ ring strapped to VSS in metal 1 closes around everything drawn. The
+# pockets sit 6.4 um above its outer edge, so the deep n-well spacings
+# (6.3 um to another deep n-well, 4.5 um to an n-well) hold inside the
+# cell whatever is placed beside it. Metal 2 ports and buses cross it.
+select top cell
+lassign [select bbox] drawnLeft drawnBottom drawnRight drawnTop
+set ringWidth   0.8
+set ringLeft    [expr {$drawnLeft - $ringGap - $ringWidth}]
+set ringRight   [expr {$drawnRight + $ringGap + $ringWidth}]
+set ringBottom  [expr {-$pocketClear}]
+set ringTop     [expr {$drawnTop + $ringGap + $ringWidth}]
+if {$ringBottom > $drawnBottom - $ringGap - $ringWidth} {
+    error "bb_pump.tcl: ring at $ringBottom runs into shapes down to $drawnBottom"
+}
+
+# Tap, contact, local interconnect and metal 1 of one straight piece,
+# centred on its line.
+proc tapBar {x1 y1 x2 y2} {
+    set layers {mvpsubdiff 0.4 mvpsc 0.17 locali 0.25 mcon 0.085 metal1 0.3}
+    set vertical [expr {($x2 - $x1) < ($y2 - $y1)}]
+    foreach {layer half} $layers {
+        if {$vertical} {
+            set xc [expr {($x1 + $x2) / 2.0}]
+            rect $layer [expr {$xc - $half}] [expr {$y1 + 0.4 - $half}] [expr {$xc + $half}] [expr {$y2 - 0.4 + $half}]
+        } else {
+            set yc [expr {($y1 + $y2) / 2.0}]
+            rect $layer [expr {$x1 + 0.4 - $half}] [expr {$yc - $half}] [expr {$x2 - 0.4 + $half}] [expr {$yc + $half}]
+        }
+    }
+}
+
+puts "bb_pump: substrate ring [um $ringLeft] [um $ringBottom] [um $ringRight] [um $ringTop]"
+tapBar $ringLeft $ringBottom $ringRight [expr {$ringBottom + $ringWidth}]
+tapBar $ringLeft [expr {$ringTop - $ringWidth}] $ringRight $ringTop
+tapBar $ringLeft $ringBottom [expr {$ringLeft + $ringWidth}] $ringTop
+tapBar [expr {$ringRight - $ringWidth}] $ringBottom $ringRight $ringTop
+
+# Taps between the columns, from the ring up to below the channel, in the
+# gap between the clamp wells and the next pocket. Their metal 1 stays
+# under the device rows, away from the pump-node tracks.
+for {set k 1} {$k <= 8} {incr k} {
+    set x [expr {[column $k] + $columnTap}]
+    tapBar [expr {$x - $ringWidth / 2.0}] $ringBottom [expr {$x + $ringWidth / 2.0}] $columnTapTop
+}
+
+# VSS track out to the ring's left side
+set y [trackY VSS]
+set x [expr {$ringLeft + $ringWidth / 2.0}]
+rect metal2 [expr {$x - 0.3}] [expr {$y - $trackWidth / 2.0}] [expr {$layoutLeft + 0.5}] [expr {$y + $trackWidth / 2.0}]
+stack $x $y m1 m2
 
 # --------------------------------------------------------------------------
 # output
