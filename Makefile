@@ -44,10 +44,12 @@ stress: build/stress/reg9_save.inc build/stress/reg9_stress.ctl \
 # --------------------------------------------------------------------------
 
 # The pump core is redrawn on every call (about two seconds), then each
-# pocket's ring is checked against its p-well in the flat extraction.
+# pocket's ring is checked against its p-well in the flat extraction, and
+# the capacitance extracted across each MIM's plates against the MIM.
 layout:
 	$(MAGIC) layout/bb_pump.tcl </dev/null
 	tclsh scripts/pockets.tcl cells/bb_pump.pockets build/layout/bb_pump_flat.ext
+	tclsh scripts/mimstrap.tcl build/layout/bb_pump_flat.spice 0.5
 
 # The committed picture, remade from the layout.
 layout-png: layout

@@ -43,6 +43,11 @@ test pockets-label-1 {a pocket with no labels in the extraction} -body {
     failuresOf $list $cases/pockets_matched.ext
 } -result {{pocket9: label pocket9_ring and pocket9_well missing in the extraction}}
 
+test pockets-cap-1 {node lines that carry capacitance in floating point} -body {
+    set text "tech sky130A\nnode \"V1\" 0 3.89181e+06 400 12300 m2 0 0\nnode \"pocket2_ring\" 0 697.5 10 20 li 0 0\nequiv \"V1\" \"pocket2_ring\""
+    pockets::names [pockets::nets [makeFile $text capacitance.ext]] V1
+} -result {V1 pocket2_ring}
+
 # --------------------------------------------------------------------------
 # inputs that must fail
 # --------------------------------------------------------------------------
