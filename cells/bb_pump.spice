@@ -48,11 +48,16 @@ XMC1B  VC1B  VC1B  VC1A  VC1B  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 XMC1C  V2    V2    VC1B  V2    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 
-* pump cap 1.82 pF, aux cap 0.50 pF (C_u/3.6), single MIMs below 4 V
+* pump cap 2.82 pF in two units, aux cap 0.50 pF, single MIMs below 4 V.
+* The 1.0 pF unit XCU1X (and XCU2X in stage 2) sits in the column's free
+* slot. Once the drawn top plates stopped adding metal 4 overlap across
+* every MIM, the open-loop output at ss, -40 C and low capacitance fell
+* to 9.13 V, and the two units bring it back above 9.32 V.
 * Every aux cap is this large because at C_u/6 the drawn core's wiring left
 * the switches of stages 6 and 7 only 0.63 V and 0.34 V of gate drive at
 * ss_cold and start-up slowed.
 XCU1   V1    CLK   sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU1X  V1    CLK   sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
 XCA1   VAUX1 CLKEB sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62
 
 * --------------------------------------------------------------------------
@@ -78,10 +83,12 @@ XMC2C  V3    V3    VC2B  V3    sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 +      ad=0.5 as=0.5 pd=3 ps=3
 
 XCU2   V2    CLKB  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCU2X  V2    CLKB  sky130_fd_pr__cap_mim_m3_1 W=22.17 L=22.17
 XCA2   VAUX2 CLKE  sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62
 
 * --------------------------------------------------------------------------
-* stage 3, sized as stage 1
+* stage 3, sized as stage 1 but with one pump-cap unit, since the extra
+* units of stages 1 and 2 already restore the open-loop output
 * --------------------------------------------------------------------------
 
 XMCTS3 V3    VG3   V2    V2    sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5

@@ -444,7 +444,13 @@ proc stageCaps {k} {
     if {$k <= 3} {
         set cu [mim XCU$k 30 [expr {$x + $slotA}] $::mimRow1]
         phaseStub $cu $pumpPhase
-        topPlates V$k [list $cu]
+        set caps [list $cu]
+        if {$k <= 2} {
+            set extra [mim XCU${k}X $::auxHalf [expr {$x + $slotB}] $::mimRow1]
+            phaseStub $extra $pumpPhase
+            lappend caps $extra
+        }
+        topPlates V$k $caps
     } else {
         set a1 [mim XCU${k}A1 30 [expr {$x + $slotA}] $::mimRow1]
         set a2 [mim XCU${k}A2 30 [expr {$x + $slotB}] $::mimRow1]
