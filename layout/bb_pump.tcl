@@ -58,6 +58,8 @@ set tieLanes    {52.0 55.0 58.0}
 set tieLength   67.335
 set tieTaps     {33.4 69.1 68.0}
 set tieLink     46.0
+set guardSide   1.155
+set guardTap    20.0
 set phases      {CLK CLKB CLKE CLKEB}
 
 proc column {k} {
@@ -390,7 +392,7 @@ proc tie {name lane column plateStrip node} {
     set tapX [expr {$column + [lindex $::tieTaps $lane]}]
     set laneY [lindex $::tieLanes $lane]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name w 0.35 l $::tieLength nx 2 snake 1
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name w 0.35 l $::tieLength nx 2 snake 1 viagl 100 viagr 100
     select cell $name
     rotate 270
     lassign [instance list abutment $name] x1 y1 x2 y2
@@ -411,6 +413,9 @@ proc tie {name lane column plateStrip node} {
     rect metal4 [expr {$tapX - 0.25}] $upper [expr {$tapX + 0.25}] [expr {$plateStrip + 1.4}]
     square via3 $tapX [expr {$plateStrip + 0.8}] 0.32
     pin $node $tapX $lower li [tieRow $node]
+
+    # guard ring onto VSS from its lower side, through the VSS track
+    pin VSS [expr {$tapX - $::guardTap}] [expr {$laneY - $::guardSide}] m1
 }
 
 # Top plates onto a net: metal 5 up from the net's track beside each unit's
