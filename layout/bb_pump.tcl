@@ -40,12 +40,17 @@ set mimRow1     70.0
 set mimRow2     105.0
 set mimRow3     137.5
 set mimSlots    {0.0 35.0 70.0}
-set pumpStack   50.0
-set auxStack    80.0
 set auxSingle   15.62
 set auxHalf     22.17
 set auxThird    27.2
 set capmGap     2.0
+
+# Metal 4 over a capm extracts as plate to plate capacitance (the MIM has a
+# plane of its own in Magic), so each top plate is contacted by one column
+# of via 3 down its centre. The generator widens 1% to its 0.32 um minimum.
+set strapCover  1
+set strapEnd    2.2
+set riserShift  1.0
 set tieLanes    {52.0 55.0 58.0}
 
 # Two legs of 67.335 um extract as one resistor of L = 136.175 um, against
@@ -53,6 +58,8 @@ set tieLanes    {52.0 55.0 58.0}
 set tieLength   67.335
 set tieTaps     {33.4 69.1 68.0}
 set tieLink     46.0
+set guardSide   1.155
+set guardTap    20.0
 set phases      {CLK CLKB CLKE CLKEB}
 
 proc column {k} {
@@ -193,10 +200,28 @@ proc diodeBody {device net} {
 
 proc mim {name size x y} {
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
-    return [dict create size $size x $x y $y \
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size ccov $::strapCover
+    set cap [dict create size $size x $x y $y \
         cx [expr {$x + 0.2 + $size / 2.0}] cy [expr {$y + 0.2 + $size / 2.0}] \
         top [expr {$y + 0.2 + $size}]]
+    trimStrap $name $cap
+    return $cap
+}
+
+# The generated strap runs the capm's full length, and its edges alone put
+# 141 aF/um across the plates. Only its ends are kept, where the via 4
+# below or the stack join above meets it. Every unit of one size shares
+# the generated cell, so the cut is made in that cell.
+proc trimStrap {name cap} {
+    set cx [dict get $cap cx]
+    set low [expr {[dict get $cap y] + 0.2 + $::strapEnd}]
+    set high [expr {[dict get $cap top] - $::strapEnd}]
+    select cell $name
+    edit
+    box values [um [expr {$cx - 0.5}]] [um $low] [um [expr {$cx + 0.5}]] [um $high]
+    erase metal4
+    select top cell
+    edit
 }
 
 # --------------------------------------------------------------------------
@@ -323,7 +348,7 @@ proc clamp {k x from a b to} {
 # Bottom plate onto its phase: a metal 3 stub down across all four buses,
 # with vias onto its own, so that every phase sees the same crossings.
 proc phaseStub {cap phase} {
-    set x1 [expr {[dict get $cap x] + 6.0}]
+    set x1 [expr {[dict get $cap x] + 2.0}]
     set x2 [expr {$x1 + 4.0}]
     set y1 [expr {$::busBase - $::busWidth / 2.0}]
     rect metal3 $x1 $y1 $x2 [expr {[dict get $cap y] + 1.0}]
@@ -333,9 +358,9 @@ proc phaseStub {cap phase} {
 }
 
 # Lower unit's top plate onto the upper unit's bottom plate: the upper
-# plate reaches down to 2 um above the lower capm, where metal 4 from the
-# lower top plate meets it through via 3.
-proc stackJoin {lower upper {reach {}}} {
+# plate reaches down to 2 um above the lower capm, where the lower unit's
+# strap runs on in metal 4 and meets it through a column of via 3.
+proc stackJoin {lower upper plate {reach {}}} {
     set strip [expr {[dict get $lower top] + $::capmGap}]
     set x1 [expr {[dict get $upper x] + 2.0}]
     if {$reach ne ""} {
@@ -343,10 +368,14 @@ proc stackJoin {lower upper {reach {}}} {
     }
     set x2 [expr {[dict get $upper x] + [dict get $upper size] - 2.0}]
     rect metal3 $x1 $strip $x2 [expr {[dict get $upper y] + 1.0}]
-    set x1 [expr {[dict get $lower x] + 4.0}]
-    set x2 [expr {[dict get $lower x] + [dict get $lower size] - 4.0}]
-    rect metal4 $x1 [expr {[dict get $lower top] - 1.0}] $x2 [expr {$strip + 1.4}]
-    rect via3 [expr {$x1 + 0.2}] [expr {$strip + 0.4}] [expr {$x2 - 0.2}] [expr {$strip + 1.2}]
+    set cx [dict get $lower cx]
+    rect metal4 [expr {$cx - 0.25}] [expr {[dict get $lower top] - 1.0}] [expr {$cx + 0.25}] [expr {$strip + 1.2}]
+    rect metal4 [expr {$cx - 1.5}] [expr {$strip + 0.2}] [expr {$cx + 1.5}] [expr {$strip + 1.2}]
+    foreach dx {-1.0 0.0 1.0} {
+        square via3 [expr {$cx + $dx}] [expr {$strip + 0.7}] 0.32
+    }
+    box [um [expr {$cx + 3.0}]] [um [expr {$strip + 0.2}]] [um [expr {$cx + 3.4}]] [um [expr {$strip + 0.6}]]
+    label $plate c metal3
     return $strip
 }
 
@@ -363,7 +392,7 @@ proc tie {name lane column plateStrip node} {
     set tapX [expr {$column + [lindex $::tieTaps $lane]}]
     set laneY [lindex $::tieLanes $lane]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name w 0.35 l $::tieLength nx 2 snake 1
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name w 0.35 l $::tieLength nx 2 snake 1 viagl 100 viagr 100
     select cell $name
     rotate 270
     lassign [instance list abutment $name] x1 y1 x2 y2
@@ -384,23 +413,27 @@ proc tie {name lane column plateStrip node} {
     rect metal4 [expr {$tapX - 0.25}] $upper [expr {$tapX + 0.25}] [expr {$plateStrip + 1.4}]
     square via3 $tapX [expr {$plateStrip + 0.8}] 0.32
     pin $node $tapX $lower li [tieRow $node]
+
+    # guard ring onto VSS from its lower side, through the VSS track
+    pin VSS [expr {$tapX - $::guardTap}] [expr {$laneY - $::guardSide}] m1
 }
 
-# Top plates onto a net: metal 5 from the net's track up to each plate.
-proc topPlates {net x caps} {
+# Top plates onto a net: metal 5 up from the net's track beside each unit's
+# centre line (the aux diode's drop sits on it in slot A) to a via 4 on the
+# strap's lower end, at the capm's edge. The metal 5 then crosses no plate
+# of its own unit.
+proc topPlates {net caps} {
     set y [trackY $net]
-    stack $x $y m2 m5
-    lappend ::pins [list $net $x $y [trackRow $net]]
-    set high 0
-    foreach cap $caps {
-        set high [expr {max($high, [dict get $cap cy])}]
-    }
-    rect metal5 [expr {$x - 0.8}] $y [expr {$x + 0.8}] [expr {$high + 0.8}]
     foreach cap $caps {
         set cx [dict get $cap cx]
-        set cy [dict get $cap cy]
-        rect metal5 [expr {min($x, $cx) - 0.8}] [expr {$cy - 0.8}] [expr {max($x, $cx) + 0.8}] [expr {$cy + 0.8}]
-        square via4 $cx $cy 1.18
+        set riser [expr {$cx + $::riserShift}]
+        set pad [expr {[dict get $cap y] + 0.6}]
+        stack $riser $y m2 m5
+        lappend ::pins [list $net $riser $y [trackRow $net]]
+        rect metal5 [expr {$riser - 0.8}] $y [expr {$riser + 0.8}] [expr {$pad + 0.8}]
+        rect metal5 [expr {$cx - 0.8}] [expr {$pad - 0.8}] [expr {$riser + 0.8}] [expr {$pad + 0.8}]
+        square metal4 $cx $pad 1.6
+        square via4 $cx $pad 1.18
     }
 }
 
@@ -416,7 +449,13 @@ proc stageCaps {k} {
     if {$k <= 3} {
         set cu [mim XCU$k 30 [expr {$x + $slotA}] $::mimRow1]
         phaseStub $cu $pumpPhase
-        topPlates V$k [expr {$x + $::pumpStack}] [list $cu]
+        set caps [list $cu]
+        if {$k <= 2} {
+            set extra [mim XCU${k}X $::auxHalf [expr {$x + $slotB}] $::mimRow1]
+            phaseStub $extra $pumpPhase
+            lappend caps $extra
+        }
+        topPlates V$k $caps
     } else {
         set a1 [mim XCU${k}A1 30 [expr {$x + $slotA}] $::mimRow1]
         set a2 [mim XCU${k}A2 30 [expr {$x + $slotB}] $::mimRow1]
@@ -424,23 +463,23 @@ proc stageCaps {k} {
         set b2 [mim XCU${k}B2 30 [expr {$x + $slotB}] $::mimRow2]
         phaseStub $a1 $pumpPhase
         phaseStub $a2 $pumpPhase
-        set strip [stackJoin $a1 $b1]
-        stackJoin $a2 $b2
+        set strip [stackJoin $a1 $b1 VM$k]
+        stackJoin $a2 $b2 VM$k
         rect metal3 [expr {$x + $slotA + 2.0}] $strip [expr {$x + $slotB + 28.0}] [expr {$::mimRow2 + 1.0}]
-        topPlates V$k [expr {$x + $::pumpStack}] [list $b1 $b2]
+        topPlates V$k [list $b1 $b2]
         tie XRU$k 0 $x $strip [dict get $::ties VM$k]
     }
 
     if {$k <= 2} {
         set ca [mim XCA$k $::auxSingle [expr {$x + $slotC}] $::mimRow1]
         phaseStub $ca $auxPhase
-        topPlates VAUX$k [expr {$x + $::auxStack}] [list $ca]
+        topPlates VAUX$k [list $ca]
     } elseif {$k <= 6} {
         set lower [mim XCA${k}A $::auxHalf [expr {$x + $slotC}] $::mimRow1]
         set upper [mim XCA${k}B $::auxHalf [expr {$x + $slotC}] $::mimRow2]
         phaseStub $lower $auxPhase
-        set strip [stackJoin $lower $upper [tapReach 1 $x]]
-        topPlates VAUX$k [expr {$x + $::auxStack}] [list $upper]
+        set strip [stackJoin $lower $upper VAM$k [tapReach 1 $x]]
+        topPlates VAUX$k [list $upper]
         tie XRT$k 1 $x $strip [dict get $::ties VAM$k]
     } else {
         tripleStack XCA$k $x $auxPhase VAUX$k XRT$k VAM$k
@@ -458,11 +497,11 @@ proc tripleStack {name x phase top tieName plate} {
     set second [mim ${name}B $::auxThird $slot $::mimRow2]
     set third  [mim ${name}C $::auxThird $slot $::mimRow3]
     phaseStub $first $phase
-    set strip [stackJoin $first $second [tapReach 1 $x]]
+    set strip [stackJoin $first $second ${plate}A [tapReach 1 $x]]
     tie ${tieName}A 1 $x $strip [dict get $::ties ${plate}A]
-    set strip [stackJoin $second $third [tapReach 2 $x]]
+    set strip [stackJoin $second $third ${plate}B [tapReach 2 $x]]
     tie ${tieName}B 2 $x $strip [dict get $::ties ${plate}B]
-    topPlates $top [expr {$x + $::auxStack}] [list $third]
+    topPlates $top [list $third]
 }
 
 # --------------------------------------------------------------------------
@@ -506,6 +545,10 @@ outputColumn
 # --------------------------------------------------------------------------
 
 set layoutLeft  2.0
+set ringGap     1.5
+set pocketClear 6.4
+set columnTap   70.0
+set columnTapTop 19.0
 # The boost stack in column 8 is the rightmost shape.
 set layoutRight [expr {[column 8] + [lindex $mimSlots 2] + $auxThird + 5.0}]
 
@@ -609,6 +652,61 @@ foreach {net x} [list VPUMP [expr {$layoutRight - 1.0}] VDD $layoutLeft VSS $lay
 }
 
 # --------------------------------------------------------------------------
+# substrate ring and taps
+# --------------------------------------------------------------------------
+
+# A p+ ring strapped to VSS in metal 1 closes around everything drawn. The
+# pockets sit 6.4 um above its outer edge, so the deep n-well spacings
+# (6.3 um to another deep n-well, 4.5 um to an n-well) hold inside the
+# cell whatever is placed beside it. Metal 2 ports and buses cross it.
+select top cell
+lassign [select bbox] drawnLeft drawnBottom drawnRight drawnTop
+set ringWidth   0.8
+set ringLeft    [expr {$drawnLeft - $ringGap - $ringWidth}]
+set ringRight   [expr {$drawnRight + $ringGap + $ringWidth}]
+set ringBottom  [expr {-$pocketClear}]
+set ringTop     [expr {$drawnTop + $ringGap + $ringWidth}]
+if {$ringBottom > $drawnBottom - $ringGap - $ringWidth} {
+    error "bb_pump.tcl: ring at $ringBottom runs into shapes down to $drawnBottom"
+}
+
+# Tap, contact, local interconnect and metal 1 of one straight piece,
+# centred on its line.
+proc tapBar {x1 y1 x2 y2} {
+    set layers {mvpsubdiff 0.4 mvpsc 0.17 locali 0.25 mcon 0.085 metal1 0.3}
+    set vertical [expr {($x2 - $x1) < ($y2 - $y1)}]
+    foreach {layer half} $layers {
+        if {$vertical} {
+            set xc [expr {($x1 + $x2) / 2.0}]
+            rect $layer [expr {$xc - $half}] [expr {$y1 + 0.4 - $half}] [expr {$xc + $half}] [expr {$y2 - 0.4 + $half}]
+        } else {
+            set yc [expr {($y1 + $y2) / 2.0}]
+            rect $layer [expr {$x1 + 0.4 - $half}] [expr {$yc - $half}] [expr {$x2 - 0.4 + $half}] [expr {$yc + $half}]
+        }
+    }
+}
+
+puts "bb_pump: substrate ring [um $ringLeft] [um $ringBottom] [um $ringRight] [um $ringTop]"
+tapBar $ringLeft $ringBottom $ringRight [expr {$ringBottom + $ringWidth}]
+tapBar $ringLeft [expr {$ringTop - $ringWidth}] $ringRight $ringTop
+tapBar $ringLeft $ringBottom [expr {$ringLeft + $ringWidth}] $ringTop
+tapBar [expr {$ringRight - $ringWidth}] $ringBottom $ringRight $ringTop
+
+# Taps between the columns, from the ring up to below the channel, in the
+# gap between the clamp wells and the next pocket. Their metal 1 stays
+# under the device rows, away from the pump-node tracks.
+for {set k 1} {$k <= 8} {incr k} {
+    set x [expr {[column $k] + $columnTap}]
+    tapBar [expr {$x - $ringWidth / 2.0}] $ringBottom [expr {$x + $ringWidth / 2.0}] $columnTapTop
+}
+
+# VSS track out to the ring's left side
+set y [trackY VSS]
+set x [expr {$ringLeft + $ringWidth / 2.0}]
+rect metal2 [expr {$x - 0.3}] [expr {$y - $trackWidth / 2.0}] [expr {$layoutLeft + 0.5}] [expr {$y + $trackWidth / 2.0}]
+stack $x $y m1 m2
+
+# --------------------------------------------------------------------------
 # output
 # --------------------------------------------------------------------------
 
@@ -620,7 +718,15 @@ gds write bb_pump.gds
 # labels of each pocket from it.
 flatten bb_pump_flat
 load bb_pump_flat
-extract no all
+# Capacitance came out about 270 times too large after `extract no all`
+# with capacitance and coupling turned back on, so only resistance is off.
+extract no resistance
 extract all
+
+# The same extraction as a netlist with every coupling capacitance, for the
+# strap check across each MIM.
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice -o bb_pump_flat.spice
 puts "bb_pump: [llength $pins] pins, written to $out"
 quit -noprompt
