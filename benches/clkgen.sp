@@ -48,7 +48,7 @@ RGCLK  gclk_src gclk 500
 * DUT
 * --------------------------------------------------------------------------
 XBIAS  ibias nbias pbias nbiash vdd_bias 0 bb_bias
-XCLK   gclk nbias clk clkb clke clkeb vdd_clk 0 bb_clkgen
+XCLK   gclk nbiash clk clkb clke clkeb vdd_clk 0 bb_clkgen
 
 * --------------------------------------------------------------------------
 * load
@@ -62,7 +62,7 @@ CCLKEB clkeb 0 1.5p
 * --------------------------------------------------------------------------
 * control
 * --------------------------------------------------------------------------
-.save v(gclk) v(clk) v(clkb) v(clke) v(clkeb) v(vdd_clk) v(nbias) v(pbias)
+.save v(gclk) v(clk) v(clkb) v(clke) v(clkeb) v(vdd_clk) v(nbias) v(pbias) v(nbiash)
 +     i(VSUPC)
 
 .control
@@ -74,7 +74,8 @@ let op_clk_v   = v(clk)
 let op_clkb_v  = v(clkb)
 let op_nbias_v = v(nbias)
 let op_pbias_v = v(pbias)
-print op_clk_v op_clkb_v op_nbias_v op_pbias_v
+let op_nbiash_v = v(nbiash)
+print op_clk_v op_clkb_v op_nbias_v op_pbias_v op_nbiash_v
 let supply = v(vdd_clk)
 let mid    = supply/2
 let low    = supply*0.1
@@ -142,13 +143,13 @@ let idd_load_ua     = 5e6*(9p*clk_top + 7p*clkb_top + 1.5p*clke_top + 1.5p*clkeb
 let idd_overhead_ua = idd_run_ua - idd_load_ua
 print idd_run_ua idd_load_ua idd_overhead_ua idd_gated_ua
 
-* NBIAS disturbance from the starved stages, shared with bb_comp
-meas tran nbias_quiet find v(nbias) at=0.9u
-meas tran nbias_low   min  v(nbias) from=1.4u to=3.0u
-meas tran nbias_high  max  v(nbias) from=1.4u to=3.0u
-let nbias_dip_mv  = (nbias_quiet - nbias_low)*1e3
-let nbias_peak_mv = (nbias_high - nbias_quiet)*1e3
-print nbias_dip_mv nbias_peak_mv
+* NBIASH disturbance from the starved stages
+meas tran nbiash_quiet find v(nbiash) at=0.9u
+meas tran nbiash_low   min  v(nbiash) from=1.4u to=3.0u
+meas tran nbiash_high  max  v(nbiash) from=1.4u to=3.0u
+let nbiash_dip_mv  = (nbiash_quiet - nbiash_low)*1e3
+let nbiash_peak_mv = (nbiash_high - nbiash_quiet)*1e3
+print nbiash_dip_mv nbiash_peak_mv
 
 * rest state with GCLK low
 meas tran rest_clk   find v(clk)   at=4.9u

@@ -53,7 +53,7 @@ IBIAS    VDD IBIAS_PIN {ibias}
 VGCLK    GCLK_SOURCE 0 PULSE(0 {vdd} 1.5u 1n 1n 99n {period} 8)
 RGCLK    GCLK_SOURCE GCLK 500
 XBIAS    IBIAS_PIN NBIAS PBIAS NBIASH VDD 0 bb_bias
-XCLK     GCLK NBIAS REF_CLK REF_CLKB REF_CLKE REF_CLKEB VDD 0 bb_clkgen
+XCLK     GCLK NBIASH REF_CLK REF_CLKB REF_CLKE REF_CLKEB VDD 0 bb_clkgen
 CREF1    REF_CLK   0 9p
 CREF2    REF_CLKB  0 7p
 CREF3    REF_CLKE  0 1.5p

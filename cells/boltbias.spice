@@ -17,7 +17,7 @@ XICG   CLK EN PUMP GCLK VDD VSS               bb_icg
 * four-phase clock and pump
 * --------------------------------------------------------------------------
 
-XCLK   GCLK NBIAS PHI PHIB PHIE PHIEB VDD VSS        bb_clkgen
+XCLK   GCLK NBIASH PHI PHIB PHIE PHIEB VDD VSS       bb_clkgen
 XPUMP  PHI PHIB PHIE PHIEB VOUT VDD VSS       bb_pump
 
 * VMID is the middle plate of the output stack. The divider's mid tap

@@ -33,9 +33,9 @@ RPUMP  pump_s pump  1k
 * DUT
 * --------------------------------------------------------------------------
 
-XBIAS  ibias nbias pbias vdd 0 bb_bias
+XBIAS  ibias nbias pbias nbiash vdd 0 bb_bias
 XICG   clk en pump gclk vdd 0 bb_icg
-XCLK   gclk nbias phi phib phie phieb vdd 0 bb_clkgen
+XCLK   gclk nbiash phi phib phie phieb vdd 0 bb_clkgen
 
 * --------------------------------------------------------------------------
 * load

@@ -43,7 +43,7 @@ ROUT   vout_src  vout  10
 * DUT and load
 * --------------------------------------------------------------------------
 
-XBIAS  ibias nbias pbias vdd 0 bb_bias
+XBIAS  ibias nbias pbias nbiash vdd 0 bb_bias
 XDIV   vout vmid range vfb vdd 0 bb_div
 XCOMP  vfb vref nbias pbias pump vdd 0 bb_comp
 XCOUT  vout vmid 0 bb_cout

@@ -44,8 +44,8 @@ RHOLD  vpump   hold   10
 * DUT
 * --------------------------------------------------------------------------
 
-XBIAS  ibias nbias pbias vdd 0 bb_bias
-XCLK   gclk nbias phi phib phie phieb vdd 0 bb_clkgen
+XBIAS  ibias nbias pbias nbiash vdd 0 bb_bias
+XCLK   gclk nbiash phi phib phie phieb vdd 0 bb_clkgen
 XPUMP  phi phib phie phieb vpump vdd 0 bb_pump
 
 * phase wiring along the pump row, as in the top cell
