@@ -26,11 +26,11 @@ XMN2   NBIAS NBIAS VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=4
 
 * thick-oxide NMOS line
 * The starved stages of bb_clkgen are g5v0d10v5 NMOS (Vtn about 0.97 V at
-* ss_cold), which the 0.7 V of NBIAS leaves off. A g5v0d10v5 diode of
-* their own length takes a 1:1 copy of IBIAS and gives about 1.0 to 1.1 V.
+* ss_cold), which the 0.7 V of NBIAS leaves off. A g5v0d10v5 diode takes
+* a 1:1 copy of IBIAS and gives about 0.9 V at tt and 1.0 to 1.1 V at ss_cold.
 XMP3   NBIASH PBIAS VDD   VDD sky130_fd_pr__pfet_01v8 W=4 L=4
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNH   NBIASH NBIASH VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 $ as the starving devices
+XMNH   NBIASH NBIASH VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 $ the starving devices have ten times its W/L
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
