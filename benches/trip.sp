@@ -68,14 +68,20 @@ CPUMP  pump 0 5f
 * control
 * --------------------------------------------------------------------------
 
+* In the deck, not the control block, because reset drops the control
+* block's saves. XMH is bb_comp's hysteresis source.
+.save v(vout) v(vfb) v(vmid) v(pump) v(vdd) i(VOUT)
+.save @m.xcomp.xmh.msky130_fd_pr__pfet_01v8[id]
+
 .control
 set num_threads=1
-save v(vout) v(vfb) v(vmid) v(pump) v(vdd) i(VOUT)
 
 * Vectors made before the first analysis sit in the constant plot and so
 * survive the reset between the ranges.
 let up_found = vector(2)
 let down_found = vector(2)
+let hyst_found = vector(2)
+let ihyst_found = vector(2)
 let idiv_found = 0
 let ratio = vector(2)
 let ratio[0] = 0.1
@@ -122,6 +128,21 @@ foreach name 9 6
     echo "error: a threshold of the $name V range is missing"
     quit 1
   end
+
+  * hysteresis at the comparator's input, and its source current on the
+  * flat before the ramp
+  let vfb_up = -1
+  let vfb_down = -1
+  let ihyst = 0
+  meas tran vfb_up find v(vfb) when v(pump)=$&half fall=1
+  meas tran vfb_down find v(vfb) when v(pump)=$&half rise=1
+  meas tran ihyst find @m.xcomp.xmh.msky130_fd_pr__pfet_01v8[id] at=1.5u
+  if vfb_up < 0 | vfb_down < 0 | abs(ihyst) < 1n
+    echo "error: the hysteresis of the $name V range is missing"
+    quit 1
+  end
+  let hyst_found[k] = (vfb_up - vfb_down)*1e3
+  let ihyst_found[k] = abs(ihyst)*1e9
   let up_found[k] = vup
   if k = 0
     let idiv_found = -i(VOUT)[0]*9.27/v(vout)[0]
@@ -150,6 +171,14 @@ echo "vup6_v = $&vup6"
 echo "vdown6_v = $&vdown6"
 echo "hyst6_mv = $&hyst6"
 echo "vset6_v = $&vset6"
+
+* comparator hysteresis at VFB on each range, and the steered current
+let hyst_vfb9 = hyst_found[0]
+let hyst_vfb6 = hyst_found[1]
+let ihyst9 = ihyst_found[0]
+echo "hyst_vfb9_mv = $&hyst_vfb9"
+echo "hyst_vfb6_mv = $&hyst_vfb6"
+echo "ihyst_na = $&ihyst9"
 .endc
 
 .end

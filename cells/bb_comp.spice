@@ -27,7 +27,7 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * hysteresis
-* About 42 nA is steered by the decision into the side that
+* About 40 nA is steered by the decision into the side that
 * holds it, which moves each trip by I/gm of the pair (near 1.7 mV at tt).
 * Feedback from the output keeps the first stage's swing small, so a
 * decision is not held up by a latched node that must leave the rail first.
@@ -60,47 +60,74 @@ XMHQ   PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ PMOS di
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMH    HYST    PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ the source, 1:1, no inner node
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMSA   LOADA   PUMP    HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMSB   LOADB   PUMPB   HYST    VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* hysteresis switches
+* g5v0d10v5 PMOS, since PUMP and PUMPB swing rail to rail. HYST rises to
+* the on switch's VSG at 40 nA with the gate at ground (about 1.0 V at
+* ss_cold), and the n-well on HYST leaves no body effect. As NMOS from a
+* HYST near 0.45 V they would keep only about 1.16 V of gate drive against
+* 0.97 V plus body effect at ss_cold, and the hysteresis could vanish.
+XMSA   LOADA   PUMPB   HYST    HYST sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB   LOADB   PUMP    HYST    HYST sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * second stage, 1:1 copies of the load currents
 * Its devices add to the offset as much as the pair does, since the first
-* stage has a gain near 1.5, hence the matched areas.
-XM7    MIRROR  LOADA   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
+* stage has a gain near 1.5, hence the matched areas. STAGE2 swings rail to
+* rail, so XM8 and XM10 reach it through g5v0d10v5 cascodes and their own
+* drains stay inside the rails. XMC7 gives XM7 the drain voltage of XM8.
+* The PMOS cascodes sit on PBIAS rather than VSS, which holds HIGH2 0.14 V
+* (ss_cold) to 0.31 V (ff_hot) under VDD: HIGH2 then barely follows STAGE2
+* down, and the delay to PUMP falling drops by a quarter. Their n-wells are
+* on their sources to keep the body effect off that headroom.
+XM7    HIGH1   LOADA   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
-XM8    STAGE2  LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
+XMC7   MIRROR  PBIAS   HIGH1   HIGH1 sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+XM8    HIGH2   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMC8   STAGE2  PBIAS   HIGH2   HIGH2 sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
 XM9    MIRROR  MIRROR  VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=4
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM10   STAGE2  MIRROR  VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=4
+XM10   LOW2    MIRROR  VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=4
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMC10  STAGE2  VDD     LOW2    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
++      ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 
 * starved inverter
 * STAGE2 rests a few hundred mV inside the rails while VFB is in the
 * hysteresis band, so this inverter is starved (0.5 uA up, 0.25 uA down) to
 * bound its current there. The weak pull-down puts its threshold high, so
-* PUMP falls early on a rising VFB.
+* PUMP falls early on a rising VFB. The switches are g5v0d10v5 and are
+* also the cascodes of the 1.8 V sources, whose drains stay a threshold
+* from the far rail. At ss_cold the two thresholds add up to more than VDD,
+* so neither side holds PUMPB while STAGE2 crosses the middle.
 XM11   STARVEP PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=2    L=4
 +      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM12   PUMPB   STAGE2  STARVEP VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15
-+      ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM13   PUMPB   STAGE2  STARVEN VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XM12   PUMPB   STAGE2  STARVEP VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 $ minimum, STAGE2's load sets the delay
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XM13   PUMPB   STAGE2  STARVEN VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XM14   STARVEN NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=4
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * output inverter
-XM15   PUMP    PUMPB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.15
+XM15   PUMP    PUMPB   VDD     VDD  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM16   PUMP    PUMPB   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
-+      ad=0.145  as=0.145  pd=1.58   ps=1.58
+XM16   PUMP    PUMPB   VSS     VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * wire load estimates
+* HIGH1, HIGH2 and HYST also carry the n-well of their g5v0d10v5 PMOS,
+* which the schematic's devices leave out.
 CW_LOADA  LOADA  VSS 5f
 CW_LOADB  LOADB  VSS 5f
 CW_STAGE2 STAGE2 VSS 2f
 CW_PUMPB  PUMPB  VSS 2f
+CW_HIGH1  HIGH1  VSS 1.5f
+CW_HIGH2  HIGH2  VSS 1.5f
+CW_HYST   HYST   VSS 2f
 
 .ends bb_comp
