@@ -143,6 +143,7 @@ foreach name 9 6
   end
   let hyst_found[k] = (vfb_up - vfb_down)*1e3
   let ihyst_found[k] = abs(ihyst)*1e9
+
   let up_found[k] = vup
   if k = 0
     let idiv_found = -i(VOUT)[0]*9.27/v(vout)[0]
