@@ -96,6 +96,14 @@ XM10   LOW2    MIRROR  VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=4
 XMC10  STAGE2  VDD     LOW2    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
 +      ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 
+* LOW2 clamp
+* At power-up STAGE2 sits at VDD and XMC10 is off while XM10 turns on, so
+* the channel charge that XM10 draws from its drain lifts LOW2 past VDD
+* (2.20 V at ff_cold, reg9). XMCL holds LOW2 under PBIAS plus a PMOS
+* threshold (about 1.6 V) and stays off in operation, with LOW2 at 1.1 V or less.
+XMCL   VSS     PBIAS   LOW2    VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
 * starved inverter
 * STAGE2 rests a few hundred mV inside the rails while VFB is in the
 * hysteresis band, so this inverter is starved (0.5 uA up, 0.25 uA down) to
