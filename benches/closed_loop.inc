@@ -33,7 +33,8 @@ VCLK     CLK_SOURCE 0   PULSE(0 {vdd} 0 1n 1n 99n 200n)
 RCLK     CLK_SOURCE CLK_PIN    100
 VEN      EN_SOURCE 0    PWL(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_off} {vdd} {t_off + 1n} 0)
 REN      EN_SOURCE  EN_PIN     1k
-VRANGE   RANGE_SOURCE 0        {range_level * vdd}
+* RANGE comes from logic on the same supply, so it ramps with VDD.
+VRANGE   RANGE_SOURCE 0        PWL(0 0 100n {range_level * vdd})
 RRANGE   RANGE_SOURCE RANGE_PIN 1k
 
 * --------------------------------------------------------------------------

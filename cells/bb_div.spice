@@ -67,9 +67,11 @@ XC4A   TAP9 VSS  sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 XC4B   TAP9 VSS  sky130_fd_pr__cap_mim_m3_1 W=29.43 L=29.43
 
 * range inverter
-XMI1   RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15
+* g5v0d10v5, because RANGEB swings rail to rail when RANGE changes and a
+* 1.8 V device there is rated at the supply's top.
+XMI1   RANGEB RANGE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1    L=0.5
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMI2   RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
+XMI2   RANGEB RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5
 +      ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * tap select
@@ -77,13 +79,23 @@ XMI2   RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
 * (about 1.4 MOhm at ss_cold for W = 2/4 um), so the gates are wide and short
 * to hold the VFB time constant near 15 ns at ss_cold. Off leakage at ff_hot is tens of
 * pA, under 0.1 mV at the tap.
-XMN9   TAP9 RANGE  VFB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+*
+* Each switch's body sits on one of its own terminals, never on a rail. A
+* gate at the RANGE level against a body at the other rail would see the
+* whole supply, which at ff equals the 1.98 V rating, and any kick from the
+* taps onto the gate would then pass it. The NMOS are in p-wells of their
+* own over deep n-well (on VDD), the PMOS in n-wells of their own. Each body
+* takes the terminal that is lower (NMOS) or higher (PMOS) while the switch
+* is off, since TAP9 sits below VFB on the 6 V range (0.6 V) and TAP6 above
+* it on the 9 V range (1.35 V), so no junction is forward. With no body
+* effect the switches also conduct better at ss_cold.
+XMN9   TAP9 RANGE  VFB TAP9 sky130_fd_pr__nfet_01v8 W=10 L=0.15
 +      ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMP9   TAP9 RANGEB VFB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15
+XMP9   TAP9 RANGEB VFB VFB  sky130_fd_pr__pfet_01v8 W=16 L=0.15
 +      ad=4.64   as=4.64   pd=32.58  ps=32.58
-XMN6   TAP6 RANGEB VFB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMN6   TAP6 RANGEB VFB VFB  sky130_fd_pr__nfet_01v8 W=10 L=0.15
 +      ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMP6   TAP6 RANGE  VFB VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15
+XMP6   TAP6 RANGE  VFB TAP6 sky130_fd_pr__pfet_01v8 W=16 L=0.15
 +      ad=4.64   as=4.64   pd=32.58  ps=32.58
 
 * wire load estimates
@@ -94,5 +106,13 @@ CW_TAP9   TAP9   VSS 42f
 CW_TAP6   TAP6   VSS 5f
 CW_VMID   VMID   VSS 11f
 CW_RANGEB RANGEB VSS 2f
+
+* well estimates of the tap switches, about 0.1 fF/um2 of well bottom with
+* its edge: the NMOS p-wells to their deep n-well (VDD), the PMOS n-wells to
+* the substrate
+CW_PW9    TAP9   VDD 6f
+CW_PW6    VFB    VDD 6f
+CW_NW9    VFB    VSS 8f
+CW_NW6    TAP6   VSS 8f
 
 .ends bb_div
