@@ -13,10 +13,21 @@ XMT2   TAIL    NBIAS   VSS     VSS  sky130_fd_pr__nfet_01v8 W=2    L=4
 * input pair
 * 16 um2 each keeps the pair's offset near 1.2 mV sigma. W/L = 16 holds it
 * in weak inversion, for gm and for headroom at 1.62 V and -40 C.
-XM1    LOADA   VFB     TAIL    VSS  sky130_fd_pr__nfet_01v8 W=16   L=1
+XM1    CASA    VFB     TAIL    VSS  sky130_fd_pr__nfet_01v8 W=16   L=1
 +      ad=4.64   as=4.64   pd=32.58  ps=32.58
-XM2    LOADB   VREF    TAIL    VSS  sky130_fd_pr__nfet_01v8 W=16   L=1
+XM2    CASB    VREF    TAIL    VSS  sky130_fd_pr__nfet_01v8 W=16   L=1
 +      ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* input pair cascodes
+* LOADA and LOADB sit near VDD with their side off, held only by a diode
+* at no current, and the hysteresis switches' gate kicks pushed them past
+* VDD (XM1 drain to body 0.5 mV past the rating in reg9 at ff). The
+* g5v0d10v5 cascodes, gate on VDD, keep the pair's drains a threshold
+* under the rail.
+XMKA   LOADA   VDD     CASA    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
++      ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMKB   LOADB   VDD     CASB    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
++      ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * diode loads
 * Wide for a low VSG (the pair needs 0.15 V of drain headroom at ss_cold),
@@ -44,7 +55,7 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 * tracks PBIAS as the first cut's stack did. A copy of NBIAS instead gave
 * 3.9 mV at tt but 5.0 mV at ff_hot, and the latency bench's step then
 * passed the upper threshold by too little (191 ns at ff_hot).
-XMHP   NHYST   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ one unit on PBIAS, about 150 nA
+XMHP   PCAS    PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ one unit on PBIAS, about 150 nA
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHD1  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ NMOS diode, four units
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -54,7 +65,15 @@ XMHD3  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHD4  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHN   PHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ a quarter, about 40 nA
+XMHN   NCAS    NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ a quarter, about 40 nA
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* source cascodes
+* At power-up PHYST rose 13 mV past VDD and NHYST fell 1.7 mV under VSS
+* through the L = 8 devices' channel charge (XMHN drain 1.993 V at ff_cold).
+* g5v0d10v5 cascodes keep the 1.8 V mirror drains inside the rails.
+XMHCP  NHYST   VSS     PCAS    VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHCN  PHYST   VDD     NCAS    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHQ   PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ PMOS diode, one unit
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
