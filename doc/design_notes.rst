@@ -516,3 +516,223 @@ repeats the earlier CI run to the last digit. The circuit is the same,
 so about 1.5 mV of ripple is the spread that the order of the netlist
 alone gives the loop's burst phasing. The model bench at tt gave the
 same start-up times as before (27.81 us transistors, 28.10 us model).
+
+9. Thick-oxide logic, core straps and row stress, fourth attempt
+================================================================
+
+Three attempts showed that sizes cannot hold a 1.8 V node that switches
+rail to rail inside the 1.98 V rating while the supply sits at 1.98 V. The
+clock path and the comparator's output side were therefore rebuilt from
+g5v0d10v5 devices. Block figures below are from signoff sim of the bench
+named at a 10 ps step, schematic.
+
+9.1 Gating latch from static gates
+----------------------------------
+
+At ss_cold the thick devices' Vtn + abs(Vtp) (0.97 + 1.14 V) is above the
+1.62 V supply, so the transmission-gate latch of bb_icg could not be kept.
+The latch is now a cross-coupled NAND pair, written through set_b =
+NAND(open, want) and reset_b = NAND(open, want_b). While the latch is shut
+both are high, so nothing in the holding path switches. Each gate keeps
+the old rule: its second input is a single device whose far end is the
+inverse of the first input, so no stack node floats. The delay line is
+six minimum inverters with W = L = 1 MOS pairs, and the edge-rate pairs
+that only served the 1.8 V ratings are gone. The icg bench gives no runt
+and no pulse with EN low at every corner, CLK to GCLK 3.25 ns at tt
+(4.94 ns ss_cold, 2.13 ns ff_cold), and a gated current of 0.66 uA at tt
+against 3.43 uA before.
+
+9.2 Starved stages on NBIASH
+----------------------------
+
+The thick starving NMOS need about 1.0 to 1.1 V of gate, which the 0.7 V
+NBIAS line cannot give at ss_cold. bb_bias now has a g5v0d10v5 diode
+(W = L = 1) on a 1:1 copy of IBIAS, NBIASH, 1.03 V at ss_cold. A starving
+NMOS of W = 2, L = 1 into W = L = 1.5 MOS pairs gave a t_d of 15.8 ns at
+tt, and wider devices at L = 1 did not help (7.2 ns at W = 10), because
+most of a starved node's 20 fF is the thick devices' own drain and overlap
+capacitance. Starving devices of W = 5, L = 0.5 with W = L = 1 pairs give
+t_d of 4.6 and 5.9 ns at tt, 6.1 and 8.5 ns at ss_cold, 3.3 and 4.1 ns at
+ff_cold and 4.0 and 4.8 ns at ff_hot (clkgen bench, 2 to 15 ns asked). A
+1.8 V MOS capacitor of W = 20, L = 10 on NBIASH holds the edges' kick to
+about 4 mV, and its gate sits near 1 V, well inside its rating.
+
+9.3 Current cost of the thick clock path
+----------------------------------------
+
+At the same drive, thick devices at L = 0.5 carry about three times the
+gate area of the 1.8 V ones. bb_clkgen's own current while clocking rose
+from 25.8 to 31.2 uA at tt (clkgen bench), while bb_icg's fell by 2.8 uA,
+which it saves all the time. NBIASH adds 1 uA. In reg9 at tt idd went
+from 35.44 to 34.89 uA with the clock path alone (extracted core of the
+time, other blocks schematic), under the 40 uA stretch limit.
+
+9.4 Comparator output side
+--------------------------
+
+bb_comp keeps its 1.8 V input stage, since a thick pair has no headroom at
+0.9 V and 1.62 V. STAGE2, PUMPB and PUMP now sit on g5v0d10v5 devices,
+and XM8 and XM10 reach STAGE2 through g5v0d10v5 cascodes. With the PMOS
+cascodes' gates on VSS, HIGH2 followed STAGE2 down to the thick PMOS
+threshold and latency9 was 231 ns at ff_hot. On PBIAS, HIGH2 stays 0.14 V
+(ss_cold) to 0.31 V (ff_hot) under VDD and latency9 is 128.5 ns at ff_hot
+(latency bench). The hysteresis switches are g5v0d10v5 PMOS with their
+gates on PUMPB and PUMP and their n-well on HYST, which rises to the on
+switch's VSG, about 1.0 V at ss_cold. As thick NMOS from a HYST near
+0.45 V they would have kept only about 1.16 V of gate drive against 0.97 V
+plus body effect.
+
+At power-up STAGE2 sits at VDD with XMC10 off while XM10 turns on, and the
+channel charge that XM10 draws lifted LOW2 to 2.20 V in reg9 at ff_cold.
+XMCL, a g5v0d10v5 PMOS from LOW2 to VSS with its gate on PBIAS, holds LOW2
+under about 1.6 V and is off in operation.
+
+9.5 Comparator nodes past the rails at power-up
+-----------------------------------------------
+
+With the output side thick, reg9 at ff_cold still read -12.9 mV on XMHN
+and -1.5 mV on XMHP, and -0.5 mV on the input device XM1. A power-up deck
+of bb_bias and bb_comp alone at ff_cold showed PHYST 13 mV past VDD at
+0.66 us and NHYST 1.7 mV under VSS, through the L = 8 devices' channel
+charge while the supply ramps, and LOADA and LOADB, held only by a diode
+at no current while their side is off, were kicked past VDD by the
+hysteresis switches' gates in the loop. g5v0d10v5 cascodes now keep the
+1.8 V drains of the hysteresis mirror and of the input pair a threshold
+inside the rails (XMHCN, XMHCP, XMKA, XMKB). In the same deck PHYST now
+peaks at 1.948 V and NHYST stays within 3 uV of VSS. The comp bench gives
+td_fall 59.7 ns at ss_cold and 69.8 ns at ff_hot, and the latency bench
+99.0 ns and 128.5 ns.
+
+9.6 Hysteresis over mismatch
+----------------------------
+
+The trip bench now prints the hysteresis at VFB and the hysteresis current
+of every sample. Without mismatch the hysteresis is 3.3 mV at ss_cold and
+3.8 mV at ff_hot. Over the 30 samples it spreads from 2.69 to 3.94 mV at
+ss_cold and from 3.38 to 4.64 mV at ff_hot, because the source's four
+minimum units mismatch by about 8% sigma and the current rises about 16%
+from tt to ff_hot. Every sample keeps its set point inside the budget rows.
+Holding every sample inside 3 to 4 mV would need larger repeated units in
+the source chain and a current with a steeper negative temperature
+coefficient. It was not done, because the set-point rows and the ripple
+rows, which the hysteresis feeds, are met.
+
+9.7 Divider range switch at the rating
+--------------------------------------
+
+Once the clock path and the comparator were thick, reg9 at ff_cold showed
+bb_div's RANGE inverter and tap switches 0.2 to 2.7 mV past the 1.98 V
+rating. RANGE sat at the supply's top from t = 0 while VDD was still
+ramping, and a 1.8 V switch with its gate at one rail and its body on the
+other has no margin at all when the supply equals the rating, so any kick
+from the taps counts. RANGE now ramps with the supply in the benches, as
+logic on the same supply does. The RANGE inverter is g5v0d10v5, since its
+output swings rail to rail when RANGE changes. Each tap switch has its
+body on one of its own terminals, the NMOS in p-wells over deep n-well and
+the PMOS in n-wells of their own, choosing the terminal that is lower
+(NMOS) or higher (PMOS) while the switch is off. TAP9 sits below VFB on
+the 6 V range and TAP6 above it on the 9 V range, so no junction is
+forward. The wells' estimated capacitance is in the schematic. The ladder
+rows at ss_cold read +0.50% and -0.46% (+0.65% and -0.21% before), and
+the set points stay inside the budget rows (trip at ss_cold and ff_hot).
+
+9.8 MIM top plates and the strap check
+--------------------------------------
+
+Magic's sky130A tech file keeps the MIM on a plane of its own, so metal 4
+over a MIM's bottom plate was extracted as 84 aF/um2 across the cap, 4 to
+5% of every pump and aux cap on top of the MIM model's own value. Each top
+plate is now contacted by one column of via 3 down the capm's centre
+line, and only 2.2 um of it is kept at each end. The via 4 lands at the
+capm's edge, and the metal 5 rises beside the unit, so no metal 4 or 5 of
+the top plate lies over its own plate. `make layout` sums the extracted
+capacitance between the two plate nets of every MIM group and fails above
+0.5% of the MIM's value. The largest share is 0.39% (stage 7's aux stack,
+where two tie climbs run side by side). A full-plate strap reads 4.36%,
+and a planted fault of that kind is refused.
+
+With the overlap gone, pump_open at ss_cold_lowc fell from 9.29 V to
+9.13 V. A 1.0 pF unit (22.17 um, the aux halves' cell) in the free slot of
+columns 1 and 2 (XCU1X, XCU2X) brings it back to 9.34 V. Real pump
+capacitance rises from 12.76 to 14.76 pF, and CLK and CLKB each carry
+1 pF more. Trial units of 19 and 20.5 um gave 9.297 and 9.318 V.
+
+9.9 Substrate ring
+------------------
+
+A p+ ring on VSS in metal 1 now closes around the core, with tap bars
+between the columns that stop below the channel, so that no tap metal
+lies under a pump-node track. Every deep n-well sits at least 6.4 um
+inside the ring's outer edge, so the 6.3 um and 4.5 um spacings hold
+whatever is placed beside the cell. The middle-plate ties' guard rings are
+strapped to VSS as well, which cost 1.4 mV of pump_open at ss_cold_lowc.
+The core is now 140,515 um2 (806 x 174 um outside the ring).
+
+9.10 Stage 7 pushed under VSS at power-up
+-----------------------------------------
+
+In reg9 on the extracted core at ff, 1.62 V and 125 C (outside the
+corners), stage 6's aux clamp XMC6C and pocket 8 kept only 0.025 V, later
+0.053 V, of margin against 0.3 V forward. Saved nodes showed the old
+bb_clkgen resting with PHI high and PHIB low until its 1.8 V starved
+stages got their bias at 0.79 us, and PHI then fell about 1 ns before
+PHIB rose, which drove V7 to -0.27 V. The clamp's body cannot fix that,
+since pocket 8's deep n-well is on the same node, so the fix belongs to
+the clock path. With the thick clock path the phases rest with PHI low
+and PHIB high from power-up on. A run of the first 4 us of reg9 with the
+pump nodes saved (signoff sim of a scratch configuration that adds the
+corner, not committed) keeps PHI under 0.2 mV and V7 at or above 0 V at
+ff_hot and at ff, 1.62 V, 125 C. The whole reg9 run at that condition is
+given in the design review.
+
+9.11 Phase loads and bus resistance
+-----------------------------------
+
+With the straps, the extracted wiring on CLK, CLKB, CLKE and CLKEB is 269,
+288, 175 and 183 fF. Most of the old 709 and 712 fF on CLK and CLKB was
+the metal 4 overlap across the caps. What remains is the larger pump
+plates' metal 3 to substrate. The early phases only need to lead by t_d,
+so they were not loaded to match. Each phase bus is about 100 ohm end to
+end (801 um of 1 um metal 2), and the extraction holds no resistance. An
+upper bound of the far end's Elmore delay, counting every MIM on the
+phase as load, is 0.54 ns on CLK and 0.08 ns on CLKE. In an edge the
+phase sees the pump nodes' parasitics in series with C_u, so 0.05 to
+0.1 ns is closer, small against the 2 to 15 ns of t_d.
+
+The transistors of every column are one drawing: pocket k with XMCTSk,
+XMNk and XMD(k+1), the well of XMPk and the three-device clamp. The caps
+are not: stages 1 and 2 have a 30 um and a 22.17 um unit, stage 3 one
+30 um unit and stages 4 to 7 a two-by-two stack of 30 um units, and the
+aux caps come in three forms (one 15.62 um unit, two stacked 22.17 um
+units, three stacked 27.2 um units).
+
+9.12 Shorter discharge run
+--------------------------
+
+reg9 ran to 340 us so that VOUT, drained by the microphone's 1 uA alone,
+fell below 2 V after EN. That tail was about two thirds of the run. A sink
+of 10 uA that ramps in over 1 us after EN falls now brings VOUT under 2 V
+at 129.3 us at tt, and the run ends at 140 us (1017 s against 1590 s).
+The faster drain is the harder case for the switches' gates, since the
+aux nodes lag further behind the draining chain: the gate-to-source
+margins of CTS4 to CTS6 fell by 0.21 to 0.33 V (3.80 to 3.47 V at stage
+4), while the least high-voltage margin of the run stayed 0.215 V at
+XMD3's gate to body.
+
+9.13 Bench files left on the old bias ports
+-------------------------------------------
+
+When bb_bias gained NBIASH, the model bench's own block decks
+(benches/model) were left calling it with five pins, and a model run
+would have failed. They were found while the clock path was rewired and
+mended before any run of that bench. The stress files under build/
+were also regenerated once while closed-loop runs of the older netlist
+were still going in the same tree, which made those runs' rating figures
+void. Such runs are now started from a clone of their own.
+
+9.14 Coupling capacitance in Magic
+----------------------------------
+
+In Magic, `extract no all` followed by `extract do capacitance` and
+`extract do coupling` gave coupling capacitors about 270 times too large.
+The flat extraction of the layout build uses `extract no resistance`.
