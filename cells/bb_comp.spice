@@ -55,7 +55,7 @@ XM4    LOADB   LOADB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=2
 * tracks PBIAS as the first cut's stack did. A copy of NBIAS instead gave
 * 3.9 mV at tt but 5.0 mV at ff_hot, and the latency bench's step then
 * passed the upper threshold by too little (191 ns at ff_hot).
-XMHP   PCAS    PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ one unit on PBIAS, about 150 nA
+XMHP   NHYST   PBIAS   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ one unit on PBIAS, about 150 nA
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHD1  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ NMOS diode, four units
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -65,15 +65,7 @@ XMHD3  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHD4  NHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHN   NCAS    NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ a quarter, about 40 nA
-+      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* source cascodes
-* At power-up PHYST rose 13 mV past VDD and NHYST fell 1.7 mV under VSS
-* through the L = 8 devices' channel charge (XMHN drain 1.993 V at ff_cold).
-* g5v0d10v5 cascodes keep the 1.8 V mirror drains inside the rails.
-XMHCP  NHYST   VSS     PCAS    VDD  sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
-+      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHCN  PHYST   VDD     NCAS    VSS  sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XMHN   PHYST   NHYST   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=8 $ a quarter, about 40 nA
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHQ   PHYST   PHYST   VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=8 $ PMOS diode, one unit
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42

@@ -590,18 +590,24 @@ under about 1.6 V and is off in operation.
 9.5 Comparator nodes past the rails at power-up
 -----------------------------------------------
 
-With the output side thick, reg9 at ff_cold still read -12.9 mV on XMHN
-and -1.5 mV on XMHP, and -0.5 mV on the input device XM1. A power-up deck
-of bb_bias and bb_comp alone at ff_cold showed PHYST 13 mV past VDD at
-0.66 us and NHYST 1.7 mV under VSS, through the L = 8 devices' channel
-charge while the supply ramps, and LOADA and LOADB, held only by a diode
-at no current while their side is off, were kicked past VDD by the
-hysteresis switches' gates in the loop. g5v0d10v5 cascodes now keep the
-1.8 V drains of the hysteresis mirror and of the input pair a threshold
-inside the rails (XMHCN, XMHCP, XMKA, XMKB). In the same deck PHYST now
-peaks at 1.948 V and NHYST stays within 3 uV of VSS. The comp bench gives
-td_fall 59.7 ns at ss_cold and 69.8 ns at ff_hot, and the latency bench
-99.0 ns and 128.5 ns.
+With the output side thick, reg9 at ff_cold still read -12.9 mV on XMHN,
+-1.5 mV on XMHP and -0.5 mV on the input device XM1. A power-up deck of
+bb_bias and bb_comp alone at ff_cold (a scratch deck, not committed)
+showed PHYST 13 mV past VDD at 0.66 us and NHYST 1.7 mV under VSS. The
+L = 8 devices' channel charge lands on these nodes while the bias comes
+up, when each is held only by a diode at no current. LOADA and LOADB,
+held the same way while their side is off, were kicked past VDD in the
+loop by the hysteresis switches' gates.
+
+g5v0d10v5 cascodes with their gates on VDD now keep the input pair's
+drains a threshold under the rail (XMKA, XMKB), and XM1 reads +0.595 V in
+reg9 at tt. The same cascodes were tried on the hysteresis mirror's 1.8 V
+drains and removed again. The node between a cascode and its L = 8
+device floats while the bias is off, and the channel charge of the long
+device, partitioned onto that small node, drove it to 2.77 V (NMOS side)
+and -0.73 V (PMOS side) in the same deck at tt. reg9 then read -0.79 V at
+tt on XMHN. PHYST and NHYST are therefore as before, and their power-up
+kicks remain a miss of row stress at ff (section 9.15).
 
 9.6 Hysteresis over mismatch
 ----------------------------
