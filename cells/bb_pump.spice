@@ -7,8 +7,9 @@
 * Stage k moves charge from V(k-1) to Vk through XMCTSk. Odd stages pump on
 * CLK with the aux kick on CLKEB, even stages on CLKB and CLKE.
 * XMCTSk, XMNk and XMD(k+1) share one p-well on V(k-1) over a deep n-well
-* tied to it. The n-well of XMPk is on VAUXk. The pockets and their nodes
-* are listed in bb_pump.pockets, since no device here models a well junction.
+* tied to it, except XMD3, which sits in stage 3's p-well on V2. The n-well
+* of XMPk is on VAUXk. The pockets and their nodes are listed in
+* bb_pump.pockets, since no device here models a well junction.
 * Pump caps from stage 4 and aux caps from stage 3 are two MIMs in series,
 * top plates on the middle node and each bottom plate towards the clock.
 * The aux cap of stage 7 and the boost cap are three MIMs in series.
@@ -98,7 +99,10 @@ XMN3   VG3   V3    V2    V2    sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 XMP3   VG3   V3    VAUX3 VAUX3 sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5
 +      ad=8 as=8 pd=33 ps=33
 
-XMD3   V4    V4    VAUX3 V1    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
+* aux diode with its body on V2, the one M_D not on V(k-2). On V1 its
+* gate stood four swings less three switch drops above the body, 5.53 V
+* at ff_cold against the 5.5 V rating. V2 leaves three swings, about 4 V.
+XMD3   V4    V4    VAUX3 V2    sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
 +      ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 XMC3A  VC3A  VC3A  VAUX3 VC3A  sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5

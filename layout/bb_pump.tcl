@@ -27,6 +27,7 @@ set pitch       97.0
 set firstColumn 22.0
 set pocketEdge  2.2
 set deviceGap   1.6
+set diodeShift  0.83
 set pmosLeft    22.6
 set clampStep   5.33
 set pmosBottom  1.0
@@ -295,15 +296,27 @@ proc trackY {net} {
 # stage columns
 # --------------------------------------------------------------------------
 
+# Aux diode XMDm from V(m+1) to VAUXm, body on the pocket's own node.
+proc auxDiode {m x y body} {
+    set top [expr {$m == 7 ? "VBOOST" : [node [expr {$m + 1}]]}]
+    set aux [mos XMD$m nfet 0.42 4 $x $y]
+    sourcePin $aux VAUX$m
+    gateToDrain $aux
+    drainPin $aux $top
+    pin $body {*}[terminal $aux bottom] li
+    return $aux
+}
+
 # Column k holds pocket k on V(k-1) (XMCTSk, XMNk, XMD(k+1)), the n-wells
-# of XMPk and the clamp, and stage k's MIM units.
+# of XMPk and the clamp, and stage k's MIM units. XMD3 is the exception and
+# lies in pocket 3, so pocket 2 keeps its empty slot as pocket 7 does.
 proc stageDevices {k} {
     set x [column $k]
     set in   [node [expr {$k - 1}]]
     set here [node $k]
     set next [expr {$k == 7 ? "VPUMP" : [node [expr {$k + 1}]]}]
-    set diodeTop [expr {$k == 6 ? "VBOOST" : [node [expr {$k + 2}]]}]
     set bottom [expr {$::pocketEdge}]
+    set pocketTop 9.4
 
     set cts [mos XMCTS$k nfet 3 0.5 [expr {$x + $::pocketEdge}] $bottom]
     set inv [mos XMN$k nfet 2 0.5 [expr {$x + $::pocketEdge + 2.13 + $::deviceGap}] $bottom]
@@ -313,14 +326,19 @@ proc stageDevices {k} {
     sourceBody $inv $in
     drainPin   $inv VG$k
     gatePin    $inv $here
-    if {$k < 7} {
-        set aux [mos XMD[expr {$k + 1}] nfet 0.42 4 [expr {$x + $::pocketEdge + 2 * (2.13 + $::deviceGap)}] $bottom]
-        sourcePin $aux VAUX[expr {$k + 1}]
-        gateToDrain $aux
-        drainPin $aux $diodeTop
-        pin $in {*}[terminal $aux bottom] li
+    set diodeLeft [expr {$x + $::pocketEdge + 2 * (2.13 + $::deviceGap)}]
+    if {$k < 7 && $k != 2} {
+        set aux [auxDiode [expr {$k + 1}] $diodeLeft $bottom $in]
     }
-    pocket pocket$k $x 0 [expr {$x + 17.5}] 9.4 $in $cts
+
+    # XMD3 goes above XMD4, shifted left so that each of its drops passes
+    # 0.83 um from those of XMN3 and XMD4. The pocket grows to clear it.
+    if {$k == 3} {
+        set upper [auxDiode 3 [expr {$diodeLeft - $::diodeShift}] \
+            [expr {[dict get $aux yc] + [dict get $aux hh] + $::deviceGap}] $in]
+        set pocketTop [expr {[dict get $upper yc] + [dict get $upper hh] + $::pocketEdge}]
+    }
+    pocket pocket$k $x 0 [expr {$x + 17.5}] $pocketTop $in $cts
 
     set pmos [mos XMP$k pfet 16 0.5 [expr {$x + $::pmosLeft}] $::pmosBottom]
     sourceBody $pmos VAUX$k
