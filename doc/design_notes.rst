@@ -742,3 +742,29 @@ void. Such runs are now started from a clone of their own.
 In Magic, `extract no all` followed by `extract do capacitance` and
 `extract do coupling` gave coupling capacitors about 270 times too large.
 The flat extraction of the layout build uses `extract no resistance`.
+
+9.15 Stage 3's M_D past its gate rating at ff_cold
+--------------------------------------------------
+
+Once stages 1 and 2 had their larger caps (section 9.8), reg9 at ff_cold
+put 5.533 V between the gate and body of XMD3 (V4 against V1), against
+5.5 V. That span is four stage swings less three switch drops, and each
+swing grew about 50 mV with the larger caps, so no size could win it back
+without giving up the open-loop output. XMD3 now sits in pocket 3 with its
+body on V2, above XMD4, and pocket 3 is 1.3 um taller. It is the one M_D
+whose body is on V(k-1) rather than V(k-2). In reg9 at ff_cold its margin
+is +3.13 V, and the least high-voltage margin of the run is 0.30 V.
+pump_open at ss_cold_lowc is 9.355 V.
+
+9.16 Row stress after the fourth attempt
+----------------------------------------
+
+With the clock path, the comparator's output side and the divider's range
+inverter thick, and the pump's M_D of stage 3 moved, every block keeps a
+positive margin in its own bench at 10 ps, and reg9 meets row stress at tt
+and ss_cold. At ff it still misses by a few millivolts on bb_comp's
+hysteresis mirror, whose PHYST and NHYST are kicked past the rails while
+the bias comes up (section 9.5). The row stays on the pending list with
+this attempt's figures. A source chain that holds no high-impedance node
+near a rail while the bias starts, for example a thick-oxide mirror from
+NBIASH into the PMOS diode, is the next step.
