@@ -25,7 +25,14 @@ capacitor ladder feeds VFB to a hysteretic comparator, which compares it
 with the 0.9 V reference. While VFB is below the reference, the comparator
 asserts PUMP, and a clock-gating latch passes whole periods of the 5 MHz
 clock to a four-phase generator. The generator delays CLK behind the early
-phase CLKE by a current-starved stage biased from IBIAS.
+phase CLKE by current-starved stages biased from IBIAS.
+
+Every node that switches rail to rail is on g5v0d10v5 devices: the
+gating latch and the clock generator throughout, the comparator's second
+stage and output, and the divider's range inverter. The 1.8 V devices are
+rated at the supply's top, so they are kept to nodes that stay inside the
+rails (the comparator's input stage, the bias mirrors and the divider's
+tap switches).
 
 2. Block diagram
 ================
@@ -37,7 +44,7 @@ The blocks and their signals are shown below.
    CLK ──►┌────────┐ GCLK ┌───────────┐ CLK CLKB CLKE CLKEB ┌─────────┐ VPUMP ┌─────────┐
    EN  ──►│ bb_icg │─────►│ bb_clkgen │════════════════════►│ bb_pump │──────►│ bb_cout │──► VOUT
           └────────┘      └───────────┘                     └─────────┘       └─────────┘
-              ▲ PUMP            ▲ NBIAS                                            │ VMID
+              ▲ PUMP            ▲ NBIASH                                           │ VMID
           ┌───┴─────┐     ┌─────┴───┐                       ┌──────────┐           │
           │ bb_comp │◄────│ bb_bias │◄── IBIAS 1 uA         │  bb_div  │◄──────────┘
           │         │◄─VFB──────────────────────────────────┤          │◄── RANGE
@@ -535,12 +542,11 @@ idle.
 
 The kit gives a fully-on g5v0d10v5 NMOS negative thermal noise, and the
 post script fails the run when any device's share is negative or not a
-number. At ff_cold two devices of bb_clkgen give such a share with the
-clock stopped, both fully on: XMNC4, the g5v0d10v5 NMOS of the CLK
-output pair, and XMNB3, the last 1.8 V NMOS of the CLKB predriver. That
-corner therefore has no figure. Their path to VOUT
-runs through the pump's capacitors and off switches, but the total cannot
-be trusted without them.
+number. At ff_cold the 23 fully-on g5v0d10v5 NMOS of the idle logic
+(bb_icg, bb_clkgen, the comparator's output and the divider's range
+inverter) give such a share, so that corner has no figure. Their path to
+VOUT runs through the pump's capacitors and off switches, or through the
+comparator, but the total cannot be trusted without them.
 
 The ripple (section 5) is deterministic, and its cycle at tt (12 cycles in
 the 20 us window of reg9) lies far above the audio band.
@@ -834,7 +840,8 @@ parameters (tb/model_params_tt.txt, written by `make model-params`).
 
 No block is self-biased. IBIAS comes from outside the IP, and bb_bias
 only mirrors it to bb_clkgen and bb_comp, so no start-up circuit is
-needed. No amplifier closes a linear loop. The comparator is hysteretic
+needed. bb_clkgen's thick-oxide starved stages take their gate from a
+g5v0d10v5 diode on a 1:1 copy of IBIAS (NBIASH, about 1.0 V). No amplifier closes a linear loop. The comparator is hysteretic
 and the loop regulates by passing or skipping whole clock periods, so no
 stability row applies, and the only start-up is the loop's own, given in
 section 10.

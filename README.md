@@ -14,7 +14,7 @@ generator while the output is low (pulse skipping).
  CLK ──►┌────────┐ GCLK ┌───────────┐ CLK CLKB CLKE CLKEB ┌─────────┐ VPUMP ┌─────────┐
  EN  ──►│ bb_icg │─────►│ bb_clkgen │════════════════════►│ bb_pump │──────►│ bb_cout │──► VOUT ─► mic
         └────────┘      └───────────┘                     └─────────┘       └─────────┘   (2 pF, 1 uA)
-            ▲ PUMP            ▲ NBIAS                                            │ VMID
+            ▲ PUMP            ▲ NBIASH                                           │ VMID
         ┌───┴─────┐     ┌─────┴───┐                       ┌──────────┐           │
         │ bb_comp │◄────│ bb_bias │◄── IBIAS 1 uA         │  bb_div  │◄──────────┘
         │         │◄─VFB──────────────────────────────────┤          │◄── RANGE
