@@ -32,7 +32,7 @@ capacitor's series MIM stack is held at VOUT/2 by the divider's mid tap.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of
-commit e74b5ff (the CI command, `make test`, 2403 s on 8 cores), which
+commit 9e8d42b (the CI command, `make test`, 2822 s on 8 cores), which
 ran `signoff run` on signoff/bb_pump.toml (SIGNOFF PASS) and
 signoff/boltbias.toml (SIGNOFF OPEN). bb_pump is drawn, and every bench
 that holds it simulates its extracted netlist (capacitance only), marked
@@ -49,40 +49,48 @@ as built.
 |---|---|---|---|---|---|---|
 | main_tt | >= 1 | 1 | not judged | not judged | not judged | extracted bb_pump |
 | main | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
-| reg9 | >= 8.73, <= 9.27 V | 8.988 | 8.995 | 8.999 | 8.977 | extracted bb_pump |
-| reg6 | >= 5.82, <= 6.18 V | 6.008 | 6.008 | 6.012 | 5.996 | extracted bb_pump |
-| reg9_mismatch | >= 8.73, <= 9.27 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
-| reg6_mismatch | >= 5.82, <= 6.18 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
-| ripple9 | <= 200 mV | 82.71 | 57.52 | 104.1 | 105.7 | extracted bb_pump |
-| ripple6 | <= 200 mV | 88.94 | 70.5 | 106.3 | 96.23 | extracted bb_pump |
-| start | <= 60 us | 27.81 | 46.82 | 23.21 | 21.01 | extracted bb_pump |
-| idd | <= 80 uA | 35.44 | not judged | not judged | not judged | extracted bb_pump |
-| idiv | <= 0.5 uA | 0.3006 | 0.2617 | 0.354 | 0.3532 | extracted bb_pump |
-| stress | >= 0 V | 0.1056 | 0.1525 | -0.04805 | -0.07748 | extracted bb_pump |
-| slope | <= 3 % | 0.05108 | 0.1774 | 0.0401 | 0.1403 | extracted bb_pump |
-| model | <= 10 % | 1.04 | 14.76 | 0.4704 | 4.244 | model against transistors, extracted bb_pump |
+| reg9 | >= 8.73, <= 9.27 V | 8.999 | 9 | 9.002 | 8.999 | extracted bb_pump |
+| reg6 | >= 5.82, <= 6.18 V | 6.016 | 6.011 | 6.02 | 6.013 | extracted bb_pump |
+| reg9_mismatch | >= 8.73, <= 9.27 V | 8.931 to 9.056 (30 samples) | 8.935 to 9.061 (30 samples) | 8.927 to 9.054 (30 samples) | 8.92 to 9.05 (30 samples) | schematic |
+| reg6_mismatch | >= 5.82, <= 6.18 V | 5.955 to 6.031 (30 samples) | 5.959 to 6.036 (30 samples) | 5.953 to 6.03 (30 samples) | 5.95 to 6.03 (30 samples) | schematic |
+| ripple9 | <= 200 mV | 85.98 | 75.57 | 112.7 | 114.4 | extracted bb_pump |
+| ripple6 | <= 200 mV | 94.81 | 73.4 | 113.3 | 103.8 | extracted bb_pump |
+| start | <= 60 us | 25.21 | 47.02 | 21.01 | 19.21 | extracted bb_pump |
+| idd | <= 80 uA | 33.74 | not judged | not judged | not judged | extracted bb_pump |
+| idiv | <= 0.5 uA | 0.301 | 0.2618 | 0.3541 | 0.354 | extracted bb_pump |
+| stress | >= 0 V | 0.1644 | 0.1645 | -0.01298 | -0.004855 | extracted bb_pump |
+| slope | <= 3 % | 0.1582 | 0.7716 | 0.003195 | 0.003932 | extracted bb_pump |
+| model | <= 10 % | 0.4364 | 18.55 | 1.395 | 4.641 | model against transistors, extracted bb_pump |
 | logic_bench | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
 | logic_reset | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
 | flow_setup | >= 0 ns | 157.7 | not judged | not judged | not judged | routed bb_ready |
 | flow_hold | >= 0 ns | 0.1016 | not judged | not judged | not judged | routed bb_ready |
 | flow_routed | <= 0 | 0 | not judged | not judged | not judged | routed bb_ready |
-| idd_stretch | <= 40 uA (stretch) | 35.44 | not judged | not judged | not judged | extracted bb_pump |
-| ripple9_stretch | <= 100 mV (stretch) | 82.71 | 57.52 | 104.1 | 105.7 | extracted bb_pump |
-| reg9_setpoint_budget | >= 8.838, <= 9.162 V | 8.926 to 9.034 (30 samples) | 8.938 to 9.045 (30 samples) | 8.926 to 9.034 (30 samples) | 8.903 to 9.018 (30 samples) | schematic |
-| reg9_shift | >= -1.2, <= 1.2 % | 0.09525 | 0.09014 | 0.2238 | 0.1863 | extracted bb_pump |
-| reg6_setpoint_budget | >= 5.892, <= 6.108 V | 5.949 to 6.027 (30 samples) | 5.957 to 6.034 (30 samples) | 5.949 to 6.027 (30 samples) | 5.933 to 6.016 (30 samples) | schematic |
-| reg6_shift | >= -1.2, <= 1.2 % | 0.3323 | 0.2513 | 0.399 | 0.3374 | extracted bb_pump |
+| idd_stretch | <= 40 uA (stretch) | 33.74 | not judged | not judged | not judged | extracted bb_pump |
+| ripple9_stretch | <= 100 mV (stretch) | 85.98 | 75.57 | 112.7 | 114.4 | extracted bb_pump |
+| reg9_setpoint_budget | >= 8.838, <= 9.162 V | 8.931 to 9.056 (30 samples) | 8.935 to 9.061 (30 samples) | 8.927 to 9.054 (30 samples) | 8.92 to 9.05 (30 samples) | schematic |
+| reg9_shift | >= -1.2, <= 1.2 % | 0.1131 | 0.0779 | 0.1613 | 0.1863 | extracted bb_pump |
+| reg6_setpoint_budget | >= 5.892, <= 6.108 V | 5.955 to 6.031 (30 samples) | 5.959 to 6.036 (30 samples) | 5.953 to 6.03 (30 samples) | 5.95 to 6.03 (30 samples) | schematic |
+| reg6_shift | >= -1.2, <= 1.2 % | 0.3574 | 0.2248 | 0.4373 | 0.3468 | extracted bb_pump |
 | cout_midplate | <= 5.0 V | 4.641 | 4.641 | 4.641 | 4.641 | extracted bb_pump |
-| pump_midplate | <= 5.0 V | 4.681 | 4.876 | 4.655 | 4.546 | extracted bb_pump |
-| ladder_step9 | >= -1.0, <= 1.0 % | 0.4556 | 0.6455 | 0.5107 | 0.4126 | schematic |
-| ladder_step6 | >= -1.0, <= 1.0 % | -0.4257 | -0.2138 | -0.3612 | -0.4762 | schematic |
-| reg9_peak | <= 9.27 V | 9.027 | 9.03 | 9.05 | 9.027 | extracted bb_pump |
-| reg6_peak | <= 6.18 V | 6.05 | 6.041 | 6.063 | 6.039 | extracted bb_pump |
-| reg9_ready | <= 60 us | 29.8 | 50.4 | 24.8 | 22.4 | extracted bb_pump |
+| pump_midplate | <= 5.0 V | 4.555 | 4.797 | 4.493 | 4.412 | extracted bb_pump |
+| ladder_step9 | >= -1.0, <= 1.0 % | 0.3248 | 0.497 | 0.154 | 0.2814 | schematic |
+| ladder_step6 | >= -1.0, <= 1.0 % | -0.6211 | -0.4618 | -0.7949 | -0.6002 | schematic |
+| reg9_peak | <= 9.27 V | 9.042 | 9.039 | 9.063 | 9.052 | extracted bb_pump |
+| reg6_peak | <= 6.18 V | 6.062 | 6.045 | 6.074 | 6.064 | extracted bb_pump |
+| reg9_ready | <= 60 us | 27.2 | 51 | 22.8 | 20.8 | extracted bb_pump |
 | reg9_timeout | <= 0 | 0 | 0 | 0 | 0 | extracted bb_pump |
 | reg9_ready_cleared | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
-| loadreg9_2ua | >= 8.73, <= 9.27 V | 8.972 | 8.978 | 8.972 | 8.95 | extracted bb_pump |
-| noise9 | <= 25 uV | 12.94 | 10.75 | not judged | 19.75 | extracted bb_pump |
+| loadreg9_2ua | >= 8.73, <= 9.27 V | 8.986 | 8.982 | 8.982 | 8.973 | extracted bb_pump |
+| noise9 | <= 25 uV | 12.94 | 10.75 | not judged | 19.73 | extracted bb_pump |
+| icg_stress_hv | >= 0 V | 2.1 | 1.92 | 2.28 | 2.28 | schematic |
+| clkgen_stress_lv | >= 0 V | 1.057 | 0.9464 | 1.034 | 1.204 | schematic |
+| clkgen_stress_hv | >= 0 V | 2.087 | 1.913 | 2.259 | 2.262 | schematic |
+| comp_stress_lv | >= 0 V | 0.7805 | 0.6967 | 0.6255 | 0.5079 | schematic |
+| comp_stress_hv | >= 0 V | 1.008 | 1.22 | 1.037 | 1.262 | schematic |
+| latency_stress_lv | >= 0 V | 0.7806 | 0.6974 | 0.6256 | 0.5079 | schematic |
+| latency_stress_hv | >= 0 V | 1.057 | 1.275 | 1.101 | 1.294 | schematic |
+| loop_latency | <= 150 ns | 98.48 | 99.48 | 98.38 | 128.7 | schematic |
 
 The stress row's figure is the least margin over every device. The reg9
 post script also prints it apart for the high-voltage devices, MIMs,
@@ -91,44 +99,49 @@ resistors and wells (stress_hv_margin_v) and for the 1.8 V devices
 
 | Corner | stress_hv_margin_v | where | stress_lv_margin_v | where |
 |---|---|---|---|---|
-| tt | +0.215 V | M_D of stage 3, gate to body | +0.106 V | bb_clkgen XMNE2 (CLKE driver), drain to source |
-| ss_cold | +0.153 V | XMP7 well, forward | +0.279 V | bb_clkgen XMNB2, drain to source |
-| ff_cold | +0.051 V | M_D of stage 3, gate to body | -0.048 V | bb_clkgen XMP2 (starved node slow_b), gate to drain |
-| ff_hot | +0.256 V | stage 6 aux clamp XMC6C well, forward | -0.077 V | bb_clkgen XMNEB2 (CLKEB driver), drain to source |
+| tt | +0.278 V | stage 5 aux clamp XMC5C well and pocket 7, forward | +0.164 V | bb_comp XMHN (hysteresis mirror), drain to source |
+| ss_cold | +0.165 V | stage 5 aux clamp XMC5C well and pocket 7, forward | +0.300 V | bb_div XMP6 well, forward (limit 0.3 V) |
+| ff_cold | +0.300 V | aux clamp wells, forward (limit 0.3 V) | -0.013 V | bb_comp XMHN, drain to source |
+| ff_hot | +0.300 V | aux clamp wells, forward (limit 0.3 V) | -0.005 V | bb_comp XMHN, drain to source |
 
 The 1.8 V devices are rated at 1.98 V, the supply's top. At ff the supply
-equals the rating, so any overshoot of a node past a rail counts. CLK and
-CLKB are driven by g5v0d10v5 output pairs, because the pump pushed them
-past the rail while held (design notes, section 7.3). Row stress stays on
-the pending list after three attempts, with these figures. Row model
-misses at ss_cold, where the real-number model starts up 14.76% early
-against 10%, and stays on the pending list after three attempts (design
-notes, section 8.5). A release run, `signoff run signoff/boltbias.toml
---release` on a fresh clone of commit e74b5ff, ends "SIGNOFF FAIL
-boltbias (not signed off)" on these two rows alone, because the locked
-limits do not mark them out of reach. The drawn pump
-core (bb_pump.area_um2 = 1.328e+05, about 802 x 166 um) passes DRC in both
-decks and LVS in the same run. Its own row, the open-loop output under
-1.4 uA, is judged on the extracted netlist at four corners, one of them
-the crossing of slow, cold and low capacitors that make crossings found
-(see below).
+equals the rating, so any overshoot of a node past a rail counts. Every
+node that switches rail to rail is therefore on g5v0d10v5 devices: the
+gating latch and clock generator, the comparator's output side and the
+divider's range inverter (design notes, section 9). Each block's own bench
+rates its devices at a 10 ps step, and those rows are met at every
+corner. Row stress is met at tt and ss_cold and misses at ff by 13 and
+5 mV on the comparator's hysteresis mirror, whose nodes are kicked past
+the rails while the bias comes up at power-up. It stays on the pending
+list with the fourth attempt's figures. Row model misses at ss_cold,
+where the real-number model now starts up 18.55% early against 10%
+(14.76% before the clock path and the pump caps changed), and stays on
+the pending list. The drawn pump core (bb_pump.area_um2 = 1.405e+05,
+about 806 x 174 um with its substrate ring) passes DRC in both decks and
+LVS in the same run. Its top plates are strapped so that the extraction
+counts under 0.5% of any MIM twice, and `make layout` checks that. Its own
+row, the open-loop output under 1.4 uA, is judged on the extracted netlist
+at four corners, one of them the crossing of slow, cold and low
+capacitors that make crossings found (see below).
 
 | Corner of bb_pump.toml | pump_open (>= 9.27 V) |
 |---|---|
-| tt | 11.30 V |
-| ss_cold | 9.89 V |
-| ss_cold_lowc (ss, 1.62 V, -40 C, low R and C) | 9.29 V |
-| ff_hot | 12.49 V |
+| tt | 11.44 V |
+| ss_cold | 10.00 V |
+| ss_cold_lowc (ss, 1.62 V, -40 C, low R and C) | 9.35 V |
+| ff_hot | 12.62 V |
 
 The crossings of the ranges that the CI corners leave out are run by
 `make crossings` and typed out in doc/crossings.rst, misses included.
-Four faults are planted in copies of the tree and caught in the same
+Five faults are planted in copies of the tree and caught in the same
 run, as the table below gives.
+
 | Fault | Planted | Caught by |
 |---|---|---|
 | pocket3_ring_on_v3 | stage 3's pocket ring strapped to V3 | the pocket check of `make layout` |
-| pump_cap_small | stage 3's pump cap 25 x 25 um in schematic and layout | row pump_open, 9.175 V at ss_cold_lowc |
-| comp_mirror_short_l | the comparator mirror XM10 drawn at L = 3 | row reg9_setpoint_budget, 8.732 V at ff_hot, 33 of 120 samples out |
+| mim_full_strap | every MIM's top plate under metal 4 over its whole area | the strap check of `make layout` |
+| pump_cap_small | stage 3's pump cap 25 x 25 um in schematic and layout | row pump_open, 9.223 V at ss_cold_lowc |
+| comp_mirror_short_l | the comparator mirror XM10 drawn at L = 3 | row reg9_setpoint_budget, 8.758 V at ff_hot, 29 of 120 samples out |
 | ready_timeout_one_late | bb_ready's TIMEOUT one CLK edge late | row logic_bench, 4 failed checks |
 
 The picture below is made by `make layout-png`.
