@@ -135,7 +135,7 @@ crossings table.
 =============================
 
 The table below is typed out by `make datasheet-table` from the figures
-of the final CI run on commit e74b5ff, in which bb_pump was simulated as its
+of the final CI run on commit 9e8d42b, in which bb_pump was simulated as its
 extracted netlist (capacitance only) and every other block as its
 schematic. The View column names what each row's bench simulated.
 Mismatch gives the spread of the 30 fixed-seed samples at each of the four
@@ -162,91 +162,91 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Output voltage, 9 V range
      - reg9
      - >= 8.73, <= 9.27 V
-     - 8.988
-     - 8.995
      - 8.999
-     - 8.977
-     - 8.903 to 9.045 (120 samples), schematic
+     - 9
+     - 9.002
+     - 8.999
+     - 8.92 to 9.061 (120 samples), schematic
      - extracted bb_pump
    * - Output voltage, 6 V range
      - reg6
      - >= 5.82, <= 6.18 V
-     - 6.008
-     - 6.008
-     - 6.012
-     - 5.996
-     - 5.933 to 6.034 (120 samples), schematic
+     - 6.016
+     - 6.011
+     - 6.02
+     - 6.013
+     - 5.95 to 6.036 (120 samples), schematic
      - extracted bb_pump
    * - Mean against static set point, 9 V range
      - reg9_shift
      - >= -1.2, <= 1.2 %
-     - 0.09525
-     - 0.09014
-     - 0.2238
+     - 0.1131
+     - 0.0779
+     - 0.1613
      - 0.1863
      - none
      - extracted bb_pump
    * - Mean against static set point, 6 V range
      - reg6_shift
      - >= -1.2, <= 1.2 %
-     - 0.3323
-     - 0.2513
-     - 0.399
-     - 0.3374
+     - 0.3574
+     - 0.2248
+     - 0.4373
+     - 0.3468
      - none
      - extracted bb_pump
    * - Ripple, 9 V range
      - ripple9
      - <= 200 mV
-     - 82.71
-     - 57.52
-     - 104.1
-     - 105.7
+     - 85.98
+     - 75.57
+     - 112.7
+     - 114.4
      - none
      - extracted bb_pump
    * - Ripple, 6 V range
      - ripple6
      - <= 200 mV
-     - 88.94
-     - 70.5
-     - 106.3
-     - 96.23
+     - 94.81
+     - 73.4
+     - 113.3
+     - 103.8
      - none
      - extracted bb_pump
    * - Start-up peak, 9 V range
      - reg9_peak
      - <= 9.27 V
-     - 9.027
-     - 9.03
-     - 9.05
-     - 9.027
+     - 9.042
+     - 9.039
+     - 9.063
+     - 9.052
      - none
      - extracted bb_pump
    * - Start-up peak, 6 V range
      - reg6_peak
      - <= 6.18 V
-     - 6.05
-     - 6.041
-     - 6.063
-     - 6.039
+     - 6.062
+     - 6.045
+     - 6.074
+     - 6.064
      - none
      - extracted bb_pump
    * - Start-up time to 8.82 V
      - start
      - <= 60 us
-     - 27.81
-     - 46.82
-     - 23.21
+     - 25.21
+     - 47.02
      - 21.01
+     - 19.21
      - none
      - extracted bb_pump
    * - READY after EN, 9 V range
      - reg9_ready
      - <= 60 us
-     - 29.8
-     - 50.4
-     - 24.8
-     - 22.4
+     - 27.2
+     - 51
+     - 22.8
+     - 20.8
      - none
      - extracted bb_pump
    * - TIMEOUT during start-up, 9 V range (1 = high)
@@ -261,7 +261,7 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Supply current, 9 V range
      - idd
      - <= 80 uA
-     - 35.44
+     - 33.74
      - not judged
      - not judged
      - not judged
@@ -270,28 +270,28 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Divider current
      - idiv
      - <= 0.5 uA
-     - 0.3006
-     - 0.2617
+     - 0.301
+     - 0.2618
+     - 0.3541
      - 0.354
-     - 0.3532
      - none
      - extracted bb_pump
    * - Output change, 0.5 to 4 ns phase edges
      - slope
      - <= 3 %
-     - 0.05108
-     - 0.1774
-     - 0.0401
-     - 0.1403
+     - 0.1582
+     - 0.7716
+     - 0.003195
+     - 0.003932
      - none
      - extracted bb_pump
    * - Least voltage rating margin
      - stress
      - >= 0 V
-     - 0.1056
-     - 0.1525
-     - -0.04805
-     - -0.07748
+     - 0.1644
+     - 0.1645
+     - -0.01298
+     - -0.004855
      - none
      - extracted bb_pump
    * - Output stack, largest half
@@ -306,37 +306,37 @@ which are the project's own. Row noise9 is an estimate (section 8).
    * - Pump stacks, largest part
      - pump_midplate
      - <= 5.0 V
-     - 4.681
-     - 4.876
-     - 4.655
-     - 4.546
+     - 4.555
+     - 4.797
+     - 4.493
+     - 4.412
      - none
      - extracted bb_pump
    * - Divider step error, 9 V range
      - ladder_step9
      - >= -1.0, <= 1.0 %
-     - 0.4556
-     - 0.6455
-     - 0.5107
-     - 0.4126
+     - 0.3248
+     - 0.497
+     - 0.154
+     - 0.2814
      - none
      - schematic
    * - Divider step error, 6 V range
      - ladder_step6
      - >= -1.0, <= 1.0 %
-     - -0.4257
-     - -0.2138
-     - -0.3612
-     - -0.4762
+     - -0.6211
+     - -0.4618
+     - -0.7949
+     - -0.6002
      - none
      - schematic
    * - Output voltage with a 2 uA sink, 9 V range
      - loadreg9_2ua
      - >= 8.73, <= 9.27 V
-     - 8.972
-     - 8.978
-     - 8.972
-     - 8.95
+     - 8.986
+     - 8.982
+     - 8.982
+     - 8.973
      - none
      - extracted bb_pump
    * - Output noise, 20 Hz to 20 kHz, pump idle (estimate)
@@ -345,16 +345,19 @@ which are the project's own. Row noise9 is an estimate (section 8).
      - 12.94
      - 10.75
      - not judged
-     - 19.75
+     - 19.73
      - none
      - extracted bb_pump
 
 .. electrical table end
 
-The stress row misses at ff_cold and ff_hot on 1.8 V devices of
-bb_clkgen, and stays open with its best figures (section 6). Row model
-misses at ss_cold (section 14). Every other row is met at every corner,
-the rows of bb_ready included (section 11).
+The stress row misses at ff_cold and ff_hot on the comparator's
+hysteresis mirror by 13 and 5 mV, and stays open with its figures
+(section 6). Row model misses at ss_cold (section 14). Every other row is
+met at every corner, the rows of bb_ready included (section 11). The
+stretch limit of 100 mV on the 9 V range's ripple is missed at ff_cold
+and ff_hot (112.7 and 114.4 mV), where the larger caps of stages 1 and 2
+push more charge a cycle.
 
 6. Voltage ratings
 ==================
@@ -363,7 +366,7 @@ The ratings assumed for each device type are those of the kit's device
 documentation ("SKY130 device details"). The reg9 bench judges every
 terminal pair of every device over the whole run, EN-off discharge
 included. The table below gives the highest voltage found against each
-rating over the four corners of the final CI run on commit e74b5ff
+rating over the four corners of the final CI run on commit 9e8d42b
 (extracted bb_pump, other blocks schematic). It is typed out by
 `make datasheet-ratings` from the reg9 runs of a sign-off run.
 
@@ -381,61 +384,69 @@ rating over the four corners of the final CI run on commit e74b5ff
      - Where (corner)
    * - cap_mim_m3_1
      - 5.0 V across the plates
-     - 4.71 V
-     - xdut.xpump.xcu6b1 plates (ss_cold)
+     - 4.68 V
+     - xdut.xpump.xcu3 plates (ff_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 5.5 V gate to source
-     - 3.25 V
+     - 3.44 V
      - xdut.xpump.xmn2 gs (ff_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 5.5 V gate to body
-     - 5.45 V
-     - xdut.xpump.xmd3 gb (ff_cold)
+     - 5.13 V
+     - xdut.xpump.xmd4 gb (ss_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 5.5 V body to source, reverse
-     - 4.23 V
-     - xdut.xpump.xmd3 bs (ff_cold)
+     - 4.07 V
+     - xdut.xpump.xmd4 bs (ff_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 10.5 V gate to drain
-     - 3.25 V
+     - 3.44 V
      - xdut.xpump.xmcts2 gd (ff_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 10.5 V drain to source
-     - 3.25 V
+     - 3.44 V
      - xdut.xpump.xmcts2 ds (ff_cold)
    * - g5v0d10v5 NMOS and PMOS
      - 10.5 V body to drain, reverse
-     - 5.45 V
-     - xdut.xpump.xmd3 bd (ff_cold)
+     - 5.13 V
+     - xdut.xpump.xmd4 bd (ss_cold)
    * - res_xhigh_po
      - 5.0 V across one segment
-     - 1.89 V
+     - 1.85 V
      - xdut.xpump.xrt4 body (ff_cold)
    * - n-well and deep n-well to substrate
      - 11 V reverse
-     - 10.29 V
+     - 10.31 V
      - xdut.xpump.xmcba well_reverse (ff_cold)
    * - well junctions
      - 0.3 V forward
-     - 0.15 V
-     - xdut.xpump.xmp7 well_forward (ss_cold)
+     - 0.14 V
+     - xdut.xpump.xmc5c well_forward (ss_cold)
    * - nfet_01v8, pfet_01v8
      - 1.98 V on every pair
-     - 2.06 V
-     - xdut.xclk.xmneb2 ds (ff_hot)
+     - 1.99 V
+     - xdut.xcomp.xmhn ds (ff_cold)
 
 .. ratings table end
 
 The 1.8 V devices are rated at 1.98 V, the supply's top, which the kit's
 model range (to 1.95 V) does not reach, so this is an assumption. At ff the
 supply equals the rating, so any overshoot of a node past a rail counts
-against it. The least margins are in bb_clkgen, -0.048 V at ff_cold
-(the starved node slow_b) and -0.077 V at ff_hot (the CLKEB driver), and
-row stress stays open there after three attempts. The high-voltage
-devices, MIMs, resistors and wells keep a margin of at least 0.05 V at
-every corner. The MIM figure is the clocked closed loop. With the parts'
-leakage split 4 to 1, the midplate bench puts up to 4.88 V across one
-part of a pump stack (row pump_midplate).
+against it. Every node that switches rail to rail is therefore on
+g5v0d10v5 devices, and each block's bench rates its devices again at a
+10 ps step (rows icg_stress_hv to latency_stress_hv, met at every corner
+with at least 0.51 V). In the closed loop the least 1.8 V margin is in
+bb_comp's hysteresis mirror, whose PHYST node passes VDD while the bias
+comes up at power-up: -0.013 V at ff_cold and -0.005 V at ff_hot (XMHN
+drain to source), +0.164 V at tt. Row stress stays open there after four
+attempts. The high-voltage devices, MIMs, resistors and wells keep a
+margin of at least 0.16 V at every corner. The MIM figure is the clocked
+closed loop. With the parts' leakage split 4 to 1, the midplate bench
+puts up to 4.80 V across one part of a pump stack (row pump_midplate).
+
+bb_ready's sky130hd cells are 1.8 V devices switching rail to rail, and
+in the closed loop bb_ready runs as RTL between ideal bridges, so row
+stress does not hold them. Their margin is not yet given by any bench.
 
 7. Divider current at 125 C
 ===========================
@@ -485,9 +496,8 @@ string of about 40.7 Mohm and 0.22 uA at 9.0 V.
 ===============
 
 The output noise with the pump idle is given below as an estimate from
-the noise bench in the final CI run on commit e74b5ff (extracted
-bb_pump, other blocks schematic), which gave the figures of commit
-e7c531b to four digits.
+the noise bench in the final CI run on commit 9e8d42b (extracted
+bb_pump, other blocks schematic).
 Row noise9 holds the integrated figure under 25 uV at tt, ss_cold and
 ff_hot. bb_ready is held in reset in this bench, because its
 co-simulation cannot serve several analyses in one run. It is an
@@ -652,9 +662,9 @@ at 2 uA.
 ============
 
 From EN rising with VOUT at 0 V, the output first reaches 8.82 V (2% below
-9.0 V) in 27.8 us at tt and 46.8 us at ss_cold, the slowest
-corner, against the 60 us limit, in the final CI run on commit e74b5ff. The highest output after start-up
-is 9.027 V at tt and 9.050 V at most over the corners (row
+9.0 V) in 25.2 us at tt and 47.0 us at ss_cold, the slowest
+corner, against the 60 us limit, in the final CI run on commit 9e8d42b. The highest output after start-up
+is 9.042 V at tt and 9.063 V at most over the corners (row
 reg9_peak). The plot below shows VOUT and EN of the reg9 and reg6 benches
 at tt, and READY from bb_ready, which runs beside the transistors in the
 same reg9 run.
@@ -679,7 +689,7 @@ excludes the other, and both fall with EN without waiting for a clock.
 
 In reg9 and reg6, bb_ready runs in Icarus through ngspice's d_cosim, with
 bridges that switch at VDD/2 and drive the corner's rails. The figures in
-the table below come from the final CI run on commit e74b5ff (extracted
+the table below come from the final CI run on commit 9e8d42b (extracted
 bb_pump, other blocks schematic, bb_ready as RTL).
 
 .. list-table::
@@ -692,31 +702,31 @@ bb_pump, other blocks schematic, bb_ready as RTL).
      - ff_cold
      - ff_hot
    * - READY after EN, 9 V range (us, limit 60)
-     - 29.8
-     - 50.4
-     - 24.8
-     - 22.4
+     - 27.2
+     - 51.0
+     - 22.8
+     - 20.8
    * - Start-up to 8.82 V, 9 V range (us)
-     - 27.8
-     - 46.8
-     - 23.2
+     - 25.2
+     - 47.0
      - 21.0
+     - 19.2
    * - READY after EN, 6 V range (us)
-     - 14.4
-     - 23.2
-     - 12.6
-     - 11.0
+     - 13.2
+     - 21.0
+     - 11.6
+     - 10.6
    * - TIMEOUT during start-up, 9 V range
      - 0
      - 0
      - 0
      - 0
 
-READY follows the start-up by 1.4 to 3.6 us, the time VOUT takes from 98%
+READY follows the start-up by 1.6 to 4.0 us, the time VOUT takes from 98%
 of the set point to the comparator's upper threshold plus the
 synchroniser's edges. The logic bench (Icarus, around the real-number model at its tt
 parameters) shows the cases below, with 30 of 30 checks passed and no
-unknown output after reset in the final CI run on commit e74b5ff.
+unknown output after reset in the final CI run on commit 9e8d42b.
 
 .. list-table::
    :header-rows: 1
@@ -744,7 +754,7 @@ unknown output after reset in the final CI run on commit e74b5ff.
 
 bb_ready is placed and routed on sky130hd by the stock OpenROAD flow
 (flow/), with the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries
-and a 5% derate. In the final CI run on commit e74b5ff the worst setup slack was 157.7 ns, the worst
+and a 5% derate. In the final CI run on commit 9e8d42b the worst setup slack was 157.7 ns, the worst
 hold slack 0.102 ns and the routed layout had 0 violations, on a die
 of 4353 um2.
 
@@ -753,7 +763,7 @@ of 4353 um2.
 
 With regulation held off and a fixed load that holds the output near 9 V
 at tt, the slope bench drives the four phases into the extracted pump core
-with 0.5 and 4 ns edges. The output changes by at most 0.18% over the
+with 0.5 and 4 ns edges. The output changes by at most 0.77% over the
 corners (row slope in section 5), against 3%. The bench has only these two
 edge times, so the plot below joins two points a corner.
 
@@ -763,15 +773,31 @@ edge times, so the plot below joins two points a corner.
 ==========
 
 The pump core bb_pump is drawn by a Magic script from the kit's device
-generators. It measures about 802 x 166 um (132,818 um2) and passed DRC
-and LVS in the final CI run on commit e74b5ff. Its extracted netlist is what the closed-loop, slope and
-model benches simulate, and its own open-loop output under 1.4 uA was
-9.29 V at the slow, cold, low-capacitor corner against 9.27 V (row
-pump_open of the core's configuration). Each stage is one column with its
-deep n-well pocket, and every column is the same drawing, shown below.
+generators. It measures about 806 x 174 um (140,520 um2) inside its
+substrate ring and passed DRC and LVS in the final CI run on commit
+9e8d42b. Its extracted netlist is what the closed-loop, slope and model
+benches simulate, and its own open-loop output under 1.4 uA was 9.35 V at
+the slow, cold, low-capacitor corner against 9.27 V (row pump_open of the
+core's configuration).
+
+Each stage is one column with its deep n-well pocket. The transistors of
+every column are the same drawing, except that stage 3's M_D sits in
+pocket 3 above stage 4's, with its body on V2, and pocket 3 is 1.3 um
+taller. The caps are not alike: stages 1 and 2 have a 30 um and a
+22.17 um unit, stage 3 one 30 um unit, and stages 4 to 7 a two-by-two
+stack of 30 um units. The aux caps come in three forms (one 15.62 um
+unit, two stacked 22.17 um units, three stacked 27.2 um units). Each MIM's
+top plate is strapped by one via 3 column at its ends only, and
+`make layout` fails if the extraction counts more than 0.5% of any MIM
+twice through metal 4 over its bottom plate (the largest share is 0.39%).
+A p+ ring on VSS surrounds the core, with taps between the columns, and
+every deep n-well sits at least 6.4 um inside it, so the well spacings
+hold whatever is placed beside the macro.
+
 bb_ready is placed and routed by the stock flow on a die of 4353 um2,
-1069 um2 of it standard cells other than fill (section 11). The other analog blocks are not drawn yet, so the area of
-the whole IP is not known.
+1069 um2 of it standard cells other than fill (section 11). The other
+analog blocks are not drawn yet, so the area of the whole IP is not known.
+The picture below is made by `make layout-png`.
 
 .. image:: bb_pump_layout.png
 
@@ -789,7 +815,7 @@ generator adds its t_d. The model bench (`model` in the sign-off) runs
 short block decks at each corner through the same netlists as the
 benches, with the pump core extracted, to give every parameter, runs a
 transistor start-up of the whole IP from EN to 8.82 V, and compares the
-two start-up times. The table below gives the final CI run on commit e74b5ff.
+two start-up times. The table below gives the final CI run on commit 9e8d42b.
 
 .. list-table::
    :header-rows: 1
@@ -801,27 +827,28 @@ two start-up times. The table below gives the final CI run on commit e74b5ff.
      - ff_cold
      - ff_hot
    * - Start-up, model (us)
-     - 28.10
-     - 39.91
-     - 23.10
-     - 21.90
+     - 25.10
+     - 38.30
+     - 21.30
+     - 20.10
    * - Start-up, transistors (us)
-     - 27.81
-     - 46.82
-     - 23.21
+     - 25.21
+     - 47.02
      - 21.01
+     - 19.21
    * - Error (%, limit 10)
-     - 1.04
-     - 14.76
-     - 0.47
-     - 4.24
+     - 0.44
+     - 18.55
+     - 1.40
+     - 4.64
 
-At ss_cold the model starts up early and row model misses, open with
-its best figure after three attempts. The pump's switches sit near
+At ss_cold the model starts up early and row model misses, open after
+three attempts (best figure 14.76% before the thick clock path and the
+larger caps of stages 1 and 2, 18.55% now). The pump's switches sit near
 threshold there and their aux nodes lag while the output rises, which one
 fixed switch resistance fitted with the output held cannot follow. The
 model is therefore good for the loop's behaviour and for logic around it,
-and its start-up time is optimistic by about 15% at the slow, cold corner.
+and its start-up time is optimistic by about 19% at the slow, cold corner.
 
 The model also gives what transistor runs cannot reach: a 50 ms record at
 tt on each range (`make model-record`). Its output and burst pattern are
