@@ -569,7 +569,7 @@ microphone's sink set to 0, 1, 2 and 3 uA. It starts from an operating
 point with VOUT at 9.0 V and takes the mean over whole ripple cycles in
 the last 20 us of a 40 us run. The figures come from `signoff sim
 signoff/boltbias.toml loadreg --corner CORNER --at iload=0,1u,2u,3u` at
-tt and ss_cold on commit c747c07 (extracted bb_pump, other blocks
+tt and ss_cold on commit 9e8d42b (extracted bb_pump, other blocks
 schematic, bb_ready as RTL). Drift is the mean of the window's second
 half less that of its first. Row loadreg9_2ua holds the mean with a
 2 uA sink within the 9 V range's 3% at every corner in CI (section 5).
@@ -589,72 +589,70 @@ The table below gives the figures.
      - IDD (uA)
    * - tt
      - 0
-     - 8.989
-     - 75.8
+     - 8.999
+     - 83.0
      - +6.3
      - 2
-     - 17.1
+     - 15.1
    * - tt
      - 1
-     - 8.976
-     - 81.5
-     - -2.6
-     - 12
-     - 35.4
+     - 8.989
+     - 87.7
+     - -0.6
+     - 10
+     - 33.9
    * - tt
      - 2
-     - 8.973
-     - 102.7
-     - +1.8
-     - 14
-     - 54.1
+     - 8.986
+     - 98.4
+     - +0.9
+     - 15
+     - 52.9
    * - tt
      - 3
-     - 8.965
-     - 110.1
-     - +0.3
-     - 13
-     - 72.7
+     - 8.977
+     - 115.7
+     - +5.0
+     - 18
+     - 72.5
    * - ss_cold
      - 0
-     - 8.990
-     - 63.3
-     - -10.4
+     - 8.997
+     - 64.8
+     - +4.4
      - 2
-     - 16.6
+     - 15.8
    * - ss_cold
      - 1
-     - 8.983
-     - 70.5
-     - -2.1
-     - 11
-     - 40.4
+     - 8.989
+     - 77.6
+     - +1.1
+     - 9
+     - 39.4
    * - ss_cold
      - 2
-     - 8.978
-     - 71.5
-     - -0.3
-     - 8
+     - 8.982
+     - 83.3
+     - +2.4
+     - 7
      - 64.5
 
-The output falls by about 8 mV per uA of load at tt and 6 mV per uA at
-ss_cold, so every load up to 3 uA at tt stays far inside the 9 V range's
-3%. With no load the ripple cycle is 5 to 6 us long and the window holds
-only two whole cycles, so its drift is the largest. At 1 uA the mean
-lies 12 mV under the reg9 bench's at tt, which starts from 0 V, and the
-window's drift shows that neither run has settled to the millivolt.
+The output falls by about 7.5 mV per uA of load at tt and ss_cold, so every
+load up to 3 uA at tt stays far inside the 9 V range's 3%. With no load
+the ripple cycle is 5 to 6 us long and the window holds only two whole
+cycles, so its drift is the largest. At 1 uA the mean lies 10 mV under
+the reg9 bench's at tt, which starts from 0 V, and the window's drift
+shows that neither run has settled to the millivolt.
 
 At ss_cold with 3 uA the output does not regulate within the run, and
-the post script fails it. The output fell to 8.10 V in the first 8 us,
-while the pump's own nodes rose from their idle operating point, and then
-rose with the clock on almost continuously. In an 80 us run (--at
-iload=3u --at t_run=80u, same commit) it passed 8.96 V at 59.4 us and
-peaked at 9.002 V at 75.2 us, with fewer than two whole ripple cycles in
-the last 20 us, so the post script fails that run too. At ss_cold the
-pump's output under 3 uA is therefore about the 9 V set point itself,
-and about 3 uA is the most that the 9 V range can carry at that corner.
-The plot below holds the runs of the table, so its ss_cold curve stops
-at 2 uA.
+the post script fails it (no whole ripple cycle in the window). On commit
+c747c07, before the larger caps of stages 1 and 2, an 80 us run (--at
+iload=3u --at t_run=80u) passed 8.96 V at 59.4 us and peaked at 9.002 V
+at 75.2 us, with fewer than two whole ripple cycles in the last 20 us.
+LR80
+About 3 uA is therefore the most that the 9 V range can carry at that
+corner. The plot below holds the runs of the table, so its ss_cold curve
+stops at 2 uA.
 
 .. image:: plot_loadreg.png
 

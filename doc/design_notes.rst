@@ -613,15 +613,17 @@ kicks remain a miss of row stress at ff (section 9.15).
 ----------------------------
 
 The trip bench now prints the hysteresis at VFB and the hysteresis current
-of every sample. Without mismatch the hysteresis is 3.3 mV at ss_cold and
-3.8 mV at ff_hot. Over the 30 samples it spreads from 2.69 to 3.94 mV at
-ss_cold and from 3.38 to 4.64 mV at ff_hot, because the source's four
-minimum units mismatch by about 8% sigma and the current rises about 16%
-from tt to ff_hot. Every sample keeps its set point inside the budget rows.
-Holding every sample inside 3 to 4 mV would need larger repeated units in
-the source chain and a current with a steeper negative temperature
-coefficient. It was not done, because the set-point rows and the ripple
-rows, which the hysteresis feeds, are met.
+of every sample. In the CI run on commit 9e8d42b the 30 samples spread
+from 2.56 to 4.11 mV at tt, 2.60 to 4.26 mV at ss_cold, 2.58 to 4.36 mV
+at ff_cold and 3.09 to 4.60 mV at ff_hot, against 3 to 4 mV in the plan.
+The source's minimum units mismatch by about 8% sigma, and the current
+rises about 16% from tt to ff_hot. The comp bench, without mismatch and
+with a ramp that reads about 0.5 mV high, gives 3.76, 3.88, 3.85 and
+4.37 mV. Every sample keeps its set point inside the budget rows, and the
+ripple rows, which the hysteresis feeds, are met. Holding every sample
+inside 3 to 4 mV would need larger repeated units in the source chain and
+a current with a steeper negative temperature coefficient, which was not
+done.
 
 9.7 Divider range switch at the rating
 --------------------------------------
