@@ -442,3 +442,125 @@ from the final CI run (`.ci/run` on commit e74b5ff) where it says so.
      - Rows loadreg9_2ua and noise9 in the final CI run: 8.972, 8.978,
        8.972 and 8.950 V with 2 uA at tt, ss_cold, ff_cold and ff_hot,
        and the noise of D1.
+
+8. Thick-oxide logic, the drawn core's straps and CI time
+=========================================================
+
+A review of the drawn core and of three stress attempts found the cases
+below (DR16 to DR18 among them). Figures are from the CI run on commit
+9e8d42b (extracted bb_pump, other blocks schematic) unless a run of
+signoff sim is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - DR16
+     - Magic extracts metal 4 over a MIM's bottom plate as capacitance
+       across the cap, which the top plate screens in silicon, so 4 to 5%
+       of every pump and aux cap was counted twice (design notes, section
+       9.8).
+     - Costs row pump_open in silicon
+     - Top plates strapped by one via 3 column cut to 2.2 um at each end,
+       `make layout` fails above 0.5% of any MIM's value, and a 1.0 pF
+       unit beside C_u of stages 1 and 2.
+     - Largest share 0.388% (stage 7's aux stack). Row pump_open at
+       ss_cold_lowc: 9.355 V against 9.27 V. The planted full-plate
+       strap (fault mim_full_strap) is refused at 5.24%.
+   * - DR17
+     - Narrowed straps and a thick-oxide clock path use up the start-up
+       margin at ss_cold.
+     - Costs row start
+     - 15.7% more real pump capacitance (12.76 to 14.76 pF), taps kept
+       off the pump-node tracks.
+     - Row start at ss_cold: 47.02 us (46.8 us before).
+   * - DR18
+     - A 1.8 V node that switches rail to rail passes the rail at every
+       edge while the supply equals the 1.98 V rating.
+     - Costs row stress
+     - bb_icg and bb_clkgen of g5v0d10v5 devices with static gates and a
+       thick diode line NBIASH, bb_comp's output side and hysteresis
+       switches thick, bb_div's range inverter thick (design notes,
+       sections 9.1 to 9.7).
+     - Block rows at 10 ps (icg_stress_hv, clkgen_stress_lv and _hv,
+       comp_stress_lv and _hv, latency_stress_lv and _hv) met at every
+       corner, least +0.508 V (bb_comp at ff_hot). Row stress: +0.164 V tt, +0.165 V ss_cold, -0.013 V ff_cold and -0.005 V ff_hot, the misses at bb_comp XMHN drain to source (case S2). Open (pending
+       list, attempt 4).
+   * - L1
+     - The core had one tap strapped to VSS, no ring, and its pockets on
+       the cell's edge, so the well spacings fell to the integrator.
+     - Risk in silicon
+     - A p+ ring on VSS around the core with taps between the columns,
+       every deep n-well 6.4 um inside the ring (section 9.9).
+     - The core's sign-off: DRC and LVS pass, bb_pump.area_um2
+       1.405e+05 um2, PASS.
+   * - L2
+     - Stage 6's aux clamp well and pocket 8 were 0.275 V forward at ff,
+       1.62 V, 125 C, because the old clock generator flipped its phases
+       when its bias came up (section 9.10).
+     - Risk in silicon
+     - The thick clock path rests with PHI low from power-up on. The
+       clamps were not changed.
+     - reg9 at ff, 1.62 V, 125 C, low R and C (signoff sim with a
+       scratch configuration adding that corner, commit 6a7c817, not in
+       CI): least high-voltage margin +0.300 V, the wells' 0.3 V forward
+       limit not approached. Its 1.8 V figure is void for bb_comp,
+       whose hysteresis cascodes of that commit were later removed.
+   * - L3
+     - Phase loads unbalanced, bus resistance not extracted, and "every
+       column is the same drawing" said of the caps too.
+     - Remark
+     - Loads now 269, 288, 175 and 183 fF. Bus RC at most 0.54 ns,
+       about 0.1 ns in an edge, against 2 to 15 ns of t_d. The
+       datasheet says which parts of a column are alike (section 9.11).
+     - Row slope: at most 0.77% (ss_cold) against 3%.
+   * - T1
+     - make test took 53 minutes, most of it reg9's EN-off tail to
+       340 us.
+     - Costs CI's time
+     - A 10 uA sink after EN falls ends reg9 at 140 us, and the faster
+       drain is the harder case for the switches' gates (section 9.12).
+     - make test took 2822 s on 8 cores (47.0 minutes), over the 45
+       minutes asked, so this is still open. reg9 took 888, 1027, 868
+       and 817 s a corner (1590 to 1888 s before). The new block rows
+       added about 3,690 CPU-s (icg alone 1,697 s over four corners),
+       and the faults took 471 s.
+   * - S1
+     - Once stages 1 and 2 had their larger caps, XMD3's gate to body
+       reached 5.533 V at ff_cold.
+     - Costs row stress
+     - XMD3 moved to pocket 3, body on V2 (section 9.15).
+     - reg9 at ff_cold: XMD3 gate to body +3.13 V at ff_cold (3.08 to 3.19 V over the corners) .
+   * - S2
+     - bb_comp's hysteresis mirror nodes pass the rails at power-up while
+       the bias comes up (PHYST 13 mV past VDD at ff_cold).
+     - Costs row stress at ff
+     - Cascodes tried and removed, their middle nodes floated (section
+       9.5). A source that holds no such node is the next step.
+     - Row stress at ff_cold and ff_hot (above). Open.
+   * - S3
+     - The hysteresis of a mismatch sample leaves 3 to 4 mV (2.69 to
+       4.64 mV over the corners).
+     - Minor
+     - None. The set points and ripple that it feeds are met (section
+       9.6).
+     - trip prints hyst_vfb9_mv and ihyst_na for every sample: 2.56 to 4.60 mV over the corners, ihyst in the same run.
+   * - S4
+     - bb_div's range switches had their gate at a rail and body at the
+       other, with no margin at ff, and RANGE sat at the supply's top
+       before VDD had ramped.
+     - Costs row stress at ff
+     - Range inverter thick, switch bodies on their own terminals, RANGE
+       ramped with the supply in the benches (section 9.7).
+     - Rows ladder_step9 and ladder_step6: +0.15 to +0.50% and -0.46 to -0.79%.
+   * - S5
+     - The model bench's block decks kept bb_bias's old pins, and the
+       stress files were regenerated under running runs (section 9.13).
+     - Minor
+     - Decks mended before any model run, verification runs from clones.
+     - Row model at tt: 0.44 %.
