@@ -99,12 +99,25 @@ model-record: $(MODEL_PARAMS) gnuplot
 tcltest:
 	tclsh tests/run.tcl
 
+# The configurations run side by side, each into a log of its own, and the
+# logs are printed in turn. A run that leaves no exit status fails.
 signoff: stress layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/logs/$$name.log build/logs/$$name.status; \
+	    { $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || failed=1; \
+	done; \
+	exit $$failed
 
 # The open items close the run, so that every figure still missed is
 # printed with it.
