@@ -649,9 +649,10 @@ the post script fails it (no whole ripple cycle in the window). On commit
 c747c07, before the larger caps of stages 1 and 2, an 80 us run (--at
 iload=3u --at t_run=80u) passed 8.96 V at 59.4 us and peaked at 9.002 V
 at 75.2 us, with fewer than two whole ripple cycles in the last 20 us.
-That longer run was not repeated on commit 9e8d42b. About 3 uA is therefore the most that the 9 V range can carry at that
-corner. The plot below holds the runs of the table, so its ss_cold curve
-stops at 2 uA.
+That longer run was not repeated on commit 9e8d42b. About 3 uA is
+therefore the most that the 9 V range can carry at that corner. The
+plot below holds the runs of the table, so its ss_cold curve stops at
+2 uA.
 
 .. image:: plot_loadreg.png
 
