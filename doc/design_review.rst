@@ -525,11 +525,13 @@ signoff sim is named.
      - Costs CI's time
      - A 10 uA sink after EN falls ends reg9 at 140 us, and the faster
        drain is the harder case for the switches' gates (section 9.12).
-     - make test took 2822 s on 8 cores (47.0 minutes), over the 45
-       minutes asked, so this is still open. reg9 took 888, 1027, 868
-       and 817 s a corner (1590 to 1888 s before). The new block rows
-       added about 3,690 CPU-s (icg alone 1,697 s over four corners),
-       and the faults took 471 s.
+     - make test took 2822 s on 8 cores (47.0 minutes) in that run.
+       reg9 took 888, 1027, 868 and 817 s a corner (1590 to 1888 s
+       before). The new block rows added about 3,690 CPU-s (icg alone
+       1,697 s over four corners), and the faults took 471 s. With the
+       two configurations signed off side by side, a second CI run on
+       commit be629a5 took 2683 s (44.7 minutes), under the 45 minutes
+       asked by 17 s only.
    * - S1
      - Once stages 1 and 2 had their larger caps, XMD3's gate to body
        reached 5.533 V at ff_cold.

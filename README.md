@@ -32,7 +32,9 @@ capacitor's series MIM stack is held at VOUT/2 by the divider's mid tap.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of
-commit 9e8d42b (the CI command, `make test`, 2822 s on 8 cores), which
+commit 9e8d42b (the CI command, `make test`, 2822 s on 8 cores, and
+2683 s in a second run on commit be629a5, which signs off the two
+configurations side by side), which
 ran `signoff run` on signoff/bb_pump.toml (SIGNOFF PASS) and
 signoff/boltbias.toml (SIGNOFF OPEN). bb_pump is drawn, and every bench
 that holds it simulates its extracted netlist (capacitance only), marked
