@@ -17,19 +17,6 @@ proc writeText {name text} {
     return $path
 }
 
-# A ladder of seven equal stages, 1.8 pF on the clock and 0.2 pF to
-# ground (share 0.9), with every switch settled (1 Ohm).
-proc ladder {} {
-    set params [dict create vdd 1.8 swing 1.8 r_switch 1.0 \
-        t_icg_rise 4e-9 t_icg_fall 2e-9 t_buf_rise 1e-9 t_buf_fall 3e-9 \
-        t_d_rise 5e-9 t_d_fall 7e-9]
-    for {set k 1} {$k <= 7} {incr k} {
-        dict set params c_u$k 1.8e-12
-        dict set params c_par$k 0.2e-12
-    }
-    return $params
-}
-
 # --------------------------------------------------------------------------
 # deck output
 # --------------------------------------------------------------------------
@@ -51,14 +38,14 @@ test fill-2 {a missing template fails} -body {
     model::fill [file join $::scratch none.sp] $::scratch {}
 } -returnCodes error -match glob -result {model: cannot read *none.sp}
 
-test nodes-1 {the pump core gets its stage nodes as ports} -body {
+test nodes-1 {the pump core gets its stage, aux and boost nodes as ports} -body {
     set netlist [writeText cells.spice ".subckt bb_div A B\nR1 A B 1\n.ends bb_div\n.subckt bb_pump CLK VSS\nX0 v1 v2 CLK sky\n.ends bb_pump\n"]
     set path [model::nodesCell $netlist [file join $::scratch nodes.spice]]
     set channel [open $path r]
     set lines [lrange [split [read $channel] \n] 1 3]
     close $channel
     set lines
-} -result {{.subckt bb_pump_nodes CLK VSS v1 v2 v3 v4 v5 v6 v7} {X0 v1 v2 CLK sky} {.ends bb_pump_nodes}}
+} -result {{.subckt bb_pump_nodes CLK VSS v1 v2 v3 v4 v5 v6 v7 vaux1 vaux2 vaux3 vaux4 vaux5 vaux6 vaux7 vboost} {X0 v1 v2 CLK sky} {.ends bb_pump_nodes}}
 
 test nodes-2 {a netlist without the whole pump core fails} -body {
     set netlist [writeText short.spice ".subckt bb_pump CLK VSS\nX0 v1 v2 CLK sky\n"]
@@ -85,56 +72,6 @@ test settle-4 {a growing step makes no exponential} -body {
     model::settleTime 0.01 0.02 3e-9
 } -returnCodes error -match glob -result {*make no settling exponential}
 
-test ontimes-1 {conduction times from the gate timing} -body {
-    set times [model::onTimes [ladder] 200e-9]
-    lmap name {even odd out} {format %.4g [expr {1e9 * [dict get $times $name]}]}
-} -result {95 93 102}
-
-test ontimes-2 {rising and falling delays swapped give other times} -body {
-    set params [dict merge [ladder] {t_d_rise 7e-9 t_d_fall 5e-9}]
-    set times [model::onTimes $params 200e-9]
-    lmap name {even odd out} {format %.4g [expr {1e9 * [dict get $times $name]}]}
-} -result {93 95 98}
-
-test ontimes-3 {a delay longer than the half period fails} -body {
-    model::onTimes [dict merge [ladder] {t_d_rise 120e-9}] 200e-9
-} -returnCodes error -match glob -result {model: the even switches never conduct*}
-
-# Settled equal stages lose 1/C per stage: 7 / 2 pF, so 1 uA over 200 ns
-# costs 0.7 V. Open output 1.8 + 7 * 0.9 * 1.8 = 13.14 V, so 9.0 V at
-# 1 uA needs a drop of 3.44 V.
-test loss-1 {settled ladder loses 1/C a stage} -body {
-    format %.4g [model::ladderLoss [ladder] 200e-9]
-} -result 3.5e+12
-
-test drop-1 {output drop from the held output's current} -body {
-    format %.4g [model::outputDrop [ladder] 200e-9 9.0 1e-6]
-} -result 3.44
-
-test drop-2 {the ladder's current at the drop is the one it came from} -body {
-    set params [dict merge [ladder] [dict create v_drop [model::outputDrop [ladder] 200e-9 9.0 1e-6]]]
-    format %.4g [model::ladderCurrent $params 200e-9 9.0]
-} -result 1e-06
-
-# A switch of 100 kOhm settles 1.8 pF (stage 1) or 1 pF in series only in
-# part within 93 to 102 ns, so the loss rises above the settled 3.5e12.
-test loss-2 {a slow switch loses more than a settled one} -body {
-    expr {[model::ladderLoss [dict merge [ladder] {r_switch 100e3}] 200e-9] > 4e12}
-} -result 1
-
-test fit-1 {the fitted switch gives the asked output resistance} -body {
-    set resistance [model::fitSwitch [ladder] 200e-9 800e3]
-    format %.4g [expr {200e-9 * [model::ladderLoss [dict merge [ladder] [dict create r_switch $resistance]] 200e-9]}]
-} -result 8e+05
-
-test fit-2 {twice the excess asks for a slower switch} -body {
-    expr {[model::fitSwitch [ladder] 200e-9 900e3] > [model::fitSwitch [ladder] 200e-9 800e3]}
-} -result 1
-
-test fit-3 {a target under the settled ladder (700 kOhm) fails} -body {
-    model::fitSwitch [ladder] 200e-9 650e3
-} -returnCodes error -match glob -result {*under the settled ladder's*}
-
 # --------------------------------------------------------------------------
 # start-up time
 # --------------------------------------------------------------------------
@@ -157,6 +94,72 @@ test start-3 {an output that never reaches the target fails} -body {
     model::startTime {0 1e-6 2e-6} {0 5 8.8} 1e-6 9.0
 } -returnCodes error -result {model: VOUT never reaches 8.82 V after EN rises}
 
+# --------------------------------------------------------------------------
+# one-volt steps and ripple
+# --------------------------------------------------------------------------
+
+test levels-1 {whole volts, then the target} -body {
+    model::stepLevels 8.82
+} -result {1 2 3 4 5 6 7 8 8.82}
+
+# EN at 1 us, VOUT from 0 V at 1 us rising 1 V/us to 5 V, then 0.5 V/us
+proc ramp {} {
+    return [list {0 1e-6 6e-6 16e-6} {0 0 5 10}]
+}
+
+test steps-1 {one-volt steps of a ramp that slows at 5 V} -body {
+    lassign [ramp] times vout
+    lmap step [model::stepTimes $times $vout 1e-6 {1 2 5 6 8.82}] {
+        list {*}[lrange $step 0 1] [format %.3g [expr {1e6 * [lindex $step 2]}]]
+    }
+} -result {{1 2 1} {2 5 3} {5 6 2} {6 8.82 5.64}}
+
+test steps-2 {a level never reached fails} -body {
+    lassign [ramp] times vout
+    model::stepTimes $times $vout 1e-6 {1 2 11}
+} -returnCodes error -result {model: VOUT never reaches 11 V after EN rises}
+
+test steps-3 {the worst step error, larger error second} -body {
+    lassign [model::stepErrors {{1 2 1.1e-6} {2 3 0.7e-6}} {{1 2 1e-6} {2 3 1e-6}}] errors worst
+    list [lmap e $errors {format %.3g [lindex $e 2]}] [format %.3g $worst]
+} -result {{10 30} 30}
+
+test steps-4 {the worst step error, larger error first} -body {
+    lassign [model::stepErrors {{1 2 1.3e-6} {2 3 0.9e-6}} {{1 2 1e-6} {2 3 1e-6}}] errors worst
+    format %.3g $worst
+} -result 30
+
+test steps-5 {steps that do not pair fail} -body {
+    model::stepErrors {{1 2 1e-6}} {{1 2 1e-6} {2 3 1e-6}}
+} -returnCodes error -result {model: 1 model steps against 2 transistor steps}
+
+# 100 us at 10 ns: a burst of three periods every 2 us, VOUT up 60 mV
+# over each burst and back down before the next
+proc regulation {} {
+    set times {}
+    set vout {}
+    set gclk {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set phase [expr {fmod($t, 2e-6)}]
+        lappend times $t
+        lappend gclk [expr {$phase < 0.6e-6 && fmod($phase, 200e-9) < 100e-9 ? 1 : 0}]
+        lappend vout [expr {$phase < 0.6e-6 ? 9.0 + 0.1 * $phase / 1e-6 : 9.06 - 0.06 * ($phase - 0.6e-6) / 1.4e-6}]
+    }
+    return [list $times $vout $gclk]
+}
+
+test ripple-1 {peak to peak over whole cycles of the last 20 us} -body {
+    lassign [regulation] times vout gclk
+    lassign [model::ripple $times $vout $gclk 100e-6 20e-6 200e-9] ripple cycles
+    list [format %.1f [expr {1e3 * $ripple}]] $cycles
+} -result {60.0 9}
+
+test ripple-2 {a window past the run fails} -body {
+    lassign [regulation] times vout gclk
+    model::ripple $times $vout $gclk 120e-6 20e-6 200e-9
+} -returnCodes error -match glob -result {model: ripple window * lies outside the run}
+
 test error-1 {model later than the transistors} -body {
     format %.4g [model::errorPct 33e-6 30e-6]
 } -result 10
@@ -170,22 +173,289 @@ test error-3 {no transistor time fails} -body {
 } -returnCodes error -match glob -result {model: *}
 
 # --------------------------------------------------------------------------
+# drawn devices
+# --------------------------------------------------------------------------
+
+proc pumpNetlist {} {
+    return [writeText pump.spice [join {
+        ".subckt bb_pump CLK CLKB CLKE CLKEB VPUMP VDD VSS"
+        "X4 v6 vg6 v5 v5 sky130_fd_pr__nfet_g5v0d10v5 ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.5"
+        "X93 v7 vg7 v6 v6 sky130_fd_pr__nfet_g5v0d10v5 ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.5"
+        "X36 v2 v2 vaux1 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8"
+        "X56 vg7 v7 v6 v6 sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+        "X12 vg7 v7 vaux7 vaux7 sky130_fd_pr__pfet_g5v0d10v5 ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=0.5"
+        "Cw178 VSS vg7 3.3f"
+        "Cw300 v6 vg7 4.0e-15"
+        "Cw301 v6 v7 1.0e-15"
+        "X49 v5 v5 vaux4 v2 sky130_fd_pr__nfet_g5v0d10v5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=4"
+        "X46 v7 v7 vboost v7 sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+        "XMOUT V7 V7 VPUMP V7 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5"
+        "+ ad=5 as=5 pd=21 ps=21"
+        ".ends bb_pump" ""} \n]]
+}
+
+test device-1 {the switch of stage 7 is found by its terminals} -body {
+    set found [model::device [pumpNetlist] v7 vg7 v6]
+    list [dict get $found model] [dict get $found body] [dict get $found w] [dict get $found l] [dict get $found other]
+} -result {sky130_fd_pr__nfet_g5v0d10v5 v6 3 0.5 {ad=0.87 pd=6.58 as=0.87 ps=6.58}}
+
+test device-2 {a schematic line with a continuation, in capitals} -body {
+    set found [model::device [pumpNetlist] v7 v7 vpump]
+    list [dict get $found w] [dict get $found other]
+} -result {10 {ad=5 as=5 pd=21 ps=21}}
+
+test device-3 {a device that is not there fails} -body {
+    model::device [pumpNetlist] v3 vg3 v2
+} -returnCodes error -match glob -result {model: * holds no device from v2 to v3 with its gate on vg3 in bb_pump}
+
+test devices-1 {sizes of the output device, boost diode, inverter NMOS and junctions} -body {
+    set scales [model::devicesCell [pumpNetlist] [file join $::scratch devices.spice]]
+    lmap name {scale_out scale_boost scale_inv scale_pj scale_mdj} {format %.4g [dict get $scales $name]}
+} -result {3.333 0.6667 0.6667 5.333 0.14}
+
+test devices-2 {the gate node holds the switch, the inverter's drains and the wiring} -body {
+    model::devicesCell [pumpNetlist] [file join $::scratch devices.spice]
+    set channel [open [file join $::scratch devices.spice] r]
+    set text [read $channel]
+    close $channel
+    regexp {\.subckt bb_gate G S NW\n(.*)\.ends bb_gate} $text -> body
+    lmap line [split [string trim $body] \n] {lrange $line 0 4}
+} -result {{X0 S G S S} {X1 G S S S} {X2 G NW NW NW} {C0 G S 7.3e-15}}
+
+
+test wire-1 {wiring on a node, in either column and either unit form} -body {
+    format %.3g [model::wireCap [pumpNetlist] vg7]
+} -result 7.3e-15
+
+test wire-2 {a garbled capacitor value fails} -body {
+    set netlist [writeText garbled.spice ".subckt bb_pump A\nC1 vg7 0 3.3x\n.ends bb_pump\n"]
+    model::wireCap $netlist vg7
+} -returnCodes error -match glob -result {model: capacitor on vg7 in * has the value '3.3x'}
+
+# --------------------------------------------------------------------------
+# device laws and their fits
+# --------------------------------------------------------------------------
+
+proc switchLaw {} {
+    return [dict create sw_i0 4e-6 sw_vt 0.9 sw_slope 0.04 sw_theta 0.3 sw_body 0.4]
+}
+
+# At a 0.1 V drop the threshold is 0.9 - 0.4 * 0.1 = 0.86 V.
+test law-1 {the switch conducts 0.2 V below threshold, a few percent of its current there} -body {
+    set below [model::switchCurrent [switchLaw] 0.66 0.1]
+    set at [model::switchCurrent [switchLaw] 0.86 0.1]
+    list [expr {$below > 1e-9}] [expr {$below / $at > 0.005 && $below / $at < 0.05}]
+} -result {1 1}
+
+test law-4 {a larger drop biases the p-well forward and lowers the threshold} -body {
+    set low [model::switchCurrent [switchLaw] 0.9 0.1]
+    set high [model::switchCurrent [switchLaw] 0.9 0.4]
+    expr {$high / $low > 4}
+} -result 1
+
+test law-2 {the switch law is continuous through threshold} -body {
+    set worst 0.0
+    for {set i 0} {$i < 40} {incr i} {
+        set v [expr {0.8 + 0.005 * $i}]
+        set a [model::switchCurrent [switchLaw] $v 0.3]
+        set b [model::switchCurrent [switchLaw] [expr {$v + 0.005}] 0.3]
+        set worst [expr {max($worst, $b / $a)}]
+    }
+    expr {$worst > 1.0 && $worst < 1.2}
+} -result 1
+
+test law-3 {no drop, no current} -body {
+    model::switchCurrent [switchLaw] 2.0 0.0
+} -result 0.0
+
+# a sweep of 20 mV steps from 0 to 3.5 V, as the deck writes it
+proc sweep {law shape fixed} {
+    set xs {}
+    set currents {}
+    for {set i 0} {$i <= 175} {incr i} {
+        set x [expr {0.02 * $i}]
+        lappend xs $x
+        lappend currents [{*}$shape $law $x {*}$fixed]
+    }
+    return [list $xs $currents]
+}
+
+test fit-1 {the switch law is found again from its sweeps at two drops} -body {
+    lassign [sweep [switchLaw] model::switchCurrent 0.1] vgs low
+    lassign [sweep [switchLaw] model::switchCurrent 0.4] - high
+    set law [model::fitSwitchLaw $vgs $low 0.1 $high 0.4]
+    list [format %.2f [dict get $law sw_vt]] [format %.3f [dict get $law sw_slope]] \
+        [format %.2f [dict get $law sw_body]] \
+        [expr {abs([dict get $law sw_i0] / 4e-6 - 1) < 0.05}] [expr {[dict get $law error] < 0.5}]
+} -result {0.90 0.040 0.40 1 1}
+
+test fit-2 {twice the current gives twice the scale} -body {
+    lassign [sweep [switchLaw] model::switchCurrent 0.1] vgs low
+    lassign [sweep [switchLaw] model::switchCurrent 0.4] - high
+    set law [model::fitSwitchLaw $vgs [lmap i $low {expr {2 * $i}}] 0.1 [lmap i $high {expr {2 * $i}}] 0.4]
+    expr {abs([dict get $law sw_i0] / 8e-6 - 1) < 0.05}
+} -result 1
+
+test fit-3 {a sweep that never passes 10 nA fails} -body {
+    lassign [sweep [switchLaw] model::switchCurrent 0.1] vgs low
+    lassign [sweep [switchLaw] model::switchCurrent 0.4] - high
+    model::fitSwitchLaw $vgs $low 0.1 [lrange $high 0 20] 0.4
+} -returnCodes error -result {model: 0 switch points above 10 nA at a drop of 0.4 V, too few to fit}
+
+test fit-10 {drops swapped give a body effect of the other sign} -body {
+    lassign [sweep [switchLaw] model::switchCurrent 0.1] vgs low
+    lassign [sweep [switchLaw] model::switchCurrent 0.4] - high
+    set law [model::fitSwitchLaw $vgs $high 0.1 $low 0.4]
+    expr {[dict get $law sw_body] < 0.05 || [dict get $law error] > 5}
+} -result 1
+
+proc tiedLaw {} {
+    return [dict create ti_i0 1e-6 ti_vt 0.6 ti_slope 0.03 ti_theta 1.0]
+}
+
+test fit-11 {the tied law is found again from its own sweep} -body {
+    lassign [sweep [tiedLaw] model::tiedCurrent {}] volts currents
+    set law [model::fitTiedLaw $volts $currents]
+    list [format %.2f [dict get $law ti_vt]] [format %.2f [dict get $law ti_theta]] \
+        [expr {abs([dict get $law ti_i0] / 1e-6 - 1) < 0.05}]
+} -result {0.60 1.00 1}
+
+test fit-12 {a tied sweep that never passes 10 nA fails} -body {
+    lassign [sweep [tiedLaw] model::tiedCurrent {}] volts currents
+    model::fitTiedLaw [lrange $volts 0 20] [lrange $currents 0 20]
+} -returnCodes error -match glob -result {model: * points are too few to fit*}
+
+proc pmosLaw {} {
+    return [dict create pm_i0 6e-6 pm_vt 1.1 pm_slope 0.035 pm_theta 0.25]
+}
+
+test fit-14 {the PMOS law is found again from its sweep} -body {
+    lassign [sweep [pmosLaw] model::pmosCurrent 0.3] vsg currents
+    set law [model::fitPmosLaw $vsg $currents 0.3]
+    list [format %.2f [dict get $law pm_vt]] [format %.3f [dict get $law pm_slope]] \
+        [expr {abs([dict get $law pm_i0] / 6e-6 - 1) < 0.05}]
+} -result {1.10 0.035 1}
+
+test fit-15 {a PMOS sweep that never passes 10 nA fails} -body {
+    lassign [sweep [pmosLaw] model::pmosCurrent 0.3] vsg currents
+    model::fitPmosLaw [lrange $vsg 0 30] [lrange $currents 0 30] 0.3
+} -returnCodes error -match glob -result {model: * points are too few to fit*}
+
+proc diodeLaw {} {
+    return [dict create md_i0 2e-8 md_vt 1.0 md_slope 0.03 md_body 0.2]
+}
+
+test fit-4 {the aux diode law is found again from two body biases} -body {
+    lassign [sweep [diodeLaw] model::auxDiodeCurrent 1.5] vgs low
+    lassign [sweep [diodeLaw] model::auxDiodeCurrent 3.5] - high
+    set law [model::fitAuxDiodeLaw $vgs $low 1.5 $high 3.5]
+    list [format %.2f [dict get $law md_vt]] [format %.2f [dict get $law md_body]] \
+        [expr {abs([dict get $law md_i0] / 2e-8 - 1) < 0.05}]
+} -result {1.00 0.20 1}
+
+test fit-5 {body biases swapped give a body effect of the other sign} -body {
+    lassign [sweep [diodeLaw] model::auxDiodeCurrent 1.5] vgs low
+    lassign [sweep [diodeLaw] model::auxDiodeCurrent 3.5] - high
+    set law [model::fitAuxDiodeLaw $vgs $high 1.5 $low 3.5]
+    expr {[dict get $law md_body] < 0.05 || [dict get $law error] > 5}
+} -result 1
+
+test fit-6 {a missing aux diode sweep fails} -body {
+    lassign [sweep [diodeLaw] model::auxDiodeCurrent 1.5] vgs low
+    model::fitAuxDiodeLaw $vgs $low 1.5 {} 3.5
+} -returnCodes error -result {model: 0 aux diode points above 0.1 nA at 3.5 V of body bias, too few to fit}
+
+# The kit's junction: exponential to its knee, then a line
+proc junctionSweep {is slope} {
+    set law [dict create bd_is $is bd_slope $slope bd_g 0.017 bd_v0 0.9]
+    set volts {}
+    set currents {}
+    for {set i 0} {$i <= 130} {incr i} {
+        set v [expr {0.2 + 0.01 * $i}]
+        lappend volts $v
+        lappend currents [expr {[model::junctionCurrent $law $v] + 1e-12 * $v}]
+    }
+    return [list $volts $currents]
+}
+
+test fit-7 {the body diode and its line are found again, gmin's floor left out} -body {
+    lassign [junctionSweep 1e-21 0.0217] volts currents
+    set law [model::fitJunction $volts $currents]
+    list [format %.1f [expr {1e3 * [dict get $law bd_slope]}]] \
+        [expr {abs(log([dict get $law bd_is] / 1e-21)) < 0.1}] \
+        [format %.3f [dict get $law bd_g]] [format %.2f [dict get $law bd_v0]]
+} -result {21.7 1 0.017 0.90}
+
+test fit-8 {a current that falls with voltage fails} -body {
+    lassign [junctionSweep 1e-21 0.0217] volts currents
+    model::fitJunction $volts [lreverse $currents]
+} -returnCodes error -result {model: the body diode current does not rise with its voltage}
+
+test fit-9 {a body diode under 0.1 nA throughout fails} -body {
+    lassign [junctionSweep 1e-45 0.0217] volts currents
+    model::fitJunction $volts $currents
+} -returnCodes error -match glob -result {model: * body diode points from 0.1 nA to 10 uA, too few to fit}
+
+test fit-13 {a sweep that stops short of the line fails} -body {
+    lassign [junctionSweep 1e-21 0.0217] volts currents
+    model::fitJunction [lrange $volts 0 60] [lrange $currents 0 60]
+} -returnCodes error -result {model: 0 body diode points above 1 mA, too few to fit its line}
+
+test law-5 {the body diode follows the lesser of its exponential and its line} -body {
+    set law [dict create bd_is 1e-21 bd_slope 0.0217 bd_g 0.017 bd_v0 0.9]
+    list [format %.3g [model::junctionCurrent $law 0.6]] [format %.3g [model::junctionCurrent $law 1.4]]
+} -result {1.02e-09 0.0085}
+
+test sweep-1 {sweep columns by their header} -body {
+    set path [writeText sweep.dat " v-sweep ich\n 0.0 1e-12\n 0.5 2e-9\n"]
+    model::readSweep $path
+} -result {v-sweep {0.0 0.5} ich {1e-12 2e-9}}
+
+test sweep-2 {a garbled value fails} -body {
+    set path [writeText sweep.dat " v-sweep ich\n 0.0 1e-12\n 0.5 2e-9x\n"]
+    model::readSweep $path
+} -returnCodes error -match glob -result {model: * line 3: '2e-9x' is not a number}
+
+test sweep-3 {a short row fails} -body {
+    set path [writeText sweep.dat " v-sweep ich\n 0.0\n"]
+    model::readSweep $path
+} -returnCodes error -match glob -result {model: * line 2 has 1 fields, expected 2}
+
+test sweep-4 {a missing sweep fails} -body {
+    model::readSweep [file join $::scratch none.dat]
+} -returnCodes error -match glob -result {model: cannot read *none.dat}
+
+# --------------------------------------------------------------------------
 # parameter file and the model's own reading of it
 # --------------------------------------------------------------------------
 
+# Seven equal stages of 1.8 pF on the clock and 0.2 pF to ground, aux
+# nodes of 0.5 and 0.1 pF, laws near those of the drawn devices at tt,
+# and every node at rest on VDD.
 proc allParams {} {
-    set params [ladder]
-    foreach {name value} {vref 0.9 v_drop 1.0 c_load 23e-12 r_div 30e6 ratio9 0.1 ratio6 0.15
-        step9 1.005 step6 0.995 tau_div 10e-6 comp_up 0.001 comp_down -0.002
-        t_comp_fall 100e-9 t_comp_rise 120e-9} {
-        dict set params $name $value
+    set params [dict create vdd 1.8 vref 0.9 swing 1.8 c_boost 0.5e-12 c_boostpar 0.1e-12 \
+        c_load 23e-12 r_div 30e6 ratio9 0.1 ratio6 0.15 step9 1.005 step6 0.995 tau_div 10e-6 \
+        comp_up 0.001 comp_down -0.002 t_comp_fall 100e-9 t_comp_rise 120e-9 \
+        t_icg_rise 4e-9 t_icg_fall 2e-9 t_buf_rise 1e-9 t_buf_fall 3e-9 t_d_rise 5e-9 t_d_fall 7e-9 \
+        sw_i0 4e-6 sw_vt 0.7 sw_slope 0.05 sw_theta 0.3 sw_body 0.3 \
+        ti_i0 1e-6 ti_vt 0.5 ti_slope 0.03 ti_theta 1.0 bd_is 1e-16 bd_slope 0.03 bd_g 0.017 bd_v0 0.9 \
+        pm_i0 6e-6 pm_vt 0.9 pm_slope 0.04 pm_theta 0.3 scale_pj 5.3 scale_inv 0.667 scale_mdj 0.14 \
+        md_i0 2e-8 md_vt 0.9 md_slope 0.05 md_body 0.15 md1_i0 1e-8 md1_vt 0.9 md1_slope 0.05 md1_body 0.15 \
+        scale_out 3.33 scale_boost 0.667 c_gate 20e-15 init_boost 1.8 init_vout 0]
+    for {set k 1} {$k <= 7} {incr k} {
+        dict set params c_u$k 1.8e-12
+        dict set params c_par$k 0.2e-12
+        dict set params c_aux$k 0.5e-12
+        dict set params c_auxpar$k 0.1e-12
+        dict set params init_v$k 1.8
+        dict set params init_aux$k 1.8
     }
     return $params
 }
 
 test params-1 {a parameter without a value is not written} -body {
-    model::writeParams [file join $::scratch p.txt] [dict remove [allParams] tau_div] test
-} -returnCodes error -result {model: no value for parameter tau_div}
+    model::writeParams [file join $::scratch p.txt] [dict remove [allParams] init_aux3] test
+} -returnCodes error -result {model: no value for parameter init_aux3}
 
 set simulator [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
 testConstraint simulator $simulator
@@ -196,18 +466,16 @@ proc runModel {params} {
     model::runModel $::scratch $path 9 150 8.83 10 [file join $::scratch samples.dat]
 }
 
-# With settled switches and this drop the ladder gives 3 uA at 9.5 V, more
-# below. The load takes 1 uA and the string 0.3 uA, so the output first
-# reaches 8.82 V well inside 50 us.
+# With these laws the ladder reaches 8.82 V under the 1 uA load and the
+# string's 0.3 uA well inside 60 us.
 test run-1 {the model starts up from its parameter file} -constraints simulator -body {
-    set params [dict merge [allParams] [dict create v_drop [model::outputDrop [allParams] 200e-9 9.5 3e-6]]]
-    set samples [runModel $params]
+    set samples [runModel [allParams]]
     set time [model::startTime [wave::column $samples time] [wave::column $samples vout] 1e-6 9.0]
-    expr {$time > 5e-6 && $time < 50e-6}
+    expr {$time > 5e-6 && $time < 60e-6}
 } -result 1
 
 test run-2 {half the pump caps start up later} -constraints simulator -body {
-    set params [dict merge [allParams] [dict create v_drop [model::outputDrop [allParams] 200e-9 9.5 3e-6]]]
+    set params [allParams]
     set full [runModel $params]
     for {set k 1} {$k <= 7} {incr k} {
         dict set params c_u$k 0.9e-12
@@ -217,6 +485,26 @@ test run-2 {half the pump caps start up later} -constraints simulator -body {
     set fullTime [model::startTime [wave::column $full time] [wave::column $full vout] 1e-6 9.0]
     set halfTime [model::startTime [wave::column $half time] [wave::column $half vout] 1e-6 9.0]
     expr {$halfTime > 1.5 * $fullTime}
+} -result 1
+
+test run-6 {switches 0.6 V further from threshold start up later} -constraints simulator -body {
+    set params [allParams]
+    set fast [runModel $params]
+    dict set params sw_vt 1.3
+    set slow [runModel $params]
+    set fastTime [model::startTime [wave::column $fast time] [wave::column $fast vout] 1e-6 9.0]
+    set slowTime [model::startTime [wave::column $slow time] [wave::column $slow vout] 1e-6 9.0]
+    expr {$slowTime > 1.3 * $fastTime}
+} -result 1
+
+test run-7 {an output that starts charged starts up sooner} -constraints simulator -body {
+    set params [allParams]
+    set empty [runModel $params]
+    dict set params init_vout 4.0
+    set charged [runModel $params]
+    set emptyTime [model::startTime [wave::column $empty time] [wave::column $empty vout] 1e-6 9.0]
+    set chargedTime [model::startTime [wave::column $charged time] [wave::column $charged vout] 1e-6 9.0]
+    expr {$chargedTime < 0.8 * $emptyTime}
 } -result 1
 
 test run-3 {an unknown parameter name is fatal} -constraints simulator -body {
@@ -230,11 +518,11 @@ test run-3 {an unknown parameter name is fatal} -constraints simulator -body {
 
 test run-4 {a missing parameter is fatal} -constraints simulator -body {
     set path [file join $::scratch model_params.txt]
-    set text [regsub -line {^tau_div .*$} [model::writeParams $path [allParams] test; read [set channel [open $path r]]] ""]
+    set text [regsub -line {^md_body .*$} [model::writeParams $path [allParams] test; read [set channel [open $path r]]] ""]
     close $channel
     writeText model_params.txt $text
     model::runModel $::scratch $path 9 5 10 10 [file join $::scratch samples.dat]
-} -returnCodes error -match glob -result {*does not set tau_div*}
+} -returnCodes error -match glob -result {*does not set md_body*}
 
 test run-5 {a garbled value is fatal} -constraints simulator -body {
     set path [file join $::scratch model_params.txt]

@@ -31,6 +31,10 @@ model startup: boltbias from EN with VOUT discharged, to 2% under 9 V
 * --------------------------------------------------------------------------
 
 .save v(vout) v(xdut.gclk) v(en_pin)
++ v(xdut.xpump.v1) v(xdut.xpump.v2) v(xdut.xpump.v3) v(xdut.xpump.v4)
++ v(xdut.xpump.v5) v(xdut.xpump.v6) v(xdut.xpump.v7) v(xdut.xpump.vboost)
++ v(xdut.xpump.vaux1) v(xdut.xpump.vaux2) v(xdut.xpump.vaux3) v(xdut.xpump.vaux4)
++ v(xdut.xpump.vaux5) v(xdut.xpump.vaux6) v(xdut.xpump.vaux7)
 
 * --------------------------------------------------------------------------
 * control
@@ -55,6 +59,14 @@ wrdata startup.dat vout gclk en
 let last_vout = vout[length(vout) - 1]
 let last_time = time[length(time) - 1]
 print last_vout last_time
+
+* the pump's state when EN rises, where the model starts
+foreach k 1 2 3 4 5 6 7
+  meas tran init_v$k find v(xdut.xpump.v$k) at=@TEN@
+  meas tran init_aux$k find v(xdut.xpump.vaux$k) at=@TEN@
+end
+meas tran init_boost find v(xdut.xpump.vboost) at=@TEN@
+meas tran init_vout find v(vout) at=@TEN@
 .endc
 
 .end
