@@ -325,7 +325,8 @@ module boltbias_model (
     logic state_e, state_p, request;
 
     localparam real H_FIRST = 0.25e-9;
-    localparam real H_LAST  = 8e-9;
+    localparam real H_LAST  = 100e-9;
+    real h_next = H_FIRST;
 
     // p-well of stage k's aux diode: V(k-2), VSS for stage 1, VDD for
     // stage 2, V2 for stage 3
@@ -446,24 +447,27 @@ module boltbias_model (
         end
     endtask
 
-    // Steps restart short at every clock event, when the transfers are
-    // fastest, and double up to H_LAST.
+    // Steps restart short after every phase edge, when the transfers are
+    // fastest, and double up to H_LAST while no edge comes, so that a
+    // stopped clock costs one step a CLK edge.
     task automatic update;
         real now, dt, h, done;
         now = $realtime * 1e-9;
         dt  = now - t_last;
         if (dt > 0) begin
             done = 0.0;
-            h    = H_FIRST;
+            h    = h_next;
             while (done < dt) begin
                 if (h > dt - done) h = dt - done;
                 advance(h);
                 drain(h);
-                done = done + h;
-                h = (2.0 * h < H_LAST) ? 2.0 * h : H_LAST;
+                done   = done + h;
+                h_next = (2.0 * h_next < H_LAST) ? 2.0 * h_next : H_LAST;
+                h      = h_next;
             end
             compare(dt, now);
         end
+        if (clkp !== state_p || clke !== state_e) h_next = H_FIRST;
         if (clkp !== state_p) begin
             for (int k = 1; k <= N; k++)
                 node[k] = node[k] + ((k % 2 == 1) == clkp ? 1.0 : -1.0) * swing * c_u[k] / cap[k];

@@ -695,6 +695,49 @@ proc model::stepLevels {target} {
     return [concat $levels $target]
 }
 
+# Means over whole clock periods from the start, each weighted by the time
+# each sample holds: {middles means}. VOUT climbs one step a period, so
+# its crossings are taken on these means, or every step time would come
+# in whole periods.
+proc model::periodMeans {times values start period} {
+    set middles {}
+    set means {}
+    set edge [expr {$start + $period}]
+    set sum 0.0
+    set previous {}
+    foreach t $times v $values {
+        if {$previous ne "" && $t > $start} {
+            lassign $previous tp vp
+            set from [expr {max($tp, $start)}]
+            while {$t >= $edge} {
+                set sum [expr {$sum + [model::area $tp $vp $t $v $from $edge]}]
+                lappend middles [expr {$edge - 0.5 * $period}]
+                lappend means [expr {$sum / $period}]
+                set sum 0.0
+                set from $edge
+                set edge [expr {$edge + $period}]
+            }
+            set sum [expr {$sum + [model::area $tp $vp $t $v $from $t]}]
+        }
+        set previous [list $t $v]
+    }
+    if {[llength $means] < 2} {
+        error "model: fewer than two whole periods after [format %.3g $start] s"
+    }
+    return [list $middles $means]
+}
+
+# Area under the line from (ta, va) to (tb, vb) between from and to.
+proc model::area {ta va tb vb from to} {
+    if {$to <= $from} {
+        return 0.0
+    }
+    set slope [expr {$tb > $ta ? ($vb - $va) / ($tb - $ta) : 0.0}]
+    set first [expr {$va + $slope * ($from - $ta)}]
+    set last [expr {$va + $slope * ($to - $ta)}]
+    return [expr {0.5 * ($first + $last) * ($to - $from)}]
+}
+
 # Time VOUT takes from each level to the next, first rising crossings
 # after EN. Returns {from to seconds} per step.
 proc model::stepTimes {times vout tEn levels} {
@@ -980,7 +1023,7 @@ proc model::main {} {
     set tEn 1e-6
     set setpoint 9.0
     set target [expr {0.98 * $setpoint}]
-    set stop [expr {$target + 0.01}]
+    set stop [expr {$target + 0.1}]
     set levels [model::stepLevels $target]
 
     lassign [model::extract $folder $header $netlist $vdd $vref] params shown
@@ -998,15 +1041,15 @@ proc model::main {} {
     set spiceTimes [wave::column $spice time]
     set spiceVout [wave::column $spice vout]
     set tSpice [model::startTime $spiceTimes $spiceVout $tEn $setpoint]
-    set spiceSteps [model::stepTimes $spiceTimes $spiceVout $tEn $levels]
+    set spiceSteps [model::stepTimes {*}[model::periodMeans $spiceTimes $spiceVout $tEn 200e-9] $tEn $levels]
 
     # model, same stimulus
     set samples [model::runModel $folder $paramsPath 9 150 $stop 5 [file join $folder model_startup.dat]]
     set modelTimes [wave::column $samples time]
     set modelVout [wave::column $samples vout]
     set tModel [model::startTime $modelTimes $modelVout $tEn $setpoint]
-    lassign [model::stepErrors [model::stepTimes $modelTimes $modelVout $tEn $levels] $spiceSteps] \
-        stepErrors worst
+    lassign [model::stepErrors [model::stepTimes {*}[model::periodMeans $modelTimes $modelVout $tEn 200e-9] \
+        $tEn $levels] $spiceSteps] stepErrors worst
 
     # model in regulation, last 20 us of 150 us
     set samples [model::runModel $folder $paramsPath 9 151 1e9 2 [file join $folder model_regulation.dat]]

@@ -107,6 +107,28 @@ proc ramp {} {
     return [list {0 1e-6 6e-6 16e-6} {0 0 5 10}]
 }
 
+test means-1 {period means of a ramp, samples before the start left out} -body {
+    lassign [model::periodMeans {0 1e-6 2e-6 3e-6 4e-6} {9 0 1 2 3} 1e-6 1e-6] middles means
+    list [lmap t $middles {format %.3g [expr {1e6 * $t}]}] [lmap v $means {format %.3g $v}]
+} -result {{1.5 2.5 3.5} {0.5 1.5 2.5}}
+
+# a staircase of 0.1 V at each 200 ns edge reads as its mean, half a
+# step under the stair at the period's end
+test means-2 {period means of a staircase} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i < 10} {incr i} {
+        lappend times [expr {$i * 200e-9}] [expr {$i * 200e-9 + 199e-9}]
+        lappend values [expr {0.1 * $i}] [expr {0.1 * $i}]
+    }
+    lassign [model::periodMeans $times $values 0 200e-9] middles means
+    lmap v [lrange $means 0 2] {format %.3f $v}
+} -result {0.000 0.100 0.200}
+
+test means-3 {a run shorter than two periods fails} -body {
+    model::periodMeans {0 1e-6 1.5e-6} {0 1 2} 1e-6 1e-6
+} -returnCodes error -result {model: fewer than two whole periods after 1e-06 s}
+
 test steps-1 {one-volt steps of a ramp that slows at 5 V} -body {
     lassign [ramp] times vout
     lmap step [model::stepTimes $times $vout 1e-6 {1 2 5 6 8.82}] {
