@@ -21,11 +21,12 @@ module boltbias_model (
     // parameters, read from +model_params=PATH at time 0
     // ----------------------------------------------------------------------
 
-    localparam int STAGED  = 6;
+    localparam int STAGED  = 7;
     localparam int SCALARS = 55;
     localparam int COUNT   = STAGED * N + SCALARS;
 
-    string staged [STAGED] = '{"c_u", "c_par", "c_aux", "c_auxpar", "init_v", "init_aux"};
+    string staged [STAGED] = '{"c_u", "c_par", "c_aux", "c_auxpar", "init_v", "init_aux",
+                               "init_gate"};
     string scalars [SCALARS] = '{
         "vdd", "vref", "swing", "c_boost", "c_boostpar", "c_load", "r_div",
         "ratio9", "ratio6", "step9", "step6", "tau_div",
@@ -48,6 +49,7 @@ module boltbias_model (
     real c_auxpar [1:N];
     real init_v [1:N];
     real init_aux [1:N];
+    real init_gate [1:N];
     real c_boost, c_boostpar, c_load, r_div;
     real ratio9, ratio6, step9, step6, tau_div;
     real comp_up, comp_down, t_comp_fall, t_comp_rise;
@@ -105,12 +107,13 @@ module boltbias_model (
             if (!seen[i]) $fatal(1, "boltbias_model: %s does not set %s", path, names[i]);
 
         for (int k = 1; k <= N; k++) begin
-            c_u[k]      = staged_get("c_u", k);
-            c_par[k]    = staged_get("c_par", k);
-            c_aux[k]    = staged_get("c_aux", k);
-            c_auxpar[k] = staged_get("c_auxpar", k);
-            init_v[k]   = staged_get("init_v", k);
-            init_aux[k] = staged_get("init_aux", k);
+            c_u[k]       = staged_get("c_u", k);
+            c_par[k]     = staged_get("c_par", k);
+            c_aux[k]     = staged_get("c_aux", k);
+            c_auxpar[k]  = staged_get("c_auxpar", k);
+            init_v[k]    = staged_get("init_v", k);
+            init_aux[k]  = staged_get("init_aux", k);
+            init_gate[k] = staged_get("init_gate", k);
             if (c_u[k] <= 0 || c_par[k] < 0 || c_aux[k] <= 0 || c_auxpar[k] < 0)
                 $fatal(1, "boltbias_model: stage %0d capacitances must be positive", k);
         end
@@ -495,7 +498,7 @@ module boltbias_model (
             cap[k]        = c_u[k] + c_par[k];
             node[AUX + k] = init_aux[k];
             cap[AUX + k]  = c_aux[k] + c_auxpar[k];
-            node[GATE + k] = (k % 2 == 1) ? init_aux[k] : init_v[k - 1];
+            node[GATE + k] = init_gate[k];
             cap[GATE + k]  = c_gate;
         end
         node[BOOST] = init_boost;

@@ -836,7 +836,7 @@ proc model::paramNames {} {
         bd_is bd_slope bd_g bd_v0 md_i0 md_vt md_slope md_body
         md1_i0 md1_vt md1_slope md1_body pm_i0 pm_vt pm_slope pm_theta
         scale_out scale_boost scale_pj scale_inv scale_mdj c_gate}]
-    foreach group {init_v init_aux} {
+    foreach group {init_v init_aux init_gate} {
         for {set k 1} {$k <= $stages} {incr k} {
             lappend names $group$k
         }
@@ -925,8 +925,11 @@ proc model::extract {folder header netlist vdd vref} {
     # pump held at the start-up target: phase timing and the clock swing
     set found [model::figures [model::simulate [model::fill $decks/pump.sp $folder \
         [dict merge $files [dict create VHOLD 8.82]]]]]
-    lassign [model::need $found {t_buf_rise t_buf_fall t_d_rise t_d_fall swing i_held} pump.sp] \
-        bufRise bufFall dRise dFall swing held
+    lassign [model::need $found {t_buf_rise t_buf_fall t_d_rise t_d_fall swing i_held i_held_early} pump.sp] \
+        bufRise bufFall dRise dFall swing held early
+    if {$held <= 0 || abs($held - $early) > 0.02 * $held} {
+        error "model: pump.sp current $held A has not settled (before: $early A)"
+    }
     dict set params t_buf_rise $bufRise
     dict set params t_buf_fall $bufFall
     dict set params t_d_rise $dRise

@@ -471,6 +471,7 @@ proc allParams {} {
         dict set params c_auxpar$k 0.1e-12
         dict set params init_v$k 1.8
         dict set params init_aux$k 1.8
+        dict set params init_gate$k 1.8
     }
     return $params
 }

@@ -4,8 +4,8 @@ model pump: extracted pump core clocked by bb_clkgen, output held at @VHOLD@ V
 * ==========================================================================
 
 * Written into the run folder by scripts/model.tcl, which fills in the
-* @...@ fields. The model bench runs it at two held outputs, whose
-* currents give the open-loop output and the output resistance.
+* @...@ fields. The model takes its phase delays and clock swing from
+* here, and the bench prints the held current beside them.
 
 * --------------------------------------------------------------------------
 * include
@@ -70,8 +70,6 @@ CW_PHIEB phieb 0 30f
 +   v(xpump.vbma)={vdd + 2 * step} v(xpump.vbmb)={vdd + 4 * step}
 
 .save v(vdd) v(gclk) v(phi) v(phie) i(VHOLD)
-+ v(xpump.v1) v(xpump.v2) v(xpump.v3) v(xpump.v4) v(xpump.v5) v(xpump.v6)
-+ v(xpump.v7)
 
 * --------------------------------------------------------------------------
 * control
@@ -104,27 +102,6 @@ let t_d_rise = d_rise
 let t_d_fall = d_fall
 let swing = phi_top - phi_low
 print t_buf_rise t_buf_fall t_d_rise t_d_fall swing
-
-* Each stage node settles after its switch turns on. Three samples 3 ns
-* apart from 3 ns after the CLK edge give its time constant: even nodes
-* fill while CLK is high, odd nodes while it is low.
-meas tran phi_up when v(phi)=$&half rise=1 td=11.1u
-meas tran phi_down when v(phi)=$&half fall=1 td=11.15u
-foreach k 1 2 3 4 5 6 7
-  if $k % 2 = 0
-    let t1 = phi_up + 3e-9
-  else
-    let t1 = phi_down + 3e-9
-  end
-  let t2 = t1 + 3e-9
-  let t3 = t2 + 3e-9
-  meas tran x1_$k find v(xpump.v$k) at=$&t1
-  meas tran x2_$k find v(xpump.v$k) at=$&t2
-  meas tran x3_$k find v(xpump.v$k) at=$&t3
-  let settle_first$k = x2_$k - x1_$k
-  let settle_second$k = x3_$k - x2_$k
-  print settle_first$k settle_second$k
-end
 .endc
 
 .end

@@ -35,6 +35,8 @@ model startup: boltbias from EN with VOUT discharged, to 2% under 9 V
 + v(xdut.xpump.v5) v(xdut.xpump.v6) v(xdut.xpump.v7) v(xdut.xpump.vboost)
 + v(xdut.xpump.vaux1) v(xdut.xpump.vaux2) v(xdut.xpump.vaux3) v(xdut.xpump.vaux4)
 + v(xdut.xpump.vaux5) v(xdut.xpump.vaux6) v(xdut.xpump.vaux7)
++ v(xdut.xpump.vg1) v(xdut.xpump.vg2) v(xdut.xpump.vg3) v(xdut.xpump.vg4)
++ v(xdut.xpump.vg5) v(xdut.xpump.vg6) v(xdut.xpump.vg7)
 
 * --------------------------------------------------------------------------
 * control
@@ -64,6 +66,7 @@ print last_vout last_time
 foreach k 1 2 3 4 5 6 7
   meas tran init_v$k find v(xdut.xpump.v$k) at=@TEN@
   meas tran init_aux$k find v(xdut.xpump.vaux$k) at=@TEN@
+  meas tran init_gate$k find v(xdut.xpump.vg$k) at=@TEN@
 end
 meas tran init_boost find v(xdut.xpump.vboost) at=@TEN@
 meas tran init_vout find v(vout) at=@TEN@
