@@ -770,3 +770,108 @@ the bias comes up (section 9.5). The row stays on the pending list with
 this attempt's figures. A source chain that holds no high-impedance node
 near a rail while the bias starts, for example a thick-oxide mirror from
 NBIASH into the PMOS diode, is the next step.
+
+11. Model with gate-drive switches
+==================================
+
+The model now carries each stage's aux level, its switch gate and VBOOST
+as states. The gate is pulled to the aux node by the aux inverter's PMOS
+and to V(k-1) by its NMOS, the switch conducts through a law continuous
+from weak to strong inversion in parallel with its body diode, and each
+aux node is refilled through M_D and lifted by the junction of M_D's
+p-well. Every law is fitted per corner from the sweep deck of the model
+bench (switch.sp) on the drawn devices, and the model starts from the
+transistors' state when EN rises. The switch's p-well sits on V(k-1),
+which is its drain while it passes charge forward, so the drop biases the
+well forward, and the gate is swept at drops of 0.1 and 0.4 V for a
+threshold that falls with the drop. The entries below are the failures met
+on the way, each from the model bench's transistor start-up of the
+extracted core at ss_cold (46.92 us to 8.82 V) unless a corner is given.
+
+11.1 Aux levels with nothing to drain them
+------------------------------------------
+
+The first version kept the aux levels as states, refilled through M_D,
+with each switch gate standing on its aux node. It started up 18.8% early
+(38.10 us) with the old shape, slow below 4 V and fast above. With the
+pump held at 8.82 V it gave 4.54 uA against 3.73 uA from pump.sp, and
+VAUX7 stayed at its start value, 10.42 V against 9.21 V, because nothing
+drew charge from it. Every switch gate takes charge from its aux node once
+a period, which section 11.2 adds.
+
+11.2 Gate charge shared and never returned
+------------------------------------------
+
+Sharing the gate node (31 fF from switch.sp: the switch's gate, the
+inverter's drains and the extracted wiring on VG7) with the aux node as
+each window opened made the model 112% late, and 20 fF 17% late. The wide
+PMOS keeps the gate on the aux node through the early kick down, so most
+of that charge comes back before the NMOS pulls the gate to V(k-1). The
+gate is now a node of its own, driven by laws for the inverter's PMOS and
+NMOS. The transistors show why the PMOS needs its own law: at ss_cold and
+30 us VAUX7 stands only 1.1 V above V7 against a PMOS threshold of
+1.13 V, and VG7 rises over 10 ns and stays 70 mV under VAUX7.
+
+11.3 Aux levels too low early in the start-up
+---------------------------------------------
+
+With the gate as a node the model was 7.6% late at ss_cold (6.7% at tt),
+and 33 to 46% slow over the first volts. Early in the start-up the
+transistors' aux nodes stand above what M_D can give (VAUX6 rests at
+2.12 V at 5.2 us, about 0.8 V above the level M_D alone leaves). M_D's
+p-well sits on V(k-2), which peaks while the aux node rests low, and its
+junction to the aux node lifts it. An exponential junction clamps the aux node at once, but
+the kit's junction turns into a straight line past about 0.9 V (17 mS on
+the switch's source at ss_cold). Every body diode in the model now
+follows its exponential up to that knee and the line above it, fitted
+from a body diode sweep to 1.5 V, with M_D's junction scaled by its area.
+The model bench then gave 1.96% at ss_cold, 0.36% at tt, 1.41% at ff_cold
+and 3.60% at ff_hot (commit 2c9045f).
+
+11.4 Step times in whole periods
+--------------------------------
+
+VOUT climbs once a period, so one-volt steps read from VOUT itself came
+in whole periods, and the step from 1 to 2 V at ff_hot read 33% (8
+periods against 6). The steps are now taken on VOUT's mean over each
+clock period. VOUT then has to pass the target well before the runs end,
+so both start-ups run to 8.92 V.
+
+11.5 Model time in the logic bench
+----------------------------------
+
+With gate nodes and short steps after every clock edge the logic bench
+took 6 minutes against 2 s before. The step now restarts at 0.25 ns only
+after a phase edge and doubles up to 100 ns while none comes, so a
+stopped clock costs one step a CLK edge. The logic bench takes about
+2 minutes with its 30 checks passing. Against commit 2c9045f the model
+bench's error moved from 0.36 to 0.37% at tt, 1.96 to 0.60% at ss_cold,
+1.41 to 2.35% at ff_cold and stayed at 3.60% at ff_hot (commit e149c00).
+
+11.6 Row model after this attempt
+---------------------------------
+
+Row model is met at every corner. The table below gives the model bench
+(signoff sim of bench model, extracted pump core, commit 9efd338). The
+step error is the worst over the one-volt steps from 1 V to 8.82 V, each
+read on VOUT's mean over a clock period, and the ripple is the model's
+own on the 9 V range over the last 20 us of a 150 us run.
+
+========  ============  =========  ==========  ===============  ============
+Corner    Transistors   Model      tstart err  Worst step err   Model ripple
+========  ============  =========  ==========  ===============  ============
+tt        25.21 us      25.30 us   0.37%       9.0% (1 to 2 V)  85.0 mV
+ss_cold   47.02 us      47.30 us   0.60%       15.2% (4 to 5 V) 64.1 mV
+ff_cold   21.01 us      21.50 us   2.35%       11.2% (1 to 2 V) 69.9 mV
+ff_hot    19.21 us      19.90 us   3.60%       21.9% (1 to 2 V) 125.0 mV
+========  ============  =========  ==========  ===============  ============
+
+The steps still show the old shape at a smaller size, read from the same
+runs' waveforms with the bench's own step procedure. At ss_cold the model
+is 3 to 15% slow on each step from 1 to 7 V and 5 and 14% fast on the two
+steps from 7 V to 8.82 V, and the two nearly cancel. At tt, ff_cold and
+ff_hot it is 1 to 7% slow from 2 to 6 V and 2 to 6% fast from 7 V up.
+The largest step error is the first volt at ff_hot, where VOUT starts at
+0.33 V and the transistors climb 0.15 to 0.23 V a period over the first
+1.5 us after EN against the model's 0.11 to 0.13 V, a gap that closes by
+about 3 us.
