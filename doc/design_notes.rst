@@ -785,8 +785,10 @@ transistors' state when EN rises. The switch's p-well sits on V(k-1),
 which is its drain while it passes charge forward, so the drop biases the
 well forward, and the gate is swept at drops of 0.1 and 0.4 V for a
 threshold that falls with the drop. The entries below are the failures met
-on the way, each from the model bench's transistor start-up of the
+on the way, each against the model bench's transistor start-up of the
 extracted core at ss_cold (46.92 us to 8.82 V) unless a corner is given.
+Until the result of 11.3 the model variants were run by hand against that
+start-up and its block decks, and none of them was committed.
 
 11.1 Aux levels with nothing to drain them
 ------------------------------------------
