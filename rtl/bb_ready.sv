@@ -1,26 +1,24 @@
 // ==========================================================================
 // bb_ready.sv   start-up watch of the loop: READY and TIMEOUT
 // ==========================================================================
-//
-// Clocked by CLK, the pin's 5 MHz clock, which runs whether EN is high or
-// not. EN low holds everything in reset: asserted at once, released on the
-// second CLK edge after EN rose, so that no flop leaves reset on an edge
-// that EN itself may be moving through.
-//
-// PUMP comes from the comparator, asynchronous to CLK, through two flops.
-// The loop's first arrival at the set point is PUMP falling for the first
-// time after EN rose, so READY needs PUMP seen high (armed) and then seen
-// low on two edges in a row. A one-sample low, such as the comparator
-// settling while its bias comes up, does not set READY.
-//
-// TIMEOUT rises instead on the 512th CLK edge after EN rose if READY has
-// not. READY and TIMEOUT are held once set; each excludes the other, and
-// both fall with EN.
 
 `timescale 1ns / 1ps
 
+// Counts are CLK edges at 5 MHz, from transistor runs of the schematic at
+// commit faaa27a.
+//   SETTLE  With EN rising with the supply, PUMP rose, fell and settled
+//           high within 1.06 us at every corner (scratch copy of reg9), so
+//           16 edges (3.2 us) are three times that, against the 60 to
+//           300 us that PUMP stays low on an output above its set point.
+//   DROP    The longest burst in regulation is 21 GCLK pulses, at ff_hot
+//           with 6 uA, the largest load held there (loadreg bench; 9 at
+//           ff_cold 5 uA, 8 at tt 4 uA, 7 at ss_cold 2 uA). 64 is three
+//           times that.
+//   LIMIT   102.4 us, against 60 us for start-up.
 module bb_ready #(
-    parameter int unsigned LIMIT = 512   // clock periods allowed for start-up
+    parameter int unsigned SETTLE = 16,    // PUMP low in a row: output already charged
+    parameter int unsigned DROP   = 64,    // PUMP high in a row: regulation lost
+    parameter int unsigned LIMIT  = 512    // PUMP high in a row: start-up failed
 ) (
     input  logic clk,
     input  logic en,
@@ -33,7 +31,7 @@ module bb_ready #(
     // reset: asynchronous assert, synchronous release
     // ----------------------------------------------------------------------
 
-    logic [1:0] release_q;      // shifts ones in once EN is high
+    logic [1:0] release_q;
     logic       rst_n;
 
     always_ff @(posedge clk or negedge en)
@@ -43,53 +41,78 @@ module bb_ready #(
     assign rst_n = release_q[1];
 
     // ----------------------------------------------------------------------
-    // PUMP synchroniser, two flops
+    // PUMP synchroniser
     // ----------------------------------------------------------------------
 
+    // Left out of the reset, so that it already holds two samples of PUMP
+    // when the watch is released.
     logic [1:0] pump_q;
+    logic       pump_s;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) pump_q <= 2'b00;
-        else        pump_q <= {pump_q[0], pump};
+    always_ff @(posedge clk)
+        pump_q <= {pump_q[0], pump};
 
-    logic pump_s;
     assign pump_s = pump_q[1];
 
     // ----------------------------------------------------------------------
-    // arrival: armed by PUMP high, then PUMP low on two edges in a row
+    // edges since release, and the run of equal PUMP samples
     // ----------------------------------------------------------------------
 
+    // age counts the watch's edges since release and stops at SETTLE.
+    // run_next counts the samples in a row at the present level, this
+    // edge's included, and stops at LIMIT. Ternaries rather than if
+    // statements, so that an unknown PUMP gives unknown counts and outputs
+    // as the gates would.
+    localparam int unsigned AW = $clog2(SETTLE + 1);
+    localparam int unsigned W  = $clog2(LIMIT + 1);
+
+    logic [AW-1:0] age;
+    logic          level;
+    logic [W-1:0]  run;
+    logic [W-1:0]  run_next;
+
+    assign run_next = (pump_s == level) ? ((run == W'(LIMIT)) ? run : run + W'(1)) : W'(1);
+
+    // ----------------------------------------------------------------------
+    // decisions
+    // ----------------------------------------------------------------------
+
+    // PUMP falls at the loop's arrival, so READY wants PUMP seen high
+    // (armed) and then low on two edges in a row. While the comparator's
+    // bias settles at power-up PUMP can rise and fall again, so it arms
+    // nothing in the first SETTLE edges. A run of SETTLE lows outlasts that
+    // settling and sets READY without arming: the output is already above
+    // its set point.
     logic armed;
-    logic low_once;             // PUMP was low on the last edge, once armed
+    logic arrival, charged, lost, failed;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            armed    <= 1'b0;
-            low_once <= 1'b0;
-        end else begin
-            if (pump_s) armed <= 1'b1;
-            low_once <= armed && !pump_s;
-        end
+    assign arrival = armed && !pump_s && run_next >= W'(2);
+    assign charged = !pump_s && run_next >= W'(SETTLE);
+    assign lost    = pump_s && run_next >= W'(DROP);
+    assign failed  = pump_s && run_next == W'(LIMIT);
 
     // ----------------------------------------------------------------------
-    // periods since EN rose, and the two outputs
+    // state and outputs
     // ----------------------------------------------------------------------
 
-    // Release takes two edges, so the count starts at 2 and the edge that
-    // brings it to LIMIT is the LIMIT-th edge after EN rose.
-    localparam int unsigned W = $clog2(LIMIT + 1);
-
-    logic [W-1:0] periods;
-
+    // TIMEOUT holds until EN falls and keeps READY low while it is high.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            periods <= W'(2);
+            age     <= '0;
+            level   <= 1'b0;
+            run     <= '0;
+            armed   <= 1'b0;
             ready   <= 1'b0;
             timeout <= 1'b0;
-        end else if (!ready && !timeout) begin
-            periods <= periods + W'(1);
-            if (low_once && armed && !pump_s) ready   <= 1'b1;
-            else if (periods + W'(1) == W'(LIMIT)) timeout <= 1'b1;
+        end else begin
+            age     <= (age == AW'(SETTLE)) ? age : age + AW'(1);
+            level   <= pump_s;
+            run     <= run_next;
+            armed   <= (pump_s && age == AW'(SETTLE)) ? 1'b1 : armed;
+            timeout <= failed ? 1'b1 : timeout;
+            ready   <= (failed || timeout) ? 1'b0
+                     : (arrival || charged) ? 1'b1
+                     : lost ? 1'b0 : ready;
         end
 
 endmodule

@@ -7,7 +7,7 @@ namespace eval logic {
 
     # PASS and FAIL lines each bench must print
     variable checks {
-        bb_ready_tb       27
+        bb_ready_tb       54
         bb_ready_reset_tb 3
     }
 
@@ -139,20 +139,71 @@ proc logic::run {what args} {
     return $output
 }
 
-proc logic::bench {folder top sources plusargs} {
+# Compiles and runs one bench. The image and log are named after the
+# bench, with the suffix given.
+proc logic::bench {folder top sources plusargs {defines {}} {suffix ""}} {
     variable root
-    set image [file join $folder $top.vvp]
+    set image [file join $folder $top$suffix.vvp]
     file delete $image
-    logic::run "iverilog of $top" iverilog -g2012 -Wall -o $image -s $top \
+    logic::run "iverilog of $top$suffix" iverilog -g2012 -Wall {*}$defines -o $image -s $top \
         {*}[lmap source $sources {file join $root $source}]
     if {![file exists $image]} {
         error "logic: iverilog wrote no $image"
     }
-    set output [logic::run "vvp of $top" vvp -n $image {*}$plusargs]
-    set channel [open [file join $folder $top.log] w]
+    set output [logic::run "vvp of $top$suffix" vvp -n $image {*}$plusargs]
+    set channel [open [file join $folder $top$suffix.log] w]
     puts $channel $output
     close $channel
     return $output
+}
+
+# --------------------------------------------------------------------------
+# gate netlist
+# --------------------------------------------------------------------------
+
+# bb_ready synthesised by the flow's own synthesis step (ORFS synth, with
+# the flow's configuration) into the folder, with the module's parameters
+# given as a dict, if any. Returns the netlist's path.
+proc logic::synthesise {folder {parameters {}}} {
+    variable root
+    foreach name {FLOW_HOME PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "logic: $name is not set"
+        }
+    }
+    set work [file normalize [file join $folder synth]]
+    file delete -force $work
+    file mkdir $work
+    set ::env(BOLTBIAS_ROOT) $root
+    set log [file join $work synth.log]
+    set extra {}
+    if {[dict size $parameters] > 0} {
+        lappend extra "VERILOG_TOP_PARAMS=$parameters"
+    }
+    if {[catch {
+        exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
+            WORK_HOME=$work NUM_CORES=1 {*}$extra synth >& $log
+    }]} {
+        error "logic: synthesis of bb_ready failed, see $log"
+    }
+    set netlist [file join $work results sky130hd bb_ready base 1_2_yosys.v]
+    if {![file readable $netlist]} {
+        error "logic: synthesis wrote no $netlist"
+    }
+    return $netlist
+}
+
+# The library's Verilog models without timing. Flops get 0.1 ns from clock
+# to output so that a chain of them does not race in zero time.
+proc logic::cellModels {} {
+    set models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    foreach name {primitives.v sky130_fd_sc_hd.v} {
+        if {![file readable [file join $models $name]]} {
+            error "logic: cannot read [file join $models $name]"
+        }
+    }
+    return [list [list -DFUNCTIONAL -DUNIT_DELAY=#0.1] \
+        [list [file join $models primitives.v] [file join $models sky130_fd_sc_hd.v]]]
 }
 
 proc logic::main {argv} {
@@ -177,20 +228,38 @@ proc logic::main {argv} {
              +upper9=[dict get $thresholds upper9] +upper6=[dict get $thresholds upper6]]]
     set main [logic::results $output [dict get $checks bb_ready_tb]]
 
+    # reset test on the RTL, then on the gate netlist
     set output [logic::bench $folder bb_ready_reset_tb \
         {tb/bb_ready_reset_tb.sv rtl/bb_ready.sv} {}]
     set reset [logic::results $output [dict get $checks bb_ready_reset_tb] \
         {unknown_outputs edges_checked}]
-    if {[dict get $reset edges_checked] != $resetEdges} {
-        error "logic: the reset test checked [dict get $reset edges_checked] edges, expected $resetEdges"
+
+    set netlist [logic::synthesise $folder]
+    lassign [logic::cellModels] defines models
+    set output [logic::bench $folder bb_ready_reset_tb \
+        [concat tb/bb_ready_reset_tb.sv $models [list $netlist]] {} $defines _gates]
+    set gates [logic::results $output [dict get $checks bb_ready_reset_tb] \
+        {unknown_outputs edges_checked}]
+
+    foreach {name result} [list RTL $reset gates $gates] {
+        if {[dict get $result edges_checked] != $resetEdges} {
+            error "logic: the reset test of the $name checked [dict get $result edges_checked] edges, expected $resetEdges"
+        }
     }
 
-    foreach line [concat [dict get $main fail_lines] [dict get $reset fail_lines]] {
+    foreach line [dict get $main fail_lines] {
         puts $line
     }
-    puts "logic: [expr {[dict get $main passes] + [dict get $reset passes]}] checks passed"
-    puts "failures = [expr {[dict get $main failures] + [dict get $reset failures]}]"
-    puts "unknown_outputs = [dict get $reset unknown_outputs]"
+    foreach {name result} [list RTL $reset gates $gates] {
+        foreach line [dict get $result fail_lines] {
+            puts "reset test of the $name: $line"
+        }
+    }
+    set passes [expr {[dict get $main passes] + [dict get $reset passes] + [dict get $gates passes]}]
+    puts "logic: $passes checks passed"
+    puts "logic: [dict get $reset unknown_outputs] unknown outputs in the RTL, [dict get $gates unknown_outputs] in the gates"
+    puts "failures = [expr {[dict get $main failures] + [dict get $reset failures] + [dict get $gates failures]}]"
+    puts "unknown_outputs = [expr {[dict get $reset unknown_outputs] + [dict get $gates unknown_outputs]}]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "logic.tcl"} {

@@ -125,4 +125,68 @@ test logic-threshold-5 {no parameter file fails} -body {
     logic::params /nonexistent/model_params.txt
 } -returnCodes error -result {logic: cannot read /nonexistent/model_params.txt}
 
+# --------------------------------------------------------------------------
+# gate netlist
+# --------------------------------------------------------------------------
+
+# environment variables as they stood, set or not
+proc saveEnv {name} {
+    expr {[info exists ::env($name)] ? [list $::env($name)] : {}}
+}
+
+proc restoreEnv {name saved} {
+    if {[llength $saved]} {
+        set ::env($name) [lindex $saved 0]
+    } else {
+        unset -nocomplain ::env($name)
+    }
+}
+
+test logic-gates-1 {the cell models without timing, flops given a delay} -setup {
+    set saved [saveEnv PDK_ROOT]
+    set kit [makeDirectory logic_kit]
+    set models [file join $kit sky130A libs.ref sky130_fd_sc_hd verilog]
+    file mkdir $models
+    foreach name {primitives.v sky130_fd_sc_hd.v} {
+        close [open [file join $models $name] w]
+    }
+    set ::env(PDK_ROOT) $kit
+} -body {
+    lassign [logic::cellModels] defines files
+    list $defines [lmap path $files {file tail $path}]
+} -cleanup {
+    restoreEnv PDK_ROOT $saved
+    removeDirectory logic_kit
+} -result {{-DFUNCTIONAL -DUNIT_DELAY=#0.1} {primitives.v sky130_fd_sc_hd.v}}
+
+test logic-gates-2 {a kit without the cell models fails} -setup {
+    set saved [saveEnv PDK_ROOT]
+    set ::env(PDK_ROOT) /nonexistent
+} -body {
+    logic::cellModels
+} -cleanup {
+    restoreEnv PDK_ROOT $saved
+} -returnCodes error -match glob -result {logic: cannot read /nonexistent/*primitives.v}
+
+test logic-gates-3 {synthesis without the flow fails} -setup {
+    set saved [saveEnv FLOW_HOME]
+    unset -nocomplain ::env(FLOW_HOME)
+} -body {
+    logic::synthesise [makeDirectory logic_synth]
+} -cleanup {
+    restoreEnv FLOW_HOME $saved
+    removeDirectory logic_synth
+} -returnCodes error -result {logic: FLOW_HOME is not set}
+
+test logic-gates-4 {a flow that fails is reported with its log} -setup {
+    set saved [saveEnv FLOW_HOME]
+    set ::env(FLOW_HOME) [makeDirectory logic_noflow]
+} -body {
+    logic::synthesise [makeDirectory logic_synth]
+} -cleanup {
+    restoreEnv FLOW_HOME $saved
+    removeDirectory logic_noflow
+    removeDirectory logic_synth
+} -returnCodes error -match glob -result {logic: synthesis of bb_ready failed, see */synth.log}
+
 cleanupTests
