@@ -6,6 +6,48 @@ source [file join [file dirname [info script]] regulation.tcl]
 
 namespace eval loadreg {}
 
+# Longest burst of the gated clock, in GCLK pulses in a row: rising edges
+# through half of GCLK's highest level, no more than 1.5 periods apart.
+# Only bursts that start and stop inside the window count. bb_ready's READY
+# drop limit is held against this figure.
+proc loadreg::longestBurst {times gclk period windowStart windowEnd} {
+    set high [expr {0.5 * [lindex [wave::extremes $times $gclk [lindex $times 0] [lindex $times end]] 1]}]
+    if {$high <= 0} {
+        error "loadreg: GCLK never rises"
+    }
+    set gap [expr {1.5 * $period}]
+    set bursts {}
+    set first {}
+    set last {}
+    foreach rise [wave::crossings $times $gclk $high rise] {
+        if {$last ne "" && $rise - $last <= $gap} {
+            incr count
+        } else {
+            if {$first ne ""} {
+                lappend bursts [list $first $last $count]
+            }
+            set first $rise
+            set count 1
+        }
+        set last $rise
+    }
+    if {$first ne "" && [lindex $times end] - $last > $gap} {
+        lappend bursts [list $first $last $count]
+    }
+
+    set longest 0
+    foreach burst $bursts {
+        lassign $burst first last count
+        if {$first >= $windowStart && $last <= $windowEnd && $count > $longest} {
+            set longest $count
+        }
+    }
+    if {$longest == 0} {
+        error "loadreg: no whole burst of GCLK in the window $windowStart to $windowEnd"
+    }
+    return $longest
+}
+
 # The run starts in regulation, so the start-up and settling tests of
 # regulation::figures do not apply. The mean is taken over whole ripple
 # cycles of the window and needs at least two of them.
@@ -14,7 +56,13 @@ proc loadreg::figures {columns settings} {
     if {[dict get $figures cycles] < 2} {
         error "loadreg: [dict get $figures cycles] whole ripple cycles in the window, so the output is not regulating"
     }
+    set times [wave::column $columns time]
+    set window [list [expr {[dict get $settings window_end] - [dict get $settings window]}] \
+        [dict get $settings window_end]]
+    set burst [loadreg::longestBurst $times [wave::column $columns gclk] \
+        [dict get $settings period] {*}$window]
     return [dict create \
+        burst_pulses_max $burst \
         vout_mean_v [dict get $figures vout_mean] \
         ripple_mv   [dict get $figures ripple_mv] \
         drift_mv    [dict get $figures drift_mv] \

@@ -95,4 +95,63 @@ test loadreg-fail-4 {settings without the window} -body {
     regulation::settings $cases/regulation_noend.par
 } -returnCodes error -match glob -result {*does not set window_end*}
 
+# --------------------------------------------------------------------------
+# longest burst
+# --------------------------------------------------------------------------
+
+# GCLK from bursts given as {start count}: count pulses of 100 ns every
+# 200 ns from start, 1.8 V high, over a run from 0 to end.
+proc gclkBursts {bursts {end 20e-6}} {
+    set times {0.0}
+    set gclk {0.0}
+    foreach burst $bursts {
+        lassign $burst start count
+        for {set pulse 0} {$pulse < $count} {incr pulse} {
+            set edge [expr {$start + $pulse * 200e-9}]
+            lappend times $edge [expr {$edge + 1e-9}] [expr {$edge + 100e-9}] [expr {$edge + 101e-9}]
+            lappend gclk 0.0 1.8 1.8 0.0
+        }
+    }
+    lappend times $end
+    lappend gclk 0.0
+    return [list $times $gclk]
+}
+
+proc longest {bursts {from 0.0} {to 20e-6} {end 20e-6}} {
+    lassign [gclkBursts $bursts $end] times gclk
+    loadreg::longestBurst $times $gclk 200e-9 $from $to
+}
+
+test loadreg-burst-1 {three pulses a cycle in the synthetic run} -body {
+    dict get [loadreg::figures [synthetic 8.95 9.10] [settings]] burst_pulses_max
+} -result 3
+
+test loadreg-burst-2 {longer burst last} -body {
+    longest {{2e-6 2} {6e-6 5} {10e-6 3}}
+} -result 5
+
+test loadreg-burst-3 {longer burst first} -body {
+    longest {{2e-6 5} {6e-6 2} {10e-6 3}}
+} -result 5
+
+test loadreg-burst-4 {pulses 400 ns apart are two bursts} -body {
+    longest {{2e-6 3} {2.8e-6 3} {10e-6 2}}
+} -result 3
+
+test loadreg-burst-5 {a burst begun before the window does not count} -body {
+    longest {{2e-6 8} {6e-6 3} {10e-6 4}} 3e-6
+} -result 4
+
+test loadreg-burst-6 {a burst still running at the end of the run does not count} -body {
+    longest {{2e-6 3} {6e-6 4} {18.7e-6 7}} 0.0 20.1e-6 20.1e-6
+} -result 4
+
+test loadreg-burst-7 {no whole burst in the window fails} -body {
+    longest {{2e-6 3}} 5e-6
+} -returnCodes error -match glob -result {*no whole burst*}
+
+test loadreg-burst-8 {a GCLK that never rises fails} -body {
+    loadreg::longestBurst {0.0 1e-6 2e-6} {0.0 0.0 0.0} 200e-9 0.0 2e-6
+} -returnCodes error -result {loadreg: GCLK never rises}
+
 cleanupTests
