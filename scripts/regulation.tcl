@@ -181,10 +181,12 @@ proc regulation::figures {columns settings} {
 }
 
 # bb_ready's outputs, at half of EN's high level: READY's first rise after
-# EN rose, TIMEOUT high at any time from EN rising to the window's end,
-# and both low from 1 us after EN fell where the run goes on that long.
+# EN rose and VOUT at that instant, TIMEOUT high at any time from EN rising
+# to the window's end, and both low from 1 us after EN fell where the run
+# goes on that long.
 proc regulation::ready {columns settings} {
     set times   [wave::column $columns time]
+    set vout    [wave::column $columns vout]
     set en      [wave::column $columns en]
     set ready   [wave::column $columns ready]
     set timeout [wave::column $columns timeout]
@@ -200,6 +202,7 @@ proc regulation::ready {columns settings} {
     foreach crossing [wave::crossings $times $ready $level rise] {
         if {$crossing > $t_en} {
             dict set figures t_ready_us [expr {1e6 * ($crossing - $t_en)}]
+            dict set figures vout_ready_v [wave::at $times $vout $crossing]
             break
         }
     }
@@ -292,7 +295,7 @@ proc regulation::main {argv} {
         if {![file exists [file join $folder bb_ready.vvp]]} {
             error "regulation: the deck co-simulates bb_ready but bb_ready.vvp was not built"
         }
-        lappend names t_ready_us timeout ready_cleared
+        lappend names t_ready_us vout_ready_v timeout ready_cleared
     }
     foreach name $names {
         if {[dict exists $figures $name]} {

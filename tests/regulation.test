@@ -215,6 +215,45 @@ test regulation-ready-4 {a READY pulse before EN rose does not count} -body {
     format %.2f [dict get [regulation::figures $columns [readySettings]] t_ready_us]
 } -result 30.00
 
+# VOUT 0 V until EN rises at 1 us, then 2.0, 5.0, 8.9 and 9.0 V at 10, 20,
+# 30 and 40 us. READY steps from 0 to 1.8 V between the two samples given
+# by index, so it crosses half EN's level midway.
+proc readyRamp {from {pulse 0}} {
+    set columns [dict create time {0.0 0.5e-6 1e-6 10e-6 20e-6 30e-6 40e-6} \
+        vout {0.0 0.0 0.0 2.0 5.0 8.9 9.0} en {0.0 1.8 1.8 1.8 1.8 1.8 1.8} \
+        timeout {0.0 0.0 0.0 0.0 0.0 0.0 0.0}]
+    set ready {}
+    for {set index 0} {$index < 7} {incr index} {
+        lappend ready [expr {($from ne "" && $index > $from) || ($pulse && $index == 1) ? 1.8 : 0.0}]
+    }
+    dict set columns ready $ready
+    return $columns
+}
+
+proc readyVout {columns} {
+    set figures [regulation::ready $columns {t_en 1e-6 window_end 40e-6}]
+    if {![dict exists $figures vout_ready_v]} {
+        return none
+    }
+    format %.4f [dict get $figures vout_ready_v]
+}
+
+test regulation-ready-6 {VOUT when READY rose, midway between samples} -body {
+    readyVout [readyRamp 4]
+} -result 6.9500
+
+test regulation-ready-7 {a later READY gives the higher VOUT} -body {
+    readyVout [readyRamp 5]
+} -result 8.9500
+
+test regulation-ready-8 {a READY pulse before EN rose is not the rise} -body {
+    readyVout [readyRamp 4 1]
+} -result 6.9500
+
+test regulation-ready-9 {no READY, no VOUT figure} -body {
+    readyVout [readyRamp ""]
+} -result none
+
 test regulation-ready-5 {no bb_ready figures unless the deck asks} -body {
     set figures [regulation::figures [withReady [synthetic] 31e-6 ""] [settings]]
     dict exists $figures t_ready_us
