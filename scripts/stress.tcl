@@ -37,8 +37,8 @@ set stress::ratings {
 proc stress::kind {model} {
     set model [string tolower $model]
     switch -regexp -- $model {
-        {^sky130_fd_pr__nfet_01v8(_lvt|_hvt)?$}     {return {nfet_01v8 {d g s b}}}
-        {^sky130_fd_pr__pfet_01v8(_lvt|_hvt|_mvt)?$} {return {pfet_01v8 {d g s b}}}
+        {^sky130_fd_pr__(special_)?nfet_01v8(_lvt|_hvt)?$} {return {nfet_01v8 {d g s b}}}
+        {^sky130_fd_pr__(special_)?pfet_01v8(_lvt|_hvt|_mvt)?$} {return {pfet_01v8 {d g s b}}}
         {^sky130_fd_pr__nfet_g5v0d10v5$}            {return {nfet_g5v0d10v5 {d g s b}}}
         {^sky130_fd_pr__pfet_g5v0d10v5$}            {return {pfet_g5v0d10v5 {d g s b}}}
         {^sky130_fd_pr__cap_mim_m3_[12]$}           {return {cap_mim {c0 c1}}}
