@@ -21,12 +21,6 @@ namespace eval readystress {
     variable counts {SETTLE 2 DROP 3 LIMIT 4}
 
     variable period 200e-9
-
-    # Wire estimate on every net between cells: a few tens of um of met1
-    # and met2 in a block of this size. The library's netlists carry no
-    # wiring, and without it a net whose drivers are all off while several
-    # of its loads switch together floats past a rail.
-    variable wire 2f
 }
 
 # --------------------------------------------------------------------------
@@ -169,14 +163,12 @@ proc readystress::library {text cells} {
 # node of its own; an input left open is an error.
 proc readystress::spice {design cells name} {
     variable supplies
-    variable wire
     set alias [dict create]
     foreach pair [dict get $design assigns] {
         lassign $pair to from
         dict set alias $to $from
     }
     set lines [list ".subckt $name [string toupper [join [dict get $design ports]]] VDD VSS"]
-    set nets {}
     foreach instance [dict get $design instances] {
         lassign $instance cell instanceName pins
         lassign [dict get $cells $cell] ports
@@ -200,14 +192,6 @@ proc readystress::spice {design cells name} {
             }
         }
         lappend lines "X$instanceName [join $nodes] $cell"
-        foreach node $nodes {
-            if {$node ni {VDD VSS} && $node ni $nets} {
-                lappend nets $node
-            }
-        }
-    }
-    foreach net $nets {
-        lappend lines "CW_$net $net VSS $wire"
     }
     lappend lines ".ends $name" ""
     dict for {cell entry} $cells {

@@ -85,11 +85,6 @@ test readystress-spice-2 {an open output gets a node of its own} -body {
     instanceLine [readystress::spice [design] $cells bb_ready_cells] _11_
 } -result {X_11_ VSS VSS VDD VDD run_next_1 _11__LO sky130_fd_sc_hd__conb_1}
 
-test readystress-spice-4 {a wire estimate on every net but the supplies} -body {
-    set cells [cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__conb_1}]
-    lsearch -all -inline [readystress::spice [design] $cells bb_ready_cells] CW_*
-} -result {{CW_PUMP PUMP VSS 2f} {CW__00_ _00_ VSS 2f} {CW_CLK CLK VSS 2f} {CW_run_next_1 run_next_1 VSS 2f} {CW_EN EN VSS 2f} {CW_READY READY VSS 2f} {CW__11__LO _11__LO VSS 2f} {CW_TIMEOUT TIMEOUT VSS 2f}}
-
 test readystress-spice-3 {an open input fails} -body {
     set design [design]
     set instances [dict get $design instances]
