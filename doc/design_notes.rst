@@ -770,3 +770,125 @@ the bias comes up (section 9.5). The row stays on the pending list with
 this attempt's figures. A source chain that holds no high-impedance node
 near a rail while the bias starts, for example a thick-oxide mirror from
 NBIASH into the PMOS diode, is the next step.
+
+10. Start-up watch reads the loop
+=================================
+
+bb_ready now decides on runs of equal PUMP samples, counted in CLK edges
+after its two-flop synchroniser, as Architecture, section 5.2 gives it.
+READY rises on the loop's arrival (PUMP seen high once the first 16 edges
+after release are past, then low on two edges in a row) or on 16 edges of
+PUMP low in a row. It falls on 64 edges of PUMP high in a row and rises
+again on the next arrival. TIMEOUT rises on 512 edges of PUMP high in a
+row and holds until EN falls, and READY stays low while it is high. EN
+low clears both at once. The counts and the runs they come from are
+below. The model lanes of the logic bench hold a failing case for each
+entry. The transistor runs were made at commit faaa27a, on the schematic
+with the extracted pump core.
+
+10.1 A charged output read as a failed start
+--------------------------------------------
+
+With RANGE moved from 9 V to 6 V while EN was low and no microphone load,
+PUMP stayed low for about 300 us while VOUT decayed, and the first cut
+raised TIMEOUT on the 512th edge after EN with VOUT at 7.73 V. TIMEOUT
+then held after the loop had settled at 6.01 V. The same happened at
+0.4 uA and whenever EN rose on an output above its set point, because
+TIMEOUT counted edges since EN and READY waited for a PUMP fall that
+never came. READY now also rises on 16 edges of PUMP low in a row, and
+TIMEOUT counts only edges of PUMP high in a row. In the logic bench, lane
+range (no load) and lane range_load (0.4 uA) give READY on edge 18 after
+EN, the 16th edge of PUMP low seen through the synchroniser's two flops,
+and no TIMEOUT once the loop regulates at 6 V.
+
+10.2 READY could not see a collapse
+-----------------------------------
+
+Once set, READY held until EN fell. With CLK stopped for 100 us after
+READY, VOUT fell from 8.97 V to 4.32 V with READY high, and PUMP stayed
+high for the whole recovery once CLK ran again. READY now falls on
+64 edges of PUMP high in a row. The count is three times the longest
+burst in regulation at the largest load that the loop holds at each
+corner, from the load regulation bench on a 1 uA grid. The longest burst
+is the most GCLK pulses no more than 1.5 periods apart in the last 20 us
+of the run (figure burst_pulses_max).
+
+The longest bursts at each corner are listed below, with the first load
+at which the loop no longer regulates.
+
+========  ==========  ================  ==================
+Corner    Load held   Longest burst     Not regulating at
+========  ==========  ================  ==================
+tt        2, 3, 4 uA  3, 4, 8 pulses    5 uA
+ss_cold   2 uA        7 pulses          3 uA
+ff_cold   2 to 5 uA   2, 3, 4, 9        6 uA
+ff_hot    2 to 6 uA   3, 3, 5, 7, 21    7 uA
+========  ==========  ================  ==================
+
+Bursts grow quickly near the limit (21 pulses at ff_hot and 6 uA against
+7 at 5 uA). The project row loadreg9_burst_2ua holds the burst at 2 uA
+under 32 pulses, half the drop count, so that a pump that weakens is
+seen before READY can fall in regulation.
+
+10.3 The comparator's power-up kick arms the watch
+--------------------------------------------------
+
+A scratch copy of reg9 with EN ramped with the supply (0 to VDD in 100 ns,
+15 us run, four corners) shows PUMP rising before the comparator's bias
+has settled, falling again and settling high for the start. PUMP rose at
+72 to 214 ns, fell at 343 to 510 ns and settled high at 867 to 1057 ns
+(ss_cold the latest). On the watch's edges that is PUMP high on one or two
+edges and then low on two or three, which a watch armed by any high
+sample takes for the loop's arrival. The first cut escaped only because
+its synchroniser was held in reset with the rest and missed the first two
+edges. The synchroniser now runs outside the reset, so that the watch's
+first samples are real, and no sample arms the watch in the first
+16 edges (3.2 us) after release, three times the latest settling. The
+same 16 edges set the low run for a charged output, which stays low for
+60 to 300 us. Lanes powerup_tt and powerup_ss replay the tt and ss_cold
+patterns before the model's start.
+
+10.4 An unknown PUMP gave a clean decision
+------------------------------------------
+
+The first cut's if statements took an unknown PUMP as low, so the RTL
+gave a clean READY where the gates give an unknown. The decisions are
+now ternaries and comparisons, which carry the unknown to the outputs.
+Case unit_unknown_pump drives PUMP unknown on three edges after arming
+and requires an unknown output, and EN low clears it. The reset test now
+also runs on the gates that the flow's synthesis makes, with the
+library's Verilog models, and both read known outputs at every checked
+edge.
+
+10.5 Outputs with CLK stopped
+-----------------------------
+
+Both outputs are registers on CLK, so they hold while CLK is stopped and
+TIMEOUT cannot rise without CLK edges. A collapse with CLK stopped shows
+only once CLK runs again, after 64 edges of PUMP high. EN low for 0.1 ns
+between two edges clears both outputs at once, and READY returns on the
+next arrival or after 16 edges of PUMP low. Lane stop and the EN cases of
+lane start9 check this behaviour, which the first cut shares.
+
+10.6 Stress of the library cells
+--------------------------------
+
+bb_ready's cells are sky130hd 1.8 V devices that switch rail to rail, and
+the closed loop runs bb_ready as RTL between ideal bridges. The
+ready_stress bench synthesises bb_ready in its own run with the flow's
+synthesis step, with the counts cut to 2, 3 and 4 so that both outputs
+move within nine CLK periods at 5 MHz, and simulates the gates from the
+library's transistor netlists at 10 ps steps. The library's netlists give
+no junction areas, and without them a node inside a series stack held
+only its gates' overlap. The bench gives each device the project's own
+0.29 um of diffusion per side, which moved the figure by 30 mV only.
+
+The least 1.8 V margin is -0.433 V at ff_cold and -0.303 V at ff_hot
+(ready_stress bench, commit b4b679f). Both sit on a node inside the PMOS
+stack of an o41ai_1 cell, whose output was kicked 0.32 V above VDD as EN
+fell and the reset moved several of its inputs at once, and which then
+held 0.43 V above VDD with the stack off. The flip-flops' internal stack
+nodes come next, at -0.35 to -0.28 V. A 2 fF wire estimate on every net
+moved the figure by 14 mV. Like row stress before the thick-oxide logic,
+1.8 V devices that switch rail to rail keep no margin while VDD equals
+their rating, so row ready_stress_lv stays on the pending list.

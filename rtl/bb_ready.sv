@@ -4,8 +4,8 @@
 
 `timescale 1ns / 1ps
 
-// Counts are CLK edges at 5 MHz, from transistor runs of the schematic at
-// commit faaa27a.
+// Counts are CLK edges at 5 MHz, from transistor runs at commit faaa27a
+// (schematic, extracted pump core).
 //   SETTLE  With EN rising with the supply, PUMP rose, fell and settled
 //           high within 1.06 us at every corner (scratch copy of reg9), so
 //           16 edges (3.2 us) are three times that, against the 60 to

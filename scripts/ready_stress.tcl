@@ -16,7 +16,7 @@ namespace eval readystress {
     variable unrated {sky130_fd_pr__res_generic_po}
 
     # Counts given to synthesis, so that both outputs move within ten CLK
-    # periods, which cost about six CPU-minutes at 10 ps steps. The
+    # periods, which cost about eight CPU-minutes at 10 ps steps. The
     # counters keep their structure with fewer bits.
     variable counts {SETTLE 2 DROP 3 LIMIT 4}
 
