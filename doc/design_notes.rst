@@ -782,8 +782,8 @@ PUMP low in a row. It falls on 64 edges of PUMP high in a row and rises
 again on the next arrival. TIMEOUT rises on 512 edges of PUMP high in a
 row and holds until EN falls, and READY stays low while it is high. EN
 low clears both at once. The counts and the runs they come from are
-below. The model lanes of the logic bench hold a failing case for each
-entry. The transistor runs were made at commit faaa27a, on the schematic
+below, and the logic bench holds cases for entries 10.1 to 10.5. The
+transistor runs were made at commit faaa27a, on the schematic
 with the extracted pump core.
 
 10.1 A charged output read as a failed start
