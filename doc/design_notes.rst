@@ -893,6 +893,19 @@ moved the figure by 14 mV. Like row stress before the thick-oxide logic,
 1.8 V devices that switch rail to rail keep no margin while VDD equals
 their rating, so row ready_stress_lv stays on the pending list.
 
+10.7 A wait shorter than the model's regulation cycle
+-----------------------------------------------------
+
+Once the model with gate-drive switches and its new tt parameters were
+joined with this testbench, case model_ready_after_en_glitch failed with
+READY still low 26 edges after a 0.1 ns EN pulse. The case waited only
+SETTLE + 10 edges, but the new model's regulation cycle at 1 uA is longer
+than that, and the rule it checks allows READY on the next arrival. The
+wait now ends when READY rises or at edge 200, and the check itself (READY
+three edges after its run of PUMP low began, or SETTLE + 1 edges after)
+is unchanged. The logic bench then passed its 60 checks (scripts/logic.tcl,
+run by hand on the merge of both changes).
+
 11. Model with gate-drive switches
 ==================================
 

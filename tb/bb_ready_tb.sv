@@ -642,14 +642,16 @@ module bb_ready_tb;
                          lane_start9.monitor.ready_edge, lane_start9.monitor.timeout_edge));
 
         // READY returns on the next arrival or after SETTLE edges of PUMP
-        // low, whichever comes first
+        // low, whichever comes first. The next arrival can be a whole
+        // regulation cycle away, so the wait ends on READY or edge 200.
         @(negedge clk) lane_start9.en = 1'b0;
         #0.05 report("model_en_glitch",
                      lane_start9.ready === 1'b0 && lane_start9.timeout === 1'b0,
                      $sformatf("READY %b, TIMEOUT %b 0.05 ns into a 0.1 ns pulse",
                                lane_start9.ready, lane_start9.timeout));
         #0.05 lane_start9.en = 1'b1;
-        #1 lane_start9.wait_edge(SETTLE + 10);
+        #1 while (lane_start9.ready !== 1'b1 && lane_start9.monitor.edges < 200)
+            @(negedge clk);
         from = lane_start9.monitor.rise_from;
         report("model_ready_after_en_glitch",
                lane_start9.ready === 1'b1 && lane_start9.monitor.timeout_edge < 0
