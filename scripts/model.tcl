@@ -3,6 +3,7 @@
 # ==========================================================================
 
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,53 +14,12 @@ namespace eval model {
 # decks
 # --------------------------------------------------------------------------
 
-# Copies a deck of benches/model into the folder with its @NAME@ fields
-# filled in from the dict, and returns the copy's path.
 proc model::fill {template folder fields {name ""}} {
-    if {![file readable $template]} {
-        error "model: cannot read $template"
-    }
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
-    set map {}
-    dict for {key value} $fields {
-        lappend map "@$key@" $value
-    }
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text field]} {
-        error "model: $template leaves $field unfilled"
-    }
-    if {$name eq ""} {
-        set name [file tail $template]
-    }
-    set path [file join $folder $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [deck::fill model $template $folder $fields $name]
 }
 
-# Runs one deck in batch mode in its folder and returns its log. A non-zero
-# exit, an error line or a measure that failed fails the run.
 proc model::simulate {deck} {
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    set status [catch {
-        exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder [file tail $deck] $log
-    } message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$status != 0} {
-        error "model: ngspice failed on [file tail $deck] (see $log): $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*measure.*failed|.*no such vector)} $line]} {
-            error "model: [file tail $deck]: $line (see $log)"
-        }
-    }
-    return $text
+    return [deck::simulate model $deck]
 }
 
 # Figure lines "name = number" of a log, as a dict. A name given twice

@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] logic.tcl]
 source [file join [file dirname [info script]] stress.tcl]
 source [file join [file dirname [info script]] regulation.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval readystress {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -262,43 +263,12 @@ proc readystress::stimulus {counts} {
 # run
 # --------------------------------------------------------------------------
 
-# Copies the deck template into the folder with its @NAME@ fields filled
-# in, and returns the copy's path.
 proc readystress::fill {template folder fields} {
-    set text [readystress::readText $template]
-    set map {}
-    dict for {key value} $fields {
-        lappend map "@$key@" $value
-    }
-    set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text field]} {
-        error "ready_stress: $template leaves $field unfilled"
-    }
-    set path [file join $folder [file tail $template]]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [deck::fill ready_stress $template $folder $fields]
 }
 
-# Runs the deck in batch mode in its folder and returns its log. A non-zero
-# exit, an error line or a failed measure fails the run.
 proc readystress::simulate {deck} {
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    set status [catch {
-        exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder [file tail $deck] $log
-    } message]
-    set text [readystress::readText $log]
-    if {$status != 0} {
-        error "ready_stress: ngspice failed on [file tail $deck] (see $log): $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*measure.*failed|.*no such vector)} $line]} {
-            error "ready_stress: [file tail $deck]: $line (see $log)"
-        }
-    }
-    return $text
+    return [deck::simulate ready_stress $deck]
 }
 
 proc readystress::setting {name} {
