@@ -32,7 +32,8 @@ gating latch and the clock generator throughout, the comparator's second
 stage and output, and the divider's range inverter. The 1.8 V devices are
 rated at the supply's top, so they are kept to nodes that stay inside the
 rails (the comparator's input stage, the bias mirrors and the divider's
-tap switches).
+tap switches). The exception is bb_ready, the start-up watch, which is
+synthesised into sky130hd standard cells of 1.8 V devices (section 6).
 
 2. Block diagram
 ================
@@ -60,7 +61,7 @@ The blocks and their signals are shown below.
 ========
 
 The ports of the top cell boltbias are listed below. READY and TIMEOUT
-come from bb_ready, the logic inside it that watches the loop's start-up.
+come from bb_ready, the logic inside it that watches the loop.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +94,12 @@ come from bb_ready, the logic inside it that watches the loop's start-up.
      - Microphone bias.
    * - READY
      - output
-     - High once the loop first reaches its set point after EN rose (PUMP
-       falls for the first time, seen through a two-flop synchroniser).
-       Low while EN is low.
+     - High while the output is at or above its set point, as bb_ready
+       reads PUMP on CLK edges (section 11). Low while EN is low.
    * - TIMEOUT
      - output
-     - High if READY has not risen within 512 CLK periods (102.4 us at
-       5 MHz) after EN rose. Low while EN is low.
+     - High once PUMP has been high on 512 CLK edges in a row (102.4 us
+       at 5 MHz), held until EN falls. Low while EN is low.
 
 4. Operating conditions
 =======================
@@ -134,16 +134,17 @@ crossings table.
 5. Electrical characteristics
 =============================
 
-The table below is typed out by `make datasheet-table` from the figures
-of the final CI run on commit 9e8d42b, in which bb_pump was simulated as its
+The table below is typed out by `make datasheet-table` from the figures of
+the final CI run on commit 5675c25, in which bb_pump was simulated as its
 extracted netlist (capacitance only) and every other block as its
-schematic. The View column names what each row's bench simulated.
-Mismatch gives the spread of the 30 fixed-seed samples at each of the four
-corners of the trip bench, which holds the divider, the comparator and
-their bias. Limits are the specification's, except for the rows
-reg9_shift, reg6_shift, reg9_peak, reg6_peak, cout_midplate,
-pump_midplate, ladder_step9, ladder_step6, loadreg9_2ua and noise9,
-which are the project's own. Row noise9 is an estimate (section 8).
+schematic. The View column names what each row's bench simulated. Mismatch
+gives the spread of the 30 fixed-seed samples at each of the four corners
+of the trip bench, which holds the divider, the comparator and their bias.
+Limits are the specification's, except for the rows reg9_shift,
+reg6_shift, reg9_peak, reg6_peak, cout_midplate, pump_midplate,
+ladder_step9, ladder_step6, reg9_ready_vout, ready_stress_lv, loadreg9_2ua
+and noise9, which are the project's own. Row noise9 is an estimate
+(section 8).
 
 .. electrical table begin
 
@@ -258,6 +259,15 @@ which are the project's own. Row noise9 is an estimate (section 8).
      - 0
      - none
      - extracted bb_pump
+   * - Output voltage as READY rises, 9 V range
+     - reg9_ready_vout
+     - >= 8.82 V
+     - 8.975
+     - 8.979
+     - 8.984
+     - 8.957
+     - none
+     - extracted bb_pump
    * - Supply current, 9 V range
      - idd
      - <= 80 uA
@@ -294,6 +304,15 @@ which are the project's own. Row noise9 is an estimate (section 8).
      - -0.004855
      - none
      - extracted bb_pump
+   * - bb_ready's cells, least 1.8 V rating margin
+     - ready_stress_lv
+     - >= 0 V
+     - not judged
+     - not judged
+     - -0.433
+     - -0.3034
+     - none
+     - synthesised bb_ready, sky130hd transistor netlists
    * - Output stack, largest half
      - cout_midplate
      - <= 5.0 V
@@ -351,13 +370,13 @@ which are the project's own. Row noise9 is an estimate (section 8).
 
 .. electrical table end
 
-The stress row misses at ff_cold and ff_hot on the comparator's
-hysteresis mirror by 13 and 5 mV, and stays open with its figures
-(section 6). Row model misses at ss_cold (section 14). Every other row is
-met at every corner, the rows of bb_ready included (section 11). The
-stretch limit of 100 mV on the 9 V range's ripple is missed at ff_cold
-and ff_hot (112.7 and 114.4 mV), where the larger caps of stages 1 and 2
-push more charge a cycle.
+The stress row misses at ff_cold and ff_hot on the comparator's hysteresis
+mirror by 13 and 5 mV, and stays open with its figures (section 6), as
+does the rating margin of bb_ready's library cells (row ready_stress_lv).
+Every other row is met at every corner, row model and the rows of bb_ready
+included (sections 11 and 14). The stretch limit of 100 mV on the 9 V
+range's ripple is missed at ff_cold and ff_hot (112.7 and 114.4 mV), where
+the larger caps of stages 1 and 2 push more charge a cycle.
 
 6. Voltage ratings
 ==================
@@ -366,7 +385,7 @@ The ratings assumed for each device type are those of the kit's device
 documentation ("SKY130 device details"). The reg9 bench judges every
 terminal pair of every device over the whole run, EN-off discharge
 included. The table below gives the highest voltage found against each
-rating over the four corners of the final CI run on commit 9e8d42b
+rating over the four corners of the final CI run on commit 5675c25
 (extracted bb_pump, other blocks schematic). It is typed out by
 `make datasheet-ratings` from the reg9 runs of a sign-off run.
 
@@ -444,9 +463,20 @@ margin of at least 0.16 V at every corner. The MIM figure is the clocked
 closed loop. With the parts' leakage split 4 to 1, the midplate bench
 puts up to 4.80 V across one part of a pump stack (row pump_midplate).
 
-bb_ready's sky130hd cells are 1.8 V devices switching rail to rail, and
-in the closed loop bb_ready runs as RTL between ideal bridges, so row
-stress does not hold them. Their margin is not yet given by any bench.
+bb_ready's sky130hd cells are 1.8 V devices switching rail to rail, and in
+the closed loop bb_ready runs as RTL between ideal bridges, so row stress
+does not hold them. The ready_stress bench synthesises bb_ready within its
+run by the flow's synthesis step, with its counts cut to 2, 3 and 4 so
+that both outputs move within ten CLK periods, and simulates the gates
+from the library's transistor netlists at 10 ps steps. The cells' least
+1.8 V margin is -0.433 V at ff_cold and -0.303 V at ff_hot (row
+ready_stress_lv, the CI run on commit 5675c25), on a node inside the PMOS
+stack of an o41ai_1 cell that the reset kicks above VDD as EN falls, with
+the flip-flops' internal stack nodes next. Like the 1.8 V clock path
+before it was made thick, a 1.8 V cell that switches rail to rail keeps no
+margin while VDD equals its rating, and the kit installed here holds no
+standard-cell library of g5v0d10v5 devices. The row stays on the pending
+list with these figures.
 
 7. Divider current at 125 C
 ===========================
@@ -496,7 +526,7 @@ string of about 40.7 Mohm and 0.22 uA at 9.0 V.
 ===============
 
 The output noise with the pump idle is given below as an estimate from
-the noise bench in the final CI run on commit 9e8d42b (extracted
+the noise bench in the final CI run on commit 5675c25 (extracted
 bb_pump, other blocks schematic).
 Row noise9 holds the integrated figure under 25 uV at tt, ss_cold and
 ff_hot. bb_ready is held in reset in this bench, because its
@@ -660,12 +690,12 @@ plot below holds the runs of the table, so its ss_cold curve stops at
 ============
 
 From EN rising with VOUT at 0 V, the output first reaches 8.82 V (2% below
-9.0 V) in 25.2 us at tt and 47.0 us at ss_cold, the slowest
-corner, against the 60 us limit, in the final CI run on commit 9e8d42b. The highest output after start-up
-is 9.042 V at tt and 9.063 V at most over the corners (row
-reg9_peak). The plot below shows VOUT and EN of the reg9 and reg6 benches
-at tt, and READY from bb_ready, which runs beside the transistors in the
-same reg9 run.
+9.0 V) in 25.2 us at tt and 47.0 us at ss_cold, the slowest corner,
+against the 60 us limit, in the final CI run on commit 5675c25. The
+highest output after start-up is 9.042 V at tt and 9.063 V at most over
+the corners (row reg9_peak). The plot below shows VOUT and EN of the reg9
+and reg6 benches at tt, and READY from bb_ready, which runs beside the
+transistors in the same reg9 run.
 
 .. image:: plot_startup.png
 
@@ -677,18 +707,87 @@ The regulation window of the same runs is shown below.
 ==================
 
 bb_ready is synthesisable logic clocked by CLK, which runs whether EN is
-high or not. EN low holds it in reset (asserted at once, released on the
-second CLK edge after EN rose), and PUMP reaches it through a two-flop
-synchroniser. READY rises once PUMP has been seen high and then low on
-two CLK edges in a row, which is the loop's first arrival at its set
-point. TIMEOUT rises instead on the 512th CLK edge after EN rose
-(102.4 us at 5 MHz) if READY has not. Each output holds once set, each
-excludes the other, and both fall with EN without waiting for a clock.
+high or not. It counts runs of equal PUMP samples, one sample a CLK edge,
+after a two-flop synchroniser. READY means that the output is at or above
+its set point, and TIMEOUT that a start never arrived. The rules are given
+in the table below, with every count in CLK edges (200 ns at 5 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Output
+     - Rises
+     - Falls
+   * - READY
+     - On the loop's arrival: PUMP seen high once the first 16 edges
+       after release are past, then low on two edges in a row. Also on
+       16 edges of PUMP low in a row, which is an output already charged
+       when EN rose.
+     - On 64 edges of PUMP high in a row (12.8 us), which is a loss of
+       regulation. It rises again on the next arrival. It is held low
+       while TIMEOUT is high, and cleared by EN low.
+   * - TIMEOUT
+     - On 512 edges of PUMP high in a row (102.4 us, against the 60 us
+       start-up limit).
+     - Only when EN falls.
+
+EN acts as an asynchronous reset. EN low clears both outputs at once,
+without a clock edge, and a pulse of any length (0.1 ns included) does
+so. The watch is released on the second CLK edge after EN rose, and READY
+then returns on the next arrival or after 16 edges of PUMP low. The
+synchroniser is not reset, so the first samples after release are real.
+
+Both outputs are synchronous to CLK and hold their state while CLK is
+stopped. TIMEOUT cannot rise without CLK, and READY cannot report a
+collapse of the output while CLK is stopped. The pump stops with CLK, so
+VOUT then decays through the divider and the load while READY stays
+high. Once CLK runs again, a collapse is reported 64 edges later. READY
+must therefore be treated as stale while CLK is stopped and for 64 edges
+after it restarts. An unknown PUMP gives unknown outputs in simulation of
+the RTL, as it does in the gates.
+
+The counts were sized from transistor runs of the schematic with the
+extracted pump core at commit faaa27a (design notes, section 10). With EN
+rising together with the supply, PUMP rose, fell and settled high within
+1.06 us at every corner, so the arrival is not armed in the first 16 edges
+(3.2 us), and 16 edges of PUMP low are far fewer than the 60 to 300 us
+that PUMP stays low on an output left charged (an EN toggle, or RANGE moved
+from 9 V to 6 V while EN was low). The load-regulation bench on a 1 uA
+grid gave the longest bursts of GCLK below, at the largest load that the
+pump holds at each corner. The drop count of 64 is three times the longest
+(21 pulses), and row loadreg9_burst_2ua holds the bursts at 2 uA under
+half of it in every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Largest load held
+     - 4 uA
+     - 2 uA
+     - 5 uA
+     - 6 uA
+   * - Longest burst there (GCLK pulses)
+     - 8
+     - 7
+     - 9
+     - 21
+   * - Longest burst at 2 uA, the CI run on commit 5675c25
+     - 3
+     - 7
+     - 2
+     - 3
 
 In reg9 and reg6, bb_ready runs in Icarus through ngspice's d_cosim, with
 bridges that switch at VDD/2 and drive the corner's rails. The figures in
-the table below come from the final CI run on commit 9e8d42b (extracted
-bb_pump, other blocks schematic, bb_ready as RTL).
+the table below come from the CI run on commit 5675c25 (extracted bb_pump,
+other blocks schematic, bb_ready as RTL).
 
 .. list-table::
    :header-rows: 1
@@ -704,6 +803,11 @@ bb_pump, other blocks schematic, bb_ready as RTL).
      - 51.0
      - 22.8
      - 20.8
+   * - VOUT as READY rises, 9 V range (V, at least 8.82)
+     - 8.975
+     - 8.979
+     - 8.984
+     - 8.957
    * - Start-up to 8.82 V, 9 V range (us)
      - 25.2
      - 47.0
@@ -720,11 +824,11 @@ bb_pump, other blocks schematic, bb_ready as RTL).
      - 0
      - 0
 
-READY follows the start-up by 1.6 to 4.0 us, the time VOUT takes from 98%
-of the set point to the comparator's upper threshold plus the
-synchroniser's edges. The logic bench (Icarus, around the real-number model at its tt
-parameters) shows the cases below, with 30 of 30 checks passed and no
-unknown output after reset in the final CI run on commit 9e8d42b.
+The logic bench (Icarus, around the real-number model at its tt
+parameters) holds the cases below. The testbench's 54 checks and the reset
+test's three, once on the RTL and once on the gates that the flow's
+synthesis step makes within the run, passed with no unknown output after
+reset in the CI run on commit 5675c25.
 
 .. list-table::
    :header-rows: 1
@@ -732,29 +836,34 @@ unknown output after reset in the final CI run on commit 9e8d42b.
 
    * - Case
      - Behaviour
-   * - PUMP glitch at power-up or as EN rises
-     - A one-sample low is ignored. PUMP is first sampled on the third
-       edge after EN rose, and READY comes on the fourth edge after the
-       real fall.
-   * - PUMP low when EN rises
-     - Not armed. If PUMP stays low, TIMEOUT rises on exactly the 512th
-       edge. If it rises later and falls, READY comes four edges after the
-       fall.
-   * - PUMP never falls
-     - TIMEOUT on the 512th edge, held. READY stays low even if PUMP falls
-       afterwards.
-   * - EN toggles
-     - Both outputs fall within 2 ns of EN falling, and the count starts
-       again. EN high across a single edge does nothing.
-   * - 6 V range
-     - The same as the 9 V range. The start is shorter, so READY comes
-       earlier.
+   * - Normal start, either range
+     - READY on the third edge after PUMP's run of lows began, that is
+       the fourth edge after PUMP first fell.
+   * - EN rising with the supply
+     - PUMP's rise and fall while the comparator's bias settles arm
+       nothing, and READY comes on the real arrival.
+   * - Output already charged (EN toggled, RANGE moved to 6 V with EN
+       low, with no load and with 0.4 uA)
+     - READY after 16 edges of PUMP low. No TIMEOUT while VOUT decays to
+       the 6 V set point and the loop takes over.
+   * - Load beyond the pump after READY
+     - READY falls on the 64th edge of PUMP high, and TIMEOUT rises on
+       the 512th.
+   * - CLK stopped, before or after READY
+     - Both outputs hold. After a collapse with CLK stopped, READY falls
+       64 edges after CLK restarts and returns on the next arrival.
+   * - EN low for 0.1 ns between two edges
+     - Both outputs clear at once, and READY returns on the next arrival
+       or after 16 edges of PUMP low.
+   * - PUMP unknown on three edges
+     - The outputs go unknown in the RTL, as in the gates, instead of a
+       clean decision.
 
 bb_ready is placed and routed on sky130hd by the stock OpenROAD flow
 (flow/), with the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries
-and a 5% derate. In the final CI run on commit 9e8d42b the worst setup slack was 157.7 ns, the worst
-hold slack 0.102 ns and the routed layout had 0 violations, on a die
-of 4353 um2.
+and a 5% derate. In the CI run on commit 5675c25 the worst setup slack was
+157.8 ns, the worst hold slack 0.099 ns and the routed layout had 0
+violations.
 
 12. Clock-edge insensitivity
 ============================
@@ -773,7 +882,7 @@ edge times, so the plot below joins two points a corner.
 The pump core bb_pump is drawn by a Magic script from the kit's device
 generators. It measures about 806 x 174 um (140,520 um2) inside its
 substrate ring and passed DRC and LVS in the final CI run on commit
-9e8d42b. Its extracted netlist is what the closed-loop, slope and model
+5675c25. Its extracted netlist is what the closed-loop, slope and model
 benches simulate, and its own open-loop output under 1.4 uA was 9.35 V at
 the slow, cold, low-capacitor corner against 9.27 V (row pump_open of the
 core's configuration).
@@ -792,8 +901,9 @@ A p+ ring on VSS surrounds the core, with taps between the columns, and
 every deep n-well sits at least 6.4 um inside it, so the well spacings
 hold whatever is placed beside the macro.
 
-bb_ready is placed and routed by the stock flow on a die of 4353 um2,
-1069 um2 of it standard cells other than fill (section 11). The other
+bb_ready is placed and routed by the stock flow on a die of 5825 um2,
+1345 um2 of it standard cells other than fill (section 11), in the final
+CI run on commit 5675c25. The other
 analog blocks are not drawn yet, so the area of the whole IP is not known.
 The picture below is made by `make layout-png`.
 
@@ -804,16 +914,39 @@ The picture below is made by `make layout-png`.
 
 model/boltbias_model.sv is a timed real-number SystemVerilog model of the
 whole IP, run in Icarus. The pump is a ladder of seven stage nodes, each
-with its pump capacitance and parasitic, joined by switches of one
-effective resistance and followed by the output device into the output
-capacitance, the divider and the load. The divider has its ratio and its
+with its pump capacitance and parasitic, and every stage also carries its
+aux node and its switch gate as states, with VBOOST and VOUT beside them.
+The clock edges kick the stage and aux nodes through their caps. The aux
+inverter's PMOS pulls the switch gate to the aux node, and its NMOS pulls
+it to V(k-1). Each aux node is refilled through M_D and lifted by the
+junction of M_D's p-well. Each device conducts through a law continuous
+from weak to strong inversion,
+
+   I = i0 (F((Vg - Vs - Vt) / s) - F((Vg - Vd - Vt) / s)) / (1 + theta Vov),
+   F(x) = ln^2(1 + exp(x / 2)),
+
+with the source the lower terminal and the switch's threshold falling
+with its drop, because its p-well sits on V(k-1). Every switch has its
+body diode in parallel, exponential up to a knee and a straight line
+above it, as the kit's junction is. The output device and the boost diode
+follow the same law tied as a diode. The divider has its ratio and its
 ladder's step ratio on each range, the comparator two thresholds and a
 delay on each edge, the latch passes whole CLK periods, and the clock
-generator adds its t_d. The model bench (`model` in the sign-off) runs
-short block decks at each corner through the same netlists as the
-benches, with the pump core extracted, to give every parameter, runs a
-transistor start-up of the whole IP from EN to 8.82 V, and compares the
-two start-up times. The table below gives the final CI run on commit 9e8d42b.
+generator adds its t_d.
+
+The model bench (`model` in the sign-off) runs short block decks at each
+corner through the same netlists as the benches, with the pump core
+extracted. A sweep deck gives every law at the corner: the switch's gate
+drive at drops of 0.1 and 0.4 V, the aux diode at two body biases, the
+aux PMOS, the switch tied as a diode, and the body junction to 1.5 V.
+The bench then runs a transistor start-up of the whole IP from EN to
+8.82 V, starts the model from the node voltages that the transistors
+hold when EN rises (VOUT sits at 0.33 V at ff_hot), and compares the two
+start-up times. It also prints the worst error over the one-volt steps
+of the start-up (the time from each whole volt to the next, read on
+VOUT's mean over each clock period, up to 8.82 V), and the model's own
+ripple on the 9 V range over the last 20 us of a 150 us run, which the
+table puts beside reg9's. The table below gives the CI run on commit 5675c25.
 
 .. list-table::
    :header-rows: 1
@@ -825,33 +958,48 @@ two start-up times. The table below gives the final CI run on commit 9e8d42b.
      - ff_cold
      - ff_hot
    * - Start-up, model (us)
-     - 25.10
-     - 38.30
-     - 21.30
-     - 20.10
+     - 25.30
+     - 47.30
+     - 21.50
+     - 19.90
    * - Start-up, transistors (us)
      - 25.21
      - 47.02
      - 21.01
      - 19.21
-   * - Error (%, limit 10)
-     - 0.44
-     - 18.55
-     - 1.40
-     - 4.64
+   * - Error (%, limit 10, row model)
+     - 0.37
+     - 0.60
+     - 2.35
+     - 3.60
+   * - Worst one-volt step error (%)
+     - 8.96 (1 to 2 V)
+     - 15.15 (4 to 5 V)
+     - 11.20 (1 to 2 V)
+     - 21.88 (1 to 2 V)
+   * - Ripple, 9 V range, model (mV)
+     - 85.0
+     - 64.1
+     - 69.9
+     - 125.0
+   * - Ripple, 9 V range, reg9 (mV)
+     - 85.98
+     - 75.57
+     - 112.7
+     - 114.4
 
-At ss_cold the model starts up early and row model misses, open after
-three attempts (best figure 14.76% before the thick clock path and the
-larger caps of stages 1 and 2, 18.55% now). The pump's switches sit near
-threshold there and their aux nodes lag while the output rises, which one
-fixed switch resistance fitted with the output held cannot follow. The
-model is therefore good for the loop's behaviour and for logic around it,
-and its start-up time is optimistic by about 19% at the slow, cold corner.
+Row model is met at every corner. The steps keep a smaller form of the
+shape that the fixed-resistance model had: at ss_cold the model is 3 to
+15% slow on each volt from 1 to 7 V and fast on the two steps above
+7 V, and the two nearly cancel in the start-up time. The worst step is the
+first volt at ff_hot, where the transistors climb faster than the model
+for the first 1.5 us after EN (design notes, section 11.6).
 
 The model also gives what transistor runs cannot reach: a 50 ms record at
 tt on each range (`make model-record`). Its output and burst pattern are
 shown below, and then the spectrum of the ripple from 20 Hz to 20 kHz,
-both from the model.
+both from `make model-record` with the model of commit 20fb870 and the tt
+parameters of tb/model_params_tt.txt.
 
 .. image:: model_record.png
 
@@ -863,10 +1011,10 @@ parameters (tb/model_params_tt.txt, written by `make model-params`).
 15. Bias and stability
 ======================
 
-No block is self-biased. IBIAS comes from outside the IP, and bb_bias
-only mirrors it to bb_clkgen and bb_comp, so no start-up circuit is
-needed. bb_clkgen's thick-oxide starved stages take their gate from a
-g5v0d10v5 diode on a 1:1 copy of IBIAS (NBIASH, about 1.0 V). No amplifier closes a linear loop. The comparator is hysteretic
-and the loop regulates by passing or skipping whole clock periods, so no
-stability row applies, and the only start-up is the loop's own, given in
-section 10.
+No block is self-biased. IBIAS comes from outside the IP, and bb_bias only
+mirrors it to bb_clkgen and bb_comp, so no start-up circuit is needed.
+bb_clkgen's thick-oxide starved stages take their gate from a g5v0d10v5
+diode on a 1:1 copy of IBIAS (NBIASH, about 1.0 V). No amplifier closes a
+linear loop. The comparator is hysteretic and the loop regulates by
+passing or skipping whole clock periods, so no stability row applies, and
+the only start-up is the loop's own, given in section 10.

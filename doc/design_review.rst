@@ -566,3 +566,93 @@ signoff sim is named.
      - Minor
      - Decks mended before any model run, verification runs from clones.
      - Row model at tt: 0.44 %.
+
+9. Start-up watch, model switches and sign-off
+==============================================
+
+A review of bb_ready in cases that its own bench did not hold, and of the
+model's shape volt by volt, found the cases below (DR19 to DR21 among
+them). Figures are from the CI run on commit 5675c25 (extracted bb_pump,
+other blocks schematic, bb_ready as RTL in the closed loop) unless a run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by and present result
+   * - DR19
+     - bb_ready's sky130hd cells are 1.8 V devices switching rail to
+       rail, characterised only to 1.95 V, and run in the closed loop as
+       RTL between ideal bridges, outside the stress figure.
+     - Stated, not hidden
+     - The ready_stress bench synthesises bb_ready in its run and
+       simulates the library's transistor netlists at 10 ps steps at
+       ff_cold and ff_hot (design notes, section 10.6).
+     - Row ready_stress_lv: -0.433 V at ff_cold and -0.303 V at
+       ff_hot, inside an o41ai_1 cell's PMOS stack as the reset moves
+       several inputs. Open (pending list), stated in the datasheet
+       beside row stress.
+   * - DR20
+     - A healthy part reported a failed start (RANGE moved to 6 V with
+       EN low, TIMEOUT on edge 512 and held after the loop settled), and
+       READY stayed high through a collapse of the output.
+     - Fault
+     - READY also on 16 edges of PUMP low, falling on 64 edges of PUMP
+       high (three times the longest burst, 21 pulses at ff_hot with
+       6 uA), TIMEOUT on 512 edges of PUMP high in a row (design notes,
+       sections 10.1 and 10.2).
+     - Logic bench: 17 of its checks failed against the first cut's
+       RTL (a run of the new testbench on the old RTL, made while the
+       change was built), and all 60 pass now with no unknown output.
+       Rows reg9_ready 20.8 to 51.0 us, reg9_ready_vout 8.957 to
+       8.984 V, loadreg9_burst_2ua 2 to 7 pulses over the corners.
+   * - DR21
+     - One switch resistance fitted with the output held gives no
+       current near threshold, where the ss_cold switches work, and the
+       model started up 18.55% early there.
+     - Costs row model
+     - Aux levels and switch gates as states, a law continuous through
+       threshold in parallel with each body diode, every law fitted from
+       a sweep at the corner, and the start from the transistors' state
+       at EN (design notes, section 11).
+     - Row model: 0.37, 0.60, 2.35 and 3.60% at tt, ss_cold, ff_cold
+       and ff_hot, met. Worst one-volt step 21.88% (ff_hot, 1 to
+       2 V).
+   * - W1
+     - With EN rising with the supply, PUMP rises, falls for two or three
+       edges and settles high within 1.06 us, which a watch that arms on
+       its first high reads as an arrival.
+     - Fault
+     - The arrival is not armed in the first 16 edges after release, and
+       the synchroniser is left out of the reset (section 10.3).
+     - Cases model_powerup_tt and model_powerup_ss, and row
+       reg9_ready_vout at every corner.
+   * - W2
+     - The RTL treated an unknown PUMP as low, where the gates give an
+       unknown.
+     - Remark
+     - Ternaries instead of if statements on PUMP (section 10.4).
+     - Case unit_unknown_pump.
+   * - W3
+     - With CLK stopped the outputs hold, so READY cannot report a
+       collapse and TIMEOUT cannot rise.
+     - Remark
+     - Kept and stated in the datasheet, with READY stale for 64 edges
+       after CLK restarts (section 10.5).
+     - Cases model_stop_ready_held, model_stop_ready_falls and
+       model_stop_ready_again.
+   * - W4
+     - The model with gate nodes and short steps made the logic bench
+       six minutes long, and the record of 50 ms on each range about an
+       hour.
+     - Costs CI's time
+     - Steps restart short only after a phase edge and double while none
+       comes (section 11.5).
+     - Logic bench took 322 s in the CI run on commit 5675c25, and
+       make test 2608 s in all, with the ready_stress bench at about
+       320 s a corner. make model-record is run outside CI.

@@ -9,27 +9,29 @@ namespace eval datasheet {}
 # Rows of the electrical characteristics: the row, the row that holds its
 # mismatch samples (or none) and the parameter's name in the datasheet.
 set datasheet::rows {
-    reg9          reg9_mismatch {Output voltage, 9 V range}
-    reg6          reg6_mismatch {Output voltage, 6 V range}
-    reg9_shift    {}            {Mean against static set point, 9 V range}
-    reg6_shift    {}            {Mean against static set point, 6 V range}
-    ripple9       {}            {Ripple, 9 V range}
-    ripple6       {}            {Ripple, 6 V range}
-    reg9_peak     {}            {Start-up peak, 9 V range}
-    reg6_peak     {}            {Start-up peak, 6 V range}
-    start         {}            {Start-up time to 8.82 V}
-    reg9_ready    {}            {READY after EN, 9 V range}
-    reg9_timeout  {}            {TIMEOUT during start-up, 9 V range (1 = high)}
-    idd           {}            {Supply current, 9 V range}
-    idiv          {}            {Divider current}
-    slope         {}            {Output change, 0.5 to 4 ns phase edges}
-    stress        {}            {Least voltage rating margin}
-    cout_midplate {}            {Output stack, largest half}
-    pump_midplate {}            {Pump stacks, largest part}
-    ladder_step9  {}            {Divider step error, 9 V range}
-    ladder_step6  {}            {Divider step error, 6 V range}
-    loadreg9_2ua  {}            {Output voltage with a 2 uA sink, 9 V range}
-    noise9        {}            {Output noise, 20 Hz to 20 kHz, pump idle (estimate)}
+    reg9             reg9_mismatch  {Output voltage, 9 V range}
+    reg6             reg6_mismatch  {Output voltage, 6 V range}
+    reg9_shift       {}             {Mean against static set point, 9 V range}
+    reg6_shift       {}             {Mean against static set point, 6 V range}
+    ripple9          {}             {Ripple, 9 V range}
+    ripple6          {}             {Ripple, 6 V range}
+    reg9_peak        {}             {Start-up peak, 9 V range}
+    reg6_peak        {}             {Start-up peak, 6 V range}
+    start            {}             {Start-up time to 8.82 V}
+    reg9_ready       {}             {READY after EN, 9 V range}
+    reg9_timeout     {}             {TIMEOUT during start-up, 9 V range (1 = high)}
+    reg9_ready_vout  {}             {Output voltage as READY rises, 9 V range}
+    idd              {}             {Supply current, 9 V range}
+    idiv             {}             {Divider current}
+    slope            {}             {Output change, 0.5 to 4 ns phase edges}
+    stress           {}             {Least voltage rating margin}
+    ready_stress_lv  {}             {bb_ready's cells, least 1.8 V rating margin}
+    cout_midplate    {}             {Output stack, largest half}
+    pump_midplate    {}             {Pump stacks, largest part}
+    ladder_step9     {}             {Divider step error, 9 V range}
+    ladder_step6     {}             {Divider step error, 6 V range}
+    loadreg9_2ua     {}             {Output voltage with a 2 uA sink, 9 V range}
+    noise9           {}             {Output noise, 20 Hz to 20 kHz, pump idle (estimate)}
 }
 
 set datasheet::corners {tt ss_cold ff_cold ff_hot}

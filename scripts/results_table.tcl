@@ -84,9 +84,10 @@ proc results::values {path} {
 # Benches whose figures do not come from the transistor netlists alone,
 # with %view% where the netlist's own view belongs
 set results::views {
-    logic {RTL in Icarus}
-    flow  {routed bb_ready}
-    model {model against transistors, %view%}
+    logic        {RTL and synthesised gates in Icarus}
+    flow         {routed bb_ready}
+    model        {model against transistors, %view%}
+    ready_stress {synthesised bb_ready, sky130hd transistor netlists}
 }
 
 # "extracted bb_pump" when the bench's first run folder simulated the

@@ -59,7 +59,7 @@ test results-view-1 {command benches behind their own words} -setup {
     list [results::view $spec model] [results::view $spec logic]
 } -cleanup {
     removeDirectory results_runs
-} -result {{model against transistors, extracted bb_pump} {RTL in Icarus}}
+} -result {{model against transistors, extracted bb_pump} {RTL and synthesised gates in Icarus}}
 
 test results-view-2 {a row whose bench has no run} -setup {
     set spec [viewTree results_runs]

@@ -32,10 +32,8 @@ capacitor's series MIM stack is held at VOUT/2 by the divider's mid tap.
 ## 1. Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of
-commit 9e8d42b (the CI command, `make test`, 2822 s on 8 cores, and
-2683 s in a second run on commit be629a5, which signs off the two
-configurations side by side), which
-ran `signoff run` on signoff/bb_pump.toml (SIGNOFF PASS) and
+commit 5675c25 (the CI command, `make test`, took 2608 s on 8 cores),
+which ran `signoff run` on signoff/bb_pump.toml (SIGNOFF PASS) and
 signoff/boltbias.toml (SIGNOFF OPEN). bb_pump is drawn, and every bench
 that holds it simulates its extracted netlist (capacitance only), marked
 "extracted bb_pump" below. The other analog blocks are schematics, and
@@ -62,11 +60,11 @@ as built.
 | idiv | <= 0.5 uA | 0.301 | 0.2618 | 0.3541 | 0.354 | extracted bb_pump |
 | stress | >= 0 V | 0.1644 | 0.1645 | -0.01298 | -0.004855 | extracted bb_pump |
 | slope | <= 3 % | 0.1582 | 0.7716 | 0.003195 | 0.003932 | extracted bb_pump |
-| model | <= 10 % | 0.4364 | 18.55 | 1.395 | 4.641 | model against transistors, extracted bb_pump |
-| logic_bench | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
-| logic_reset | <= 0 | 0 | not judged | not judged | not judged | RTL in Icarus |
-| flow_setup | >= 0 ns | 157.7 | not judged | not judged | not judged | routed bb_ready |
-| flow_hold | >= 0 ns | 0.1016 | not judged | not judged | not judged | routed bb_ready |
+| model | <= 10 % | 0.3682 | 0.5968 | 2.353 | 3.605 | model against transistors, extracted bb_pump |
+| logic_bench | <= 0 | 0 | not judged | not judged | not judged | RTL and synthesised gates in Icarus |
+| logic_reset | <= 0 | 0 | not judged | not judged | not judged | RTL and synthesised gates in Icarus |
+| flow_setup | >= 0 ns | 157.8 | not judged | not judged | not judged | routed bb_ready |
+| flow_hold | >= 0 ns | 0.09894 | not judged | not judged | not judged | routed bb_ready |
 | flow_routed | <= 0 | 0 | not judged | not judged | not judged | routed bb_ready |
 | idd_stretch | <= 40 uA (stretch) | 33.74 | not judged | not judged | not judged | extracted bb_pump |
 | ripple9_stretch | <= 100 mV (stretch) | 85.98 | 75.57 | 112.7 | 114.4 | extracted bb_pump |
@@ -83,7 +81,9 @@ as built.
 | reg9_ready | <= 60 us | 27.2 | 51 | 22.8 | 20.8 | extracted bb_pump |
 | reg9_timeout | <= 0 | 0 | 0 | 0 | 0 | extracted bb_pump |
 | reg9_ready_cleared | >= 1 | 1 | 1 | 1 | 1 | extracted bb_pump |
+| reg9_ready_vout | >= 8.82 V | 8.975 | 8.979 | 8.984 | 8.957 | extracted bb_pump |
 | loadreg9_2ua | >= 8.73, <= 9.27 V | 8.986 | 8.982 | 8.982 | 8.973 | extracted bb_pump |
+| loadreg9_burst_2ua | <= 31 pulses | 3 | 7 | 2 | 3 | extracted bb_pump |
 | noise9 | <= 25 uV | 12.94 | 10.75 | not judged | 19.73 | extracted bb_pump |
 | icg_stress_hv | >= 0 V | 2.1 | 1.92 | 2.28 | 2.28 | schematic |
 | clkgen_stress_lv | >= 0 V | 1.057 | 0.9464 | 1.034 | 1.204 | schematic |
@@ -93,6 +93,7 @@ as built.
 | latency_stress_lv | >= 0 V | 0.7806 | 0.6974 | 0.6256 | 0.5079 | schematic |
 | latency_stress_hv | >= 0 V | 1.057 | 1.275 | 1.101 | 1.294 | schematic |
 | loop_latency | <= 150 ns | 98.48 | 99.48 | 98.38 | 128.7 | schematic |
+| ready_stress_lv | >= 0 V | not judged | not judged | -0.433 | -0.3034 | synthesised bb_ready, sky130hd transistor netlists |
 
 The stress row's figure is the least margin over every device. The reg9
 post script also prints it apart for the high-voltage devices, MIMs,
@@ -115,10 +116,12 @@ rates its devices at a 10 ps step, and those rows are met at every
 corner. Row stress is met at tt and ss_cold and misses at ff by 13 and
 5 mV on the comparator's hysteresis mirror, whose nodes are kicked past
 the rails while the bias comes up at power-up. It stays on the pending
-list with the fourth attempt's figures. Row model misses at ss_cold,
-where the real-number model now starts up 18.55% early against 10%
-(14.76% before the clock path and the pump caps changed), and stays on
-the pending list. The drawn pump core (bb_pump.area_um2 = 1.405e+05,
+list with the fourth attempt's figures. bb_ready's sky130hd cells, 1.8 V
+devices that switch rail to rail, miss their rating by 0.433 V at ff_cold
+and 0.303 V at ff_hot in their own 10 ps bench (row ready_stress_lv), and
+stay on the pending list too. Row model is met at every corner, at most
+3.60% (ff_hot), now that the model carries each stage's aux node and
+switch gate and a switch law continuous through threshold. The drawn pump core (bb_pump.area_um2 = 1.405e+05,
 about 806 x 174 um with its substrate ring) passes DRC in both decks and
 LVS in the same run. Its top plates are strapped so that the extraction
 counts under 0.5% of any MIM twice, and `make layout` checks that. Its own
@@ -144,7 +147,7 @@ run, as the table below gives.
 | mim_full_strap | every MIM's top plate under metal 4 over its whole area | the strap check of `make layout` |
 | pump_cap_small | stage 3's pump cap 25 x 25 um in schematic and layout | row pump_open, 9.223 V at ss_cold_lowc |
 | comp_mirror_short_l | the comparator mirror XM10 drawn at L = 3 | row reg9_setpoint_budget, 8.758 V at ff_hot, 29 of 120 samples out |
-| ready_timeout_one_late | bb_ready's TIMEOUT one CLK edge late | row logic_bench, 4 failed checks |
+| ready_timeout_one_late | bb_ready's TIMEOUT one CLK edge late (the registered run compared instead of the next one) | row logic_bench, 7 failed checks |
 
 The picture below is made by `make layout-png`.
 
@@ -162,7 +165,7 @@ The commands below run the design and its checks.
 | `make test` | the tcltest suite, the layout, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, typed into doc/crossings.rst (`CROSSINGS="ss_cold_rc"` runs only those named) |
 | `make model-params` | runs the model bench at tt and writes the logic bench's parameter file tb/model_params_tt.txt |
-| `make model-record` | runs the real-number model for 50 ms on each range at tt, outside CI, and plots its output and ripple spectrum into doc/ |
+| `make model-record` | runs the real-number model for 50 ms on each range at tt, outside CI (about an hour), and plots its output and ripple spectrum into doc/ |
 | `make plots` | the datasheet's start-up, ripple, slope and load-regulation plots from given run folders, outside CI |
 | `make datasheet-table` | the datasheet's electrical table, typed out from a run's figures |
 | `make datasheet-ratings` | the datasheet's voltage ratings table, typed out from a run's reg9 folders |
@@ -196,9 +199,9 @@ The tree holds the folders below.
 | model/ | the timed real-number SystemVerilog model of the whole IP and its start-up testbench |
 | tb/ | bb_ready's self-checking testbench around the model, its reset test, and the model's tt parameters (generated by make model-params) |
 | flow/ | the script and settings that run the stock OpenROAD flow on bb_ready |
-| benches/ | ngspice decks: reg9, reg6, slope and trip for the specification's rows, block benches clkgen, icg, comp, latency, pump, pump_core, ladder and midplate, the model bench's decks (benches/model/), the datasheet's noise and load-regulation benches, bb_ready's d_cosim shell, and the crossings' corners |
+| benches/ | ngspice decks: reg9, reg6, slope and trip for the specification's rows, block benches clkgen, icg, comp, latency, pump, pump_core, ladder, midplate and ready_stress (bb_ready's library cells), the model bench's decks (benches/model/), the datasheet's noise and load-regulation benches, bb_ready's d_cosim shell, and the crossings' corners |
 | layout/ | the Magic script that draws bb_pump, and the script of its picture |
-| scripts/ | Tcl measurement code: regulation figures, device stress pairs, the pocket check, the crossings table, the model bench, the logic bench, noise and load regulation, plots and tables |
+| scripts/ | Tcl measurement code: regulation figures, device stress pairs, the pocket check, the crossings table, the model bench, the logic bench, the cell stress bench of bb_ready, noise and load regulation, plots and tables |
 | tests/ | tcltest cases on synthetic waveforms and netlists (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the configurations of the IP and of the drawn pump core, the project's copy of the locked limits, the pending list |
 | doc/ | the datasheet, the design review table, the design notes, the crossings table (generated by make crossings), the plots and the layout picture |
@@ -216,5 +219,5 @@ The top cell's ports are listed below.
 | VREF | input | 0.9 V reference |
 | IBIAS | input | 1.0 uA into the pin |
 | VOUT | output | microphone bias |
-| READY | output, logic | 1 once the loop has first reached its set point after EN rose (PUMP fell), held until EN falls |
-| TIMEOUT | output, logic | 1 if READY has not risen within 512 CLK periods of EN rising, held until EN falls |
+| READY | output, logic | 1 while the output is at or above its set point: set on the loop's arrival or on 16 CLK edges of PUMP low, cleared on 64 edges of PUMP high and by EN low |
+| TIMEOUT | output, logic | 1 once PUMP has been high on 512 CLK edges in a row, held until EN falls |
