@@ -43,7 +43,10 @@ pending list (signoff/pending) names every row that misses. The table is
 typed out by `make results` from the run's spec/values.csv, and its
 netlist column from the cells that each row's bench simulated in the
 same run. The datasheet (doc/datasheet.rst) describes the IP
-as built.
+as built. A release run, `signoff run signoff/boltbias.toml --release`
+on a fresh clone of commit ef38641, ended SIGNOFF FAIL (spec 43 of 45),
+because the release bars allow no open row and rows stress and
+ready_stress_lv still miss with the same figures.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
