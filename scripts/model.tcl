@@ -292,14 +292,10 @@ proc model::pmosCurrent {law vsg vds} {
     return [expr {$pm_i0 * ($forward - $reverse) / (1.0 + $pm_theta * $over)}]
 }
 
-proc model::pmosShape {params vsg vds} {
-    return [model::pmosCurrent $params $vsg $vds]
-}
-
 # PMOS law from its sweep at one drop: pm_i0, pm_vt, pm_slope, pm_theta.
 proc model::fitPmosLaw {vsg currents vds} {
     set points [model::points $vsg $currents 1e-8 $vds]
-    return [model::fitGrid $points model::pmosShape \
+    return [model::fitGrid $points model::pmosCurrent \
         {{pm_vt 0.0 2.0} {pm_slope 0.01 0.15} {pm_theta 0.0 2.0}} pm_i0]
 }
 
@@ -508,14 +504,6 @@ proc model::fitCentre {vertices} {
     return [lmap a $sum {expr {$a / double([llength $vertices])}}]
 }
 
-proc model::switchShape {params vgs vds} {
-    return [model::switchCurrent $params $vgs $vds]
-}
-
-proc model::auxDiodeShape {params vgs vsb} {
-    return [model::auxDiodeCurrent $params $vgs $vsb]
-}
-
 # Switch law from the gate sweeps at two drops: sw_i0, sw_vt, sw_slope,
 # sw_theta, sw_body. Points under 10 nA are left out, since they move
 # under a femtocoulomb in a half period, and weigh on the slope far more
@@ -529,7 +517,7 @@ proc model::fitSwitchLaw {vgs lowCurrents low highCurrents high} {
         }
         set points [concat $points $some]
     }
-    return [model::fitGrid $points model::switchShape \
+    return [model::fitGrid $points model::switchCurrent \
         {{sw_vt 0.0 2.0} {sw_slope 0.01 0.15} {sw_theta 0.0 2.0} {sw_body 0.0 1.0}} sw_i0 7]
 }
 
@@ -537,12 +525,8 @@ proc model::fitSwitchLaw {vgs lowCurrents low highCurrents high} {
 # ti_slope, ti_theta.
 proc model::fitTiedLaw {volts currents} {
     set points [model::points $volts $currents 1e-8]
-    return [model::fitGrid $points model::tiedShape \
+    return [model::fitGrid $points model::tiedCurrent \
         {{ti_vt 0.0 2.0} {ti_slope 0.01 0.15} {ti_theta 0.0 2.0}} ti_i0]
-}
-
-proc model::tiedShape {params v} {
-    return [model::tiedCurrent $params $v]
 }
 
 # Aux diode law from two sweeps at body biases low and high: md_i0,
@@ -556,7 +540,7 @@ proc model::fitAuxDiodeLaw {vgs lowCurrents low highCurrents high} {
         }
         set points [concat $points $some]
     }
-    set law [model::fitGrid $points model::auxDiodeShape \
+    set law [model::fitGrid $points model::auxDiodeCurrent \
         {{md_vt 0.0 2.5} {md_slope 0.01 0.2} {md_body 0.0 0.6}} md_i0]
     if {[dict get $law md_slope] <= 0} {
         error "model: the aux diode law fits with slope [dict get $law md_slope] V"
@@ -750,21 +734,9 @@ proc model::ripple {times vout gclk windowEnd window period} {
         error "model: ripple window $windowStart to $windowEnd lies outside the run"
     }
     lassign [wave::bursts $times $gclk 0.5 [expr {1.5 * $period}]] starts -
-    set inside {}
-    foreach start $starts {
-        if {$start >= $windowStart && $start <= $windowEnd} {
-            lappend inside $start
-        }
-    }
-    if {[llength $inside] >= 2} {
-        set from [lindex $inside 0]
-        set to [lindex $inside end]
-    } else {
-        set from $windowStart
-        set to $windowEnd
-    }
+    lassign [wave::cycleSpan $starts $windowStart $windowEnd] from to cycles
     lassign [wave::extremes $times $vout $from $to] low peak
-    return [list [expr {$peak - $low}] [expr {max(0, [llength $inside] - 1)}]]
+    return [list [expr {$peak - $low}] $cycles]
 }
 
 # Parameter file of the model, one "name value" line each, in a fixed order.
