@@ -112,34 +112,18 @@ proc regulation::figures {columns settings} {
     # gated clock bursts
     set high [expr {0.5 * [lindex [wave::extremes $times $gclk [lindex $times 0] [lindex $times end]] 1]}]
     lassign [wave::bursts $times $gclk $high [expr {1.5 * $period}]] starts stops
-    set windowStarts {}
-    foreach start $starts {
-        if {$start >= $windowStart && $start <= $windowEnd} {
-            lappend windowStarts $start
-        }
-    }
-    set windowStops {}
-    foreach stop $stops {
-        if {$stop >= $windowStart && $stop <= $windowEnd} {
-            lappend windowStops $stop
-        }
-    }
+    set windowStarts [wave::within $starts $windowStart $windowEnd]
+    set windowStops [wave::within $stops $windowStart $windowEnd]
 
     # whole ripple cycles, from the first burst start in the window to the last
-    if {[llength $windowStarts] >= 2} {
-        set from [lindex $windowStarts 0]
-        set to [lindex $windowStarts end]
-    } else {
-        set from $windowStart
-        set to $windowEnd
-    }
+    lassign [wave::cycleSpan $starts $windowStart $windowEnd] from to cycles
     lassign [wave::extremes $times $vout $from $to] low peak
     set figures [dict create]
     dict set figures vout_mean [wave::mean $times $vout $from $to]
     dict set figures ripple_mv [expr {1e3 * ($peak - $low)}]
     dict set figures idd_ua [expr {-1e6 * [wave::mean $times $supply $from $to]}]
     dict set figures idiv_ua [expr {1e6 * [wave::mean $times $divider $from $to]}]
-    dict set figures cycles [expr {max(0, [llength $windowStarts] - 1)}]
+    dict set figures cycles $cycles
     dict set figures drift_mv [regulation::drift $times $vout $starts $windowStart $windowEnd]
     if {[info exists static_setpoint]} {
         # mean over the ripple against the static set point of this corner

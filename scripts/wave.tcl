@@ -172,3 +172,25 @@ proc wave::bursts {times values level gapLimit} {
     }
     return [list $starts $stops]
 }
+
+# The times of a list that fall inside from to, ends included.
+proc wave::within {times from to} {
+    set inside {}
+    foreach time $times {
+        if {$time >= $from && $time <= $to} {
+            lappend inside $time
+        }
+    }
+    return $inside
+}
+
+# Whole ripple cycles of a window: from the first burst start inside it to
+# the last, or the whole window when fewer than two starts fall in it.
+# Returns {from to cycles}.
+proc wave::cycleSpan {starts windowStart windowEnd} {
+    set inside [wave::within $starts $windowStart $windowEnd]
+    if {[llength $inside] >= 2} {
+        return [list [lindex $inside 0] [lindex $inside end] [expr {[llength $inside] - 1}]]
+    }
+    return [list $windowStart $windowEnd 0]
+}

@@ -415,4 +415,16 @@ test fail-8 {a window outside the run} -body {
     regulation::figures $cut [settings]
 } -returnCodes error -match glob -result {*lies outside the run*}
 
+test span-1 {whole cycles from the first start in the window to the last} -body {
+    wave::cycleSpan {1.0 3.0 4.5 7.0 9.5} 2.0 8.0
+} -result {3.0 7.0 2}
+
+test span-2 {one start in the window gives the whole window and no cycle} -body {
+    wave::cycleSpan {1.0 5.0 9.5} 2.0 8.0
+} -result {2.0 8.0 0}
+
+test span-3 {starts on the window's ends count} -body {
+    wave::cycleSpan {2.0 8.0} 2.0 8.0
+} -result {2.0 8.0 1}
+
 cleanupTests
