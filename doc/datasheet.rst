@@ -79,7 +79,9 @@ come from bb_ready, the logic inside it that watches the loop.
    * - EN
      - input
      - High regulates. Low holds the pump clock stopped, and VOUT then
-       decays through the divider and the load.
+       decays through the divider and the load. Only EN low resets
+       bb_ready, so EN must be low for a moment once VDD is within its
+       range.
    * - RANGE
      - input, static
      - High selects 9.0 V, low selects 6.0 V.
@@ -125,6 +127,10 @@ are those of the testbenches.
      - 1.0 uA (0.75 and 1.25 uA at the crossings)
    * - Load
      - 2 pF and a 1 uA sink (microphone model)
+   * - Supply source
+     - VDD through 0.5 ohm, VSS at ground, no series inductance. The IP
+       holds no decoupling, and a supply with series inductance, such as
+       a bond wire, is not covered.
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C),
 ff_cold (1.98 V, -40 C, low R and C) and ff_hot (1.98 V, 125 C, low R and
@@ -734,9 +740,13 @@ in the table below, with every count in CLK edges (200 ns at 5 MHz).
 
 EN acts as an asynchronous reset. EN low clears both outputs at once,
 without a clock edge, and a pulse of any length (0.1 ns included) does
-so. The watch is released on the second CLK edge after EN rose, and READY
-then returns on the next arrival or after 16 edges of PUMP low. The
-synchroniser is not reset, so the first samples after release are real.
+so. Nothing else resets the watch. With EN tied to VDD, or rising together
+with it, the flops keep their power-up state, so READY and TIMEOUT are
+unknown, and TIMEOUT can come up high and hold READY low while the loop
+regulates. The watch is released on the second CLK edge after EN rose,
+and READY then returns on the next arrival or after 16 edges of PUMP low.
+The synchroniser is not reset, so the first samples after release are
+real.
 
 Both outputs are synchronous to CLK and hold their state while CLK is
 stopped. TIMEOUT cannot rise without CLK, and READY cannot report a
@@ -839,7 +849,7 @@ reset in the CI run on commit 5675c25.
    * - Normal start, either range
      - READY on the third edge after PUMP's run of lows began, that is
        the fourth edge after PUMP first fell.
-   * - EN rising with the supply
+   * - EN rising just after the supply, having been low while VDD was up
      - PUMP's rise and fall while the comparator's bias settles arm
        nothing, and READY comes on the real arrival.
    * - Output already charged (EN toggled, RANGE moved to 6 V with EN

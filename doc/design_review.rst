@@ -656,3 +656,9 @@ is named.
      - Logic bench took 322 s in the CI run on commit 5675c25, and
        make test 2608 s in all, with the ready_stress bench at about
        320 s a corner. make model-record is run outside CI.
+   * - W5
+     - EN tied to VDD never resets bb_ready, and a bond-wire supply lies
+       outside the benches.
+     - Stated, not hidden
+     - Datasheet sections 3, 4 and 11 state both.
+     - None. Every bench drives EN low once VDD is up.
